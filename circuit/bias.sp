@@ -1,4 +1,4 @@
-.subckt bias IREF PD_H PD_HB VGT VB_RF IDAC_I ICAS_I IDAC_Q ICAS_Q VDDA VSS
+.subckt bias IREF PD_H PD_HB VGT VB_RF DAC_GATE CAS_GATE VDDA VSS
 * REFERENCE INPUT
 XMSW IREF PD_HB VGT VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ wide, so IREF stays near 1.2 V at slow_cold
 XMREF VGT VGT VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ two tail units take 100 uA
@@ -8,15 +8,15 @@ XWVGT VGT VSS cparasitic c=200f $ route to the buffer, filter and output tails
 XMFEED PGATE VGT VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ two tail units, 100 uA
 XMPREF PGATE PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 10 uA a unit, 0.25 V headroom
 
-* DAC REFERENCES
-XMDACI IDAC_I PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=5 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMCASI ICAS_I PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMDACQ IDAC_Q PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=5 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMCASQ ICAS_Q PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XWDACI IDAC_I VSS cparasitic c=50f
-XWCASI ICAS_I VSS cparasitic c=50f
-XWDACQ IDAC_Q VSS cparasitic c=50f
-XWCASQ ICAS_Q VSS cparasitic c=50f
+* DAC REFERENCE DIODES
+* One source diode and one cascode diode feed the gate lines of both arrays, so the ratio of the
+* I and Q full scales rests on the arrays' own half-unit sources.
+XMDAC DAC_GATE PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 100 uA
+XMCAS CAS_GATE PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 20 uA
+XMDREF DAC_GATE DAC_GATE VSS VSS sg13_hv_nmos w=12u l=2.5u ng=4 as=3.6p ad=3.6p ps=26.4u pd=26.4u $ four half-unit fingers carry 100 uA
+XMCREF CAS_GATE CAS_GATE VSS VSS sg13_hv_nmos w=2u l=5.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ weak diode, leaves the sources about 0.2 V above saturation
+XWDAC DAC_GATE VSS cparasitic c=100f $ runs to both arrays
+XWCAS CAS_GATE VSS cparasitic c=100f
 
 * BUFFER BASE BIAS
 XMVB VB_RF PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=30 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 300 uA keeps the source impedance near 2.6 kohm
@@ -28,8 +28,6 @@ XCVB VB_RF VSS cap_cmim w=18u l=18u $ 0.5 pF, small against the buffer's couplin
 XMPUP PGATE PD_HB VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMPDGT VGT PD_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMPDVB VB_RF PD_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMPDDI IDAC_I PD_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMPDCI ICAS_I PD_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMPDDQ IDAC_Q PD_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMPDCQ ICAS_Q PD_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMPDD DAC_GATE PD_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMPDC CAS_GATE PD_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends bias

@@ -8,8 +8,15 @@ XRBP VB_RF BP VSS rppd w=1u l=7u $ 2 kohm, keeps the pins high impedance, 3 ns w
 XRBN VB_RF BN VSS rppd w=1u l=7u
 
 * DEGENERATED PAIR
-XQP OUTN BP EP VSS npn13G2 Nx=4 $ 0.6 mA each
-XQN OUTP BN EN VSS npn13G2 Nx=4
+* Each transistor is four Nx = 1 devices, so that their mismatch draws average.
+XQP1 OUTN BP EP VSS npn13G2 Nx=1 $ 0.6 mA in the four
+XQP2 OUTN BP EP VSS npn13G2 Nx=1
+XQP3 OUTN BP EP VSS npn13G2 Nx=1
+XQP4 OUTN BP EP VSS npn13G2 Nx=1
+XQN1 OUTP BN EN VSS npn13G2 Nx=1
+XQN2 OUTP BN EN VSS npn13G2 Nx=1
+XQN3 OUTP BN EN VSS npn13G2 Nx=1
+XQN4 OUTP BN EN VSS npn13G2 Nx=1
 XREP EP TAIL VSS rppd w=4u l={rdeg} $ degeneration sets the buffer loss ahead of the filter
 XREN EN TAIL VSS rppd w=4u l={rdeg}
 XMT TAIL VGT VSS VSS sg13_hv_nmos w=120u l=1u ng=24 as=36p ad=36p ps=254.4u pd=254.4u $ 24 tail units, 1.2 mA

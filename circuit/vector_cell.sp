@@ -1,15 +1,37 @@
-.subckt vector_cell INP INN OUTP OUTN TAILA TAILB VSS
+.subckt vector_cell INP INN OUTP OUTN TAILA TAILB VB VSS
+* INPUT COUPLING
+* The bottom plates face the filter, so their 14 fF load the filter outputs and not the bases.
+XCP BP INP cap_cmim w=36u l=36u $ 2 pF, 3 % loss against the bases
+XCN BN INN cap_cmim w=36u l=36u
+XRBP VB BP VSS rppd w=1u l=18.5u $ 5 kohm, 10 ns with the coupling cap
+XRBN VB BN VSS rppd w=1u l=18.5u
+
 * PAIR A, NORMAL
-XQA1 OUTN INP TAILA VSS npn13G2 Nx=8 $ Nx 8 holds Gm compression near 12 % at 31 units
-XQA2 OUTP INN TAILA VSS npn13G2 Nx=8
+* Each transistor is four Nx = 2 devices, so that their mismatch draws average.
+XQA11 OUTN BP TAILA VSS npn13G2 Nx=2 $ Nx 8 in all holds Gm compression near 12 % at 31 units
+XQA12 OUTN BP TAILA VSS npn13G2 Nx=2
+XQA13 OUTN BP TAILA VSS npn13G2 Nx=2
+XQA14 OUTN BP TAILA VSS npn13G2 Nx=2
+XQA21 OUTP BN TAILA VSS npn13G2 Nx=2
+XQA22 OUTP BN TAILA VSS npn13G2 Nx=2
+XQA23 OUTP BN TAILA VSS npn13G2 Nx=2
+XQA24 OUTP BN TAILA VSS npn13G2 Nx=2
 
 * PAIR B, CROSSED
-XQB1 OUTP INP TAILB VSS npn13G2 Nx=8
-XQB2 OUTN INN TAILB VSS npn13G2 Nx=8
+XQB11 OUTP BP TAILB VSS npn13G2 Nx=2
+XQB12 OUTP BP TAILB VSS npn13G2 Nx=2
+XQB13 OUTP BP TAILB VSS npn13G2 Nx=2
+XQB14 OUTP BP TAILB VSS npn13G2 Nx=2
+XQB21 OUTN BN TAILB VSS npn13G2 Nx=2
+XQB22 OUTN BN TAILB VSS npn13G2 Nx=2
+XQB23 OUTN BN TAILB VSS npn13G2 Nx=2
+XQB24 OUTN BN TAILB VSS npn13G2 Nx=2
 
 * WIRE LOADS
-XWINP INP VSS cparasitic c=10f
-XWINN INN VSS cparasitic c=10f
+XWINP INP VSS cparasitic c=24f $ 10 fF of wire and 14 fF of bottom plate
+XWINN INN VSS cparasitic c=24f
+XWBP BP VSS cparasitic c=5f
+XWBN BN VSS cparasitic c=5f
 XWOUTP OUTP VSS cparasitic c=15f $ run to the shared summing node
 XWOUTN OUTN VSS cparasitic c=15f
 XWTAILA TAILA VSS cparasitic c=5f
