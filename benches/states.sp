@@ -3,7 +3,8 @@ states: 64 phase states, operating point and AC sweep each
 .include ../circuit/phaseshifter_core.sp
 .include cells/reference.sp
 .include cells/combiner.sp
-.option method=gear reltol=1e-4 rshunt=1e12
+* keepopinfo leaves each AC sweep's own operating point as a plot, so that no separate op is needed
+.option method=gear reltol=1e-4 rshunt=1e12 keepopinfo
 
 * POWER-DOWN LOW
 Vpd pd 0 dc 0
