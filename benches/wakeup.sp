@@ -3,13 +3,16 @@ wakeup: output phasor after PD falls, against a run that starts settled
 .include ../circuit/phaseshifter_core.sp
 .include cells/reference.sp
 .include cells/combiner.sp
-.option method=gear reltol=1e-4 rshunt=1e12
+* Trapezoidal integration at a 30 ps step: both records share the step, so the integrator's own gain and
+* phase error cancels in their ratio, and unlike gear it does not damp the carrier (gear at 25 ps put the
+* settled gain 0.5 dB low).
+.option method=trap reltol=1e-4 rshunt=1e12
 .param state=0
 .param asleep=1
 .include cells/state_code.sp
 
-* PD FALLS AT 50 NS, OR IS LOW THROUGHOUT FOR THE SETTLED RUN
-Vpd pd_source 0 PWL(0 {vdd_logic*asleep} 50n {vdd_logic*asleep} 50.1n 0)
+* PD FALLS AT 10 NS, OR IS LOW THROUGHOUT FOR THE SETTLED RUN
+Vpd pd_source 0 PWL(0 {vdd_logic*asleep} 10n {vdd_logic*asleep} 10.1n 0)
 Rpd pd_source pd 50
 
 * RF SOURCE, -40 DBM AVAILABLE, TWO 50 OHM HALVES
@@ -26,8 +29,9 @@ Rsn sn rfin_n 50
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(rfin_p) v(rfin_n)
-echo "50" > pd_fall_ns.txt
-tran 12.5p 650n 0 10p
+echo "10" > pd_fall_ns.txt
+* the record reaches 510 ns past PD falling, so that any wake-up up to the row's 500 ns can be measured
+tran 12.5p 520n 0 30p
 linearize v(out_p) v(out_n) v(rfin_p) v(rfin_n)
 let vout = v(out_p)-v(out_n)
 let vin = v(rfin_p)-v(rfin_n)
@@ -36,7 +40,8 @@ destroy all
 alterparam asleep=0
 reset
 save v(out_p) v(out_n) v(rfin_p) v(rfin_n)
-tran 12.5p 60n 0 10p
+* the settled run starts from its own PD-low operating point, and its phasor is steady to 1e-4 dB after 15 ns
+tran 12.5p 20n 0 30p
 linearize v(out_p) v(out_n) v(rfin_p) v(rfin_n)
 let vout = v(out_p)-v(out_n)
 let vin = v(rfin_p)-v(rfin_n)
