@@ -85,15 +85,4 @@ XR2CM VDDA CM2 VSS rppd w=8u l={rcm} $ also the vector cells' base bias
 XM2I T2I VGT VSS VSS sg13_hv_nmos w=60u l=1u ng=12 as=18p ad=18p ps=127.2u pd=127.2u
 XM2Q T2Q VGT VSS VSS sg13_hv_nmos w=60u l=1u ng=12 as=18p ad=18p ps=127.2u pd=127.2u
 
-* WIRE LOADS
-XW1 I1P VSS cparasitic c=8f
-XW2 I1N VSS cparasitic c=8f
-XW3 Q1P VSS cparasitic c=8f
-XW4 Q1N VSS cparasitic c=8f
-XW5 IP VSS cparasitic c=8f
-XW6 IN VSS cparasitic c=8f
-XW7 QN VSS cparasitic c=8f
-XW8 QP VSS cparasitic c=8f
-XW9 INP VSS cparasitic c=10f
-XW10 INN VSS cparasitic c=10f
 .ends ppf
