@@ -4,8 +4,10 @@ CONFIG := signoff/phaseshifter.toml
 CORNERS := tt slow_cold fast_hot
 BLOCK_BENCHES := rf_chain vector_dac vector_gm level_shift_switch bias_dc bias_pd bias_wake
 GENERATED := benches/states_codes.inc benches/switching_sources.inc benches/switching_codes.inc
+KLAYOUT ?= klayout
+KLAYOUT_TECH := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all states generated test signoff check pending blocks clean
+.PHONY: all states generated layout picture test signoff check pending blocks clean
 
 all: states
 
@@ -24,11 +26,18 @@ benches/switching_sources.inc: phaseshifter/decks.py phaseshifter/codes.py
 benches/switching_codes.inc: phaseshifter/decks.py phaseshifter/codes.py
 	$(PYTHON) -m phaseshifter.decks switching $@
 
+# drawn filter, rebuilt every time because a fault build patches its script
+layout:
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/ppf.py
+
+picture: layout
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits files are included, not run
-signoff: generated
+signoff: generated layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
