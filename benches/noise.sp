@@ -28,8 +28,10 @@ let source_kelvin = v(kelvin)
 set kelvin = $&source_kelvin
 noise v(out_p,out_n) vrf lin 1 2.45g 2.45g
 setplot noise1
-* The source resistors sit at the run temperature, so F is taken against their own noise there.
-let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*$kelvin*100))
+* The source resistors sit at the run temperature, so their own noise is taken out and the
+* noise figure is referred to a 290 K source, as it is defined.
+let source_noise = 4*1.380649e-23*$kelvin*100
+let nf_db = 10*log10(1 + (inoise_spectrum^2 - source_noise)/(4*1.380649e-23*290*100))
 let output_noise_nv = 1e9*onoise_spectrum
 print nf_db output_noise_nv
 .endc

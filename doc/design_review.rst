@@ -5,8 +5,8 @@ The plan went through a review before any design work, with only the requirement
 Each finding below came with a failing case worked by hand or with a short script. The table keeps the case,
 its severity, the fix taken into the plan, and the bench or run that covers it now. Rows R9 and R10 come from
 a second reading of the plan against the specification. Row R11 was found by the first mismatch runs of the
-transistor-level macro, and its fix changes the architecture, so it goes through the same review before it is
-built.
+transistor-level macro. Its fix changed the architecture, so the revised plan went through the same review,
+with the first-cut netlists as its input, and that review gave rows R12 to R14.
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +54,10 @@ built.
    * - R6
      - Two planned faults failed no row (DAC bits 0 and 1 exchanged, a first-stage capacitor at half value).
      - Faults check
-     - Bits 3 and 4 exchanged, a second-stage capacitor at 0.7 of its value, and a layout capacitor from a
-       smaller unit.
-     - Planted faults, not built yet (listed in ``signoff/pending``)
+     - Bits 3 and 4 exchanged in the DAC (function row), the DAC's top bit drawn at bit 3's size (the model's
+       RMS phase error), one layout capacitor from a smaller unit (LVS), and the decoder's Q sign inverted in
+       one quadrant (decoder bench).
+     - ``fault_dac_bits`` in ``signoff/phaseshifter.toml``; the other three are listed in ``signoff/pending``
    * - R7
      - Settling a current to 0.2 dB takes about six time constants, so two 40 ns nodes in cascade already
        take 316 ns.
@@ -89,18 +90,51 @@ built.
      - ``wakeup``; the slow-tail case is a test of the wake-up measurement
 
    * - R11
-     - The chain is DC coupled from the buffer collectors to the output stage, and the kit's npn13G2 mismatch
-       model varies each device's area by 10 % (one sigma) whatever its Nx, about 2.5 mV of VBE. In three
-       fixed-seed samples at fast_hot (schematic, operating points of the macro run by ``signoff sim`` with
-       ``--samples 3``) the vector cell inputs sat up to 41 mV apart and the summing node up to
-       187 mV, which unbalances the vector pairs and the output pair. The states bench on the same samples gave up to
-       16 degrees RMS phase error and 7.3 dB RMS amplitude error.
+     - The first cut was DC coupled from the buffer collectors to the output stage, and the kit's npn13G2
+       mismatch model varies each device's area by 10 % (one sigma) whatever its Nx, about 2.5 mV of VBE. In
+       three fixed-seed samples at fast_hot the vector cell inputs sat up to 41 mV apart and the summing node
+       up to 187 mV, which unbalanced the vector pairs and the output pair. Over ten samples a corner the RMS
+       phase error was 1.3 to 30.9 degrees (12 of 30 outside) and the amplitude error 0.13 to 9.8 dB.
      - Blocks the RMS phase and amplitude error rows
-     - Proposed, not built: AC coupling with bias resistors from the preceding stage's common-mode node at the
-       second filter stage, the vector cell inputs and the output stage, so that no pair sees more than its
-       own offset. Its coupling time constants enter the wake-up budget of R7.
-     - ``states`` with samples (rms_phase_error, rms_amplitude_error), listed in ``signoff/pending``
+     - Built: the vector cells and the output stage are AC coupled (2 pF cap_cmim, 5 kohm rppd to the
+       common mode of the stage ahead), and the buffer and filter transistors are each four Nx = 1 devices.
+     - ``states`` with ten samples at every corner (rms_phase_error, rms_amplitude_error); ``offsets``
+       block bench
+   * - R12
+     - The buffer's offset was left out of the revised plan. Its single Nx = 4 pair gives 3.7 mV sigma, and
+       about 1.5 times that reaches both second-stage pairs, where it multiplies the pairs' own difference
+       in the I-versus-Q gm, 2 Vc (aI - aQ)/(2VT)^2: 4.6 % for a 13.5 mV common offset and a 4.6 mV
+       difference, against a 2 % budget.
+     - Costs 0.6 degrees of the 0.7 degree phase margin
+     - Built: the buffer transistors are four Nx = 1 devices as well, and the second-stage imbalance is
+       budgeted at 4 %.
+     - ``offsets`` prints the buffer and filter offsets and the filter's I/Q errors per sample; ``states``
+       with samples
+   * - R13
+     - Each DAC array had its own reference diode fed by its own PMOS mirror, so each full scale had about
+       1.0 % sigma and the I/Q ratio about 1.4 %, 2.6 % at the worst of ten samples: 0.6 degrees RMS and
+       0.12 dB.
+     - Costs 0.6 degrees of phase margin
+     - Built: one source diode and one cascode diode in the bias block feed the gate lines of both arrays,
+       so the I/Q ratio rests on each array's 62 half-unit sources (about 0.15 % sigma). Gate width and
+       current both doubled, which keeps the line's time constant.
+     - ``offsets`` prints the ratio of the I and Q full scales per sample; ``dac_mismatch`` block bench
+   * - R14
+     - The vector pairs' own offsets were missing from the budget. A single Nx = 8 pair keeps 3.7 mV sigma
+       after the coupling, and its weight IA sech^2(xA) - IB sech^2(xB) then leaks a fixed 1.5 % of full
+       scale into every state at 2.5 sigma, about 1.05 degrees RMS; a few percent of ten-sample runs at
+       fast_hot would exceed 2.5 degrees.
+     - Blocks the RMS phase error row in a few percent of runs
+     - Built: each vector transistor is four Nx = 2 devices, which halves the offset and quarters its
+       gm loss.
+     - ``states`` with samples; ``offsets`` prints the vector inputs' offsets
 
 Found sound in the first review: the quantised code table (0.42 degrees, 0.07 dB), the constant-current DAC
 steering, the phase error sensitivities, the power budget, DAC headroom at slow_cold, VCB near zero through the
 chain, the decoder's input window and reset order, and the CPU time of the locked rows.
+
+Found sound in the review of the revision: the split filter in layout (one emitter a drawn device, so the
+mismatch draws stay separate after extraction), passive mismatch, base-current drops, the coupling networks
+(0.4 degrees of high-pass lead common to every state, about 0.25 dB of loading), the switching bench with a
+summing-node step, wake-up with both plates of each coupling capacitor moving together, headroom, and
+power-down.
