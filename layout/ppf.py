@@ -468,7 +468,7 @@ def rings():
             if index % 4 == 0:
                 side.square("Via1", size, y, CUT)
 
-    for node in ("VGT", "CM2", "CM1", "INN", "INP"):
+    for node in ("VGT", "INN", "CM1", "INP", "CM2"):
         square_ring(whole, RING[node], "Metal3", 0.6)
 
 
@@ -499,9 +499,9 @@ EXTENT = max([TAIL_X + 8.85 + 0.3] + [
     BLOCK_X + block_width(SECOND_CAPACITOR[k]) + BLOCK_GAP + block_width(FIRST_CAPACITOR[k]) + 2.2 for k in range(4)])
 SWITCH = snap(EXTENT + 0.5)
 RING = {"VSS": snap(EXTENT + 1.7)}
-for index, node in enumerate(("VGT", "CM2", "CM1", "INN", "INP")):
+for index, node in enumerate(("VGT", "INN", "CM1", "INP", "CM2")):
     RING[node] = snap(RING["VSS"] + 1.5 * (index + 1))
-PIN = snap(RING["INP"] + 1.5)
+PIN = snap(max(RING.values()) + 1.5)
 
 # DRAW
 
