@@ -52,7 +52,7 @@ def read_circuit(path):
             plain = [word for word in words if "=" not in word]
             settings = dict(word.split("=", 1) for word in words if "=" in word)
             devices[plain[0][1:]] = {
-                "model": plain[-1],
+                "nodes": plain[1:-1], "model": plain[-1],
                 "size": {key.lower(): spice_number(value, params) for key, value in settings.items()},
             }
     return devices
@@ -104,6 +104,26 @@ SECOND_LOAD = ["R2B", "R2D", "R2A", "R2C"]
 FIRST_TAIL = ["M1I", "M1Q", "M1I", "M1Q"]
 SECOND_TAIL = ["M2I", "M2Q", "M2I", "M2Q"]
 
+
+def nodes(name):
+    return DEVICES[name]["nodes"]
+
+
+# the wiring drawn below, checked against the schematic
+for k in range(4):
+    previous = (k + 3) % 4
+    assert nodes(FIRST_CAPACITOR[k] + "1")[:2] == [INPUT_TOP[k], STAGE1[k]], FIRST_CAPACITOR[k]
+    assert nodes(SECOND_CAPACITOR[k] + "1")[:2] == [STAGE1[previous], STAGE2[k]], SECOND_CAPACITOR[k]
+    assert nodes(FIRST_LOAD[k])[:2] == ["CM1", STAGE1[k]], FIRST_LOAD[k]
+    assert nodes(SECOND_LOAD[k])[:2] == ["CM2", STAGE2[k]], SECOND_LOAD[k]
+    npns = [device["nodes"] for device in DEVICES.values() if device["model"].lower() == "npn13g2"]
+    first = [pins for pins in npns if pins[0] == STAGE1[k]]
+    second = [pins for pins in npns if pins[0] == STAGE2[k]]
+    assert len(first) == 4 and all(pins[1] == INPUT_BASE[k] for pins in first), STAGE1[k]
+    assert len(second) == 4 and all(pins[1] == STAGE1[k] for pins in second), STAGE2[k]
+    assert nodes(FIRST_TAIL[k])[0] == first[0][2] and nodes(SECOND_TAIL[k])[0] == second[0][2], k
+assert nodes("R1CM")[:2] == ["VDDA", "CM1"] and nodes("R2CM")[:2] == ["VDDA", "CM2"]
+
 # GEOMETRY OF QUARTER 0, UM
 
 NPN_PITCH = 6.7
@@ -128,7 +148,7 @@ PAD = 0.39
 CUT = 0.19
 
 TAIL_X = ROW_END + 1.2
-LOAD_W, LOAD_L = resistor_size("R1A")
+LOAD_L = resistor_size("R1A")[1]
 LOAD_Y = ARM_TOP + 1.2
 CM2_Y = LOAD_Y + LOAD_L + 0.9
 CM1_Y = CM2_Y + 0.6
