@@ -12,7 +12,7 @@ KLAYOUT_TECH := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 all: states
 
 # 64 states at tt, no mismatch
-states: generated
+states: generated layout
 	$(SIGNOFF) sim $(CONFIG) states --corner tt --samples 0
 
 generated: $(GENERATED)

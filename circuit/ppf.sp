@@ -1,5 +1,5 @@
 .subckt ppf INP INN IP IN QP QN CM2 VGT VDDA VSS
-.param cunit=10u rl=2u rcm=10u
+.param cunit=10.25u rl=2u rcm=10u
 
 * STAGE 1, both pairs driven from the buffer
 * Each transistor is four Nx = 1 devices, so that their mismatch draws average.
@@ -19,7 +19,7 @@ XQ1QN1 Q1P INN T1Q VSS npn13G2 Nx=1
 XQ1QN2 Q1P INN T1Q VSS npn13G2 Nx=1
 XQ1QN3 Q1P INN T1Q VSS npn13G2 Nx=1
 XQ1QN4 Q1P INN T1Q VSS npn13G2 Nx=1
-XC1A1 INP I1P cap_cmim w={cunit} l={cunit} $ four 150 fF units, wp = gm_eff/C near 2.49 GHz with the parasitics
+XC1A1 INP I1P cap_cmim w={cunit} l={cunit} $ four 158 fF units, centred on the extracted layout at 2.3 to 2.7 GHz over the corners
 XC1A2 INP I1P cap_cmim w={cunit} l={cunit}
 XC1A3 INP I1P cap_cmim w={cunit} l={cunit}
 XC1A4 INP I1P cap_cmim w={cunit} l={cunit}
