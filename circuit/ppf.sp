@@ -1,5 +1,5 @@
 .subckt ppf INP INN IP IN QP QN CM2 VGT VDDA VSS
-.param cunit=10u rl=2u rcm=10u
+.param cunit=10.25u rl=2u rcm=10u
 
 * STAGE 1, both pairs driven from the buffer
 * Each transistor is four Nx = 1 devices, so that their mismatch draws average.
@@ -19,7 +19,7 @@ XQ1QN1 Q1P INN T1Q VSS npn13G2 Nx=1
 XQ1QN2 Q1P INN T1Q VSS npn13G2 Nx=1
 XQ1QN3 Q1P INN T1Q VSS npn13G2 Nx=1
 XQ1QN4 Q1P INN T1Q VSS npn13G2 Nx=1
-XC1A1 INP I1P cap_cmim w={cunit} l={cunit} $ four 150 fF units, wp = gm_eff/C near 2.49 GHz with the parasitics
+XC1A1 INP I1P cap_cmim w={cunit} l={cunit} $ four 158 fF units, centred on the extracted layout at 2.3 to 2.7 GHz over the corners
 XC1A2 INP I1P cap_cmim w={cunit} l={cunit}
 XC1A3 INP I1P cap_cmim w={cunit} l={cunit}
 XC1A4 INP I1P cap_cmim w={cunit} l={cunit}
@@ -85,15 +85,4 @@ XR2CM VDDA CM2 VSS rppd w=8u l={rcm} $ also the vector cells' base bias
 XM2I T2I VGT VSS VSS sg13_hv_nmos w=60u l=1u ng=12 as=18p ad=18p ps=127.2u pd=127.2u
 XM2Q T2Q VGT VSS VSS sg13_hv_nmos w=60u l=1u ng=12 as=18p ad=18p ps=127.2u pd=127.2u
 
-* WIRE LOADS
-XW1 I1P VSS cparasitic c=8f
-XW2 I1N VSS cparasitic c=8f
-XW3 Q1P VSS cparasitic c=8f
-XW4 Q1N VSS cparasitic c=8f
-XW5 IP VSS cparasitic c=8f
-XW6 IN VSS cparasitic c=8f
-XW7 QN VSS cparasitic c=8f
-XW8 QP VSS cparasitic c=8f
-XW9 INP VSS cparasitic c=10f
-XW10 INN VSS cparasitic c=10f
 .ends ppf
