@@ -108,36 +108,6 @@ def complex_vector(path, scale, name):
     return vectors[scale], vectors[name]
 
 
-# NGSPICE ASCII RAW
-
-def read_operating_point(path):
-    """{vector name: (type, value)} of an ASCII raw file that holds one operating point."""
-    path, lines = _lines(path)
-    fields = {}
-    for number, line in enumerate(lines):
-        key, colon, value = line.partition(":")
-        if key in ("Variables", "Values"):
-            break
-        if colon:
-            fields[key.strip()] = value.strip()
-    else:
-        raise ValueError(f"{path}: no list of variables")
-    if fields.get("Flags") != "real" or fields.get("No. Points") != "1":
-        raise ValueError(f"{path}: not one real operating point (flags '{fields.get('Flags')}', "
-                         f"{fields.get('No. Points')} points)")
-    count = int(fields["No. Variables"])
-    variables = [line.split() for line in lines[number + 1:number + 1 + count]]
-    if len(variables) != count or any(len(variable) != 3 for variable in variables):
-        raise ValueError(f"{path}: the list of variables does not hold {count} entries")
-    if lines[number + 1 + count].strip() != "Values:":
-        raise ValueError(f"{path}: no values after the {count} variables")
-    words = " ".join(lines[number + 2 + count:]).split()
-    if len(words) != count + 1:
-        raise ValueError(f"{path}: {len(words) - 1} values for {count} variables")
-    values = [_number(word, path, number + 3 + count) for word in words[1:]]
-    return {name: (kind, value) for (_, name, kind), value in zip(variables, values)}
-
-
 # PLAIN TABLES
 
 def read_rows(path, kinds):
