@@ -5,7 +5,8 @@ switching: code sequence in a transient, each settled phasor against its phase a
 .include cells/combiner.sp
 * Trapezoidal integration: gear's numerical damping alone put 0.7 degrees and 0.09 dB
 * between the transient and the AC response at a 10 ps step.
-.option method=trap reltol=1e-4 rshunt=1e12
+* noopiter and gminfactor=2.5 as in the states bench: the first Newton pass never converges.
+.option method=trap reltol=1e-4 rshunt=1e12 noopiter gminfactor=2.5
 
 * POWER-DOWN LOW
 Vpd pd 0 dc 0
@@ -26,8 +27,7 @@ Rsn sn rfin_n 50
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let logic_level = v(vddl)
+let logic_level = @vddl[dc]
 set logic = $&logic_level
 .include switching_codes.inc
 linearize v(out_p) v(out_n) v(rfin_p) v(rfin_n)

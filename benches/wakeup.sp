@@ -3,10 +3,11 @@ wakeup: output phasor after PD falls, against a run that starts settled
 .include ../circuit/phaseshifter_core.sp
 .include cells/reference.sp
 .include cells/combiner.sp
-* Trapezoidal integration at a 30 ps step: both records share the step, so the integrator's own gain and
+* Trapezoidal integration at a 35 ps step: both records share the step, so the integrator's own gain and
 * phase error cancels in their ratio, and unlike gear it does not damp the carrier (gear at 25 ps put the
 * settled gain 0.5 dB low).
-.option method=trap reltol=1e-4 rshunt=1e12
+* noopiter and gminfactor=2.5 as in the states bench: the first Newton pass never converges.
+.option method=trap reltol=1e-4 rshunt=1e12 noopiter gminfactor=2.5
 .param state=0
 .param asleep=1
 .include cells/state_code.sp
@@ -31,7 +32,7 @@ set wr_vecnames
 save v(out_p) v(out_n) v(rfin_p) v(rfin_n)
 echo "10" > pd_fall_ns.txt
 * the record reaches 510 ns past PD falling, so that any wake-up up to the row's 500 ns can be measured
-tran 12.5p 520n 0 30p
+tran 12.5p 520n 0 35p
 linearize v(out_p) v(out_n) v(rfin_p) v(rfin_n)
 let vout = v(out_p)-v(out_n)
 let vin = v(rfin_p)-v(rfin_n)
@@ -41,7 +42,7 @@ alterparam asleep=0
 reset
 save v(out_p) v(out_n) v(rfin_p) v(rfin_n)
 * the settled run starts from its own PD-low operating point, and its phasor is steady to 1e-4 dB after 15 ns
-tran 12.5p 20n 0 30p
+tran 12.5p 20n 0 35p
 linearize v(out_p) v(out_n) v(rfin_p) v(rfin_n)
 let vout = v(out_p)-v(out_n)
 let vin = v(rfin_p)-v(rfin_n)

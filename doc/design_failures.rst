@@ -21,7 +21,7 @@ it was numerical: the gear integrator damps and delays a 2.45 GHz carrier at a 1
 integration at the same step the offset fell to 0.25 degrees and 0.03 dB (gear at 4 ps gave 0.20 degrees at
 more than twice the run time). The switching bench now integrates with the trapezoidal rule. The wake-up and
 compression benches compare two records made by the same integrator, so the offset cancels there. Compression
-keeps gear, and wake-up integrates with the trapezoidal rule at a 30 ps step, where gear at 25 ps already put its
+keeps gear, and wake-up integrates with the trapezoidal rule at a 35 ps step, where gear at 25 ps already put its
 settled gain 0.5 dB low.
 
 Operating points that fall back to gmin stepping
