@@ -3,15 +3,15 @@
 A 2.45 GHz receive vector-sum phase shifter hard macro in IHP SG13G2, one per receive channel of a four-element vital-sign radar. It takes the LNA's differential signal, shifts its phase in 64 steps of 5.625 degrees at constant gain, and drives the channel combiner's input pair. The I/Q generator is a two-stage gm-C polyphase filter: npn13G2 transconductors take the place of the resistors of an RC polyphase filter, so the filter gives gain instead of loss, and its pole gm/C is held in place over temperature by a PTAT tail current.
 
 ```
-            VDDA 2.5 V
- RFIN_P ->|          |    |  two-stage   |-- I -->| vector   |--+                 |
- RFIN_N ->| rf_buffer|--->|  gm-C PPF    |        | cell (I) |  +--> summing ---> | output_stage |--> OUT_P/N --> combiner pair
-          |          |    |  (ppf)       |-- Q -->| vector   |--+     load        |              |
-                                ^                 | cell (Q) |
-                                |                   ^      ^
- IREF (PTAT) --> bias ----------+-------------------|------|------------------------------+
- PD  ----------> (power-down)                       |      |
-                                          current_dac(I)  current_dac(Q)  <-- 2 x (sign, mag[4:0]) at 1.2 V
+                                                   AC coupled             AC coupled
+ RFIN_P ->|          |    |  two-stage   |-- I --||-->| vector   |--+                    |
+ RFIN_N ->| rf_buffer|--->|  gm-C PPF    |           | cell (I) |  +--> summing --||--> | output_stage |--> OUT_P/N --> combiner pair
+          |          |    |  (ppf, drawn)|-- Q --||-->| vector   |--+     load           |              |
+                                ^     |  CM2 (base bias) -->| cell (Q) |
+                                |                      ^      ^
+ IREF (PTAT) --> bias ----------+----------------------|------|---------------------------------+
+ PD  ----------> (power-down)   +--> DAC_GATE, CAS_GATE (one reference for both DACs)
+                                             current_dac(I)  current_dac(Q)  <-- 2 x (sign, mag[4:0]) at 1.2 V
 ```
 
 ## Results
