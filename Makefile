@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/phaseshifter.toml
 CORNERS := tt slow_cold fast_hot
-BLOCK_BENCHES := rf_chain vector_dac vector_gm level_shift_switch bias_dc bias_pd bias_wake
+BLOCK_BENCHES := rf_chain vector_dac vector_gm level_shift_switch dac_mismatch bias_dc bias_pd bias_wake
 GENERATED := benches/states_codes.inc benches/switching_sources.inc benches/switching_codes.inc
 
 .PHONY: all states generated test signoff check pending blocks clean

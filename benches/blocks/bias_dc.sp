@@ -16,17 +16,15 @@ op
 let tail_ua = -i(VPROBE) * 1e6
 let vb_rf_v = v(vb_rf)
 let emitter_v = v(ep)
-let idac_i_ua = i(VDACI) * 1e6
-let idac_q_ua = i(VDACQ) * 1e6
-let icas_i_ua = i(VCASI) * 1e6
-let icas_q_ua = i(VCASQ) * 1e6
+let dac_unit_i_ua = -i(VDACI) * 1e6 / 31
+let dac_unit_q_ua = -i(VDACQ) * 1e6 / 31
 let iref_ua = i(VIREF) * 1e6
 let bias_vdda_ua = i(VBIAS) * 1e6
 let vgt_v = v(vgt)
 let iref_pin_v = v(iref)
-let idac_pin_v = v(idac_i)
-let icas_pin_v = v(icas_i)
-print tail_ua vgt_v vb_rf_v emitter_v idac_i_ua idac_q_ua icas_i_ua icas_q_ua iref_ua iref_pin_v idac_pin_v icas_pin_v bias_vdda_ua
+let dac_gate_v = v(dac_gate)
+let cas_gate_v = v(cas_gate)
+print tail_ua vgt_v vb_rf_v emitter_v dac_unit_i_ua dac_unit_q_ua iref_ua iref_pin_v dac_gate_v cas_gate_v bias_vdda_ua
 
 * TAIL UNIT AT 0.5 V DRAIN
 alter VPROBE dc=0.5
@@ -41,8 +39,8 @@ ac lin 1 100k 100k
 let w = 2 * pi * frequency
 let tau_tail_ns = 1e9 * real(atan(-imag(i(VPROBE)) / real(i(VPROBE))) / w)
 let tau_vb_rf_ns = 1e9 * real(atan(-imag(v(vb_rf)) / real(v(vb_rf))) / w)
-let tau_idac_ns = 1e9 * real(atan(-imag(i(VDACI)) / real(i(VDACI))) / w)
-let tau_icas_ns = 1e9 * real(atan(-imag(i(VCASI)) / real(i(VCASI))) / w)
-print tau_tail_ns tau_vb_rf_ns tau_idac_ns tau_icas_ns
+let tau_dac_ns = 1e9 * real(atan(-imag(i(VDACI)) / real(i(VDACI))) / w)
+let tau_cas_gate_ns = 1e9 * real(atan(-imag(v(cas_gate)) / real(v(cas_gate))) / w)
+print tau_tail_ns tau_vb_rf_ns tau_dac_ns tau_cas_gate_ns
 .endc
 .end

@@ -3,7 +3,7 @@ VDDA vdda 0 {vdd}
 VBIAS vdda vdda_bias 0
 XREF iref_source vdda 0 ptat_reference
 VIREF iref_source iref 0
-XBIAS iref pd_h pd_hb vgt vb_rf idac_i icas_i idac_q icas_q vdda_bias 0 bias
+XBIAS iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda_bias 0 bias
 
 * TAIL UNITS ON VGT
 * One unit of the output tail is metered on its own drain source.
@@ -29,12 +29,10 @@ XQN collector bn en 0 npn13G2 Nx=4
 BEP ep 0 I = 12 * min(max(-i(VPROBE), 0), 100u) * min(max(10 * v(ep), 0), 1)
 BEN en 0 I = 12 * min(max(-i(VPROBE), 0), 100u) * min(max(10 * v(en), 0), 1)
 
-* DAC REFERENCE PINS
-VDACI idac_i dac_i 0
-VCASI icas_i cas_i 0
-VDACQ idac_q dac_q 0
-VCASQ icas_q cas_q 0
-XDACI dac_i dac_i 0 0 sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
-XCASI cas_i cas_i 0 0 sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XDACQ dac_q dac_q 0 0 sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
-XCASQ cas_q cas_q 0 0 sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* DAC ARRAYS ON THE GATE LINES
+* Both arrays load the gate lines as in the macro. Each array's two tails join in one meter
+* at the vector emitter level, so the meter reads its full scale whatever the code.
+VDACI dac_tail_i 0 1.2
+VDACQ dac_tail_q 0 1.2
+XDACI 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda dac_tail_i dac_tail_i dac_gate cas_gate 0 dac_array
+XDACQ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda dac_tail_q dac_tail_q dac_gate cas_gate 0 dac_array

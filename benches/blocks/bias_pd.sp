@@ -26,9 +26,11 @@ meas tran pd_iref avg i(VIREF) from=900n to=1u
 meas tran pd_tails avg i(VTAIL) from=900n to=1u
 meas tran pd_probe avg i(VPROBE) from=900n to=1u
 meas tran pd_collectors avg i(VCOLLECTOR) from=900n to=1u
+meas tran pd_dac_i avg i(VDACI) from=900n to=1u
+meas tran pd_dac_q avg i(VDACQ) from=900n to=1u
 let pd_bias_vdda_ua = pd_bias * 1e6
 let pd_iref_ua = pd_iref * 1e6
-let pd_loads_ua = (pd_collectors - pd_tails - pd_probe) * 1e6
+let pd_loads_ua = (pd_collectors - pd_tails - pd_probe - pd_dac_i - pd_dac_q) * 1e6
 let pd_current_ua = pd_bias_vdda_ua + pd_iref_ua + pd_loads_ua
 print active_bias_vdda_ua pd_bias_vdda_ua pd_iref_ua pd_loads_ua pd_current_ua
 .endc

@@ -1,8 +1,11 @@
 DAC array weights and unit current, one mismatch sample a run
-* SUPPLY AND PTAT REFERENCES
+.include ../cells/reference.sp
+* SUPPLY AND BIAS BLOCK ON THE PTAT REFERENCE
 Vdda vdda 0 {vdd}
-Bref_dac vdda iref_dac i=50u*(temper+273.15)/300.15
-Bref_cas vdda iref_cas i=10u*(temper+273.15)/300.15
+Xref iref vdda 0 ptat_reference
+Vpd_h pd_h 0 0
+Vpd_hb pd_hb 0 {vdd}
+XBIAS iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda 0 bias
 
 * CODE INPUTS AT VDDA LEVELS
 * Vcode counts 0 to 63 with the sign as its top bit.
@@ -20,11 +23,16 @@ Bmag2b mag2b 0 v={vdd}-v(mag2)
 Bmag3b mag3b 0 v={vdd}-v(mag3)
 Bmag4b mag4b 0 v={vdd}-v(mag4)
 
-* TAILS AT THE TYPICAL EMITTER LEVEL
+* I AND Q ARRAYS, TAILS AT THE TYPICAL EMITTER LEVEL
+* Both arrays take the same code and share the bias block's gate lines, as in the macro.
 Vtaila taila 0 1.2
 Vtailb tailb 0 1.2
 XARRAY sign signb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b
-+ taila tailb iref_dac iref_cas vdda 0 dac_array
++ taila tailb dac_gate cas_gate 0 dac_array
+Vtaila_q taila_q 0 1.2
+Vtailb_q tailb_q 0 1.2
+XARRAY_Q sign signb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b
++ taila_q tailb_q dac_gate cas_gate 0 dac_array
 
 * A 1 Tohm shunt on every node helps the sweep converge and adds only pA.
 .option rshunt=1e12
@@ -41,6 +49,11 @@ let unit = mean(total)/31
 let error_units = (ia - ib)/unit - ideal
 let diff_error_max_units = vecmax(abs(error_units))
 
+* I AGAINST Q FULL SCALE
+* Each array carries its full scale, 31 units, in every code.
+let total_q = -i(vtaila_q) - i(vtailb_q)
+let full_scale_ratio_pct = 100*(mean(total)/mean(total_q) - 1)
+
 * BIT 0 ALONE
 * Code 1 moves half 2 of bit 0 from TAILB to TAILA, code 33 moves half 1 to TAILB.
 * Against the array's own mean unit, the reference device's mismatch drops out.
@@ -52,5 +65,6 @@ echo "unit_ua = $&unit_ua"
 echo "lsb_ua = $&lsb_ua"
 echo "lsb_error_pct = $&lsb_error_pct"
 echo "diff_error_max_units = $&diff_error_max_units"
+echo "full_scale_ratio_pct = $&full_scale_ratio_pct"
 .endc
 .end

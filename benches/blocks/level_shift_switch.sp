@@ -1,4 +1,5 @@
 level shifter flipping the DAC sign both ways
+.include ../cells/reference.sp
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -24,10 +25,15 @@ Vmag3 mag3 0 0
 Vmag3b mag3b 0 {vdd}
 Vmag4 mag4 0 {vdd}
 Vmag4b mag4b 0 0
-Bref_dac vdda iref_dac i=50u*(temper+273.15)/300.15
-Bref_cas vdda iref_cas i=10u*(temper+273.15)/300.15
 XARRAY sign_h sign_hb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b
-+ taila tailb iref_dac iref_cas vdda 0 dac_array
++ taila tailb dac_gate cas_gate 0 dac_array
+
+* BIAS BLOCK ON THE PTAT REFERENCE
+Vbench vbench 0 {vdd}
+Xref iref vbench 0 ptat_reference
+Vpd_h pd_h 0 0
+Vpd_hb pd_hb 0 {vdd}
+XBIAS iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda 0 bias
 
 * VECTOR CELL AND SUMMING LOAD
 Vbase base_bias 0 {vdd-0.45}
@@ -37,7 +43,7 @@ XRLOAD_P vdda outp 0 rppd w=4u l=4.2u
 XRLOAD_N vdda outn 0 rppd w=4u l=4.2u
 Bshare_p outp 0 i=775u*(temper+273.15)/300.15
 Bshare_n outn 0 i=775u*(temper+273.15)/300.15
-XCELL inp inn outp outn cell_taila cell_tailb 0 vector_cell
+XCELL inp inn outp outn cell_taila cell_tailb base_bias 0 vector_cell
 Vmeter_a cell_taila taila 0
 Vmeter_b cell_tailb tailb 0
 

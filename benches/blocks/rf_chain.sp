@@ -27,9 +27,9 @@ Rtemperature kelvin 0 1meg
 
 * CHAIN, VECTOR CELLS AT STATE 8 (I = Q = 22 UNITS)
 Xbuffer rfin_p rfin_n buf_p buf_n vb_rf vgt vdda 0 rf_buffer
-Xppf buf_p buf_n i_p i_n q_p q_n vgt vdda 0 ppf
-Xvector_i i_p i_n sum_p sum_n tail_ia tail_ib 0 vector_cell
-Xvector_q q_p q_n sum_p sum_n tail_qa tail_qb 0 vector_cell
+Xppf buf_p buf_n i_p i_n q_p q_n cm2 vgt vdda 0 ppf
+Xvector_i i_p i_n sum_p sum_n tail_ia tail_ib cm2 0 vector_cell
+Xvector_q q_p q_n sum_p sum_n tail_qa tail_qb cm2 0 vector_cell
 Bia tail_ia 0 i = 50u*26.5*(temper+273.15)/300.15
 Bib tail_ib 0 i = 50u*4.5*(temper+273.15)/300.15
 Bqa tail_qa 0 i = 50u*26.5*(temper+273.15)/300.15

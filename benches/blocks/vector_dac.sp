@@ -1,21 +1,27 @@
 vector cell on its current DAC, every code, headroom
 .include ../../circuit/current_dac.sp
+.include ../cells/reference.sp
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vdd_logic}
 
-* PTAT DAC REFERENCES
-Bref_dac vdda iref_dac i=50u*(temper+273.15)/300.15
-Bref_cas vdda iref_cas i=10u*(temper+273.15)/300.15
-Iprobe_dac 0 iref_dac dc 0 ac 0
-Iprobe_cas 0 iref_cas dc 0 ac 0
+* BIAS BLOCK ON THE PTAT REFERENCE
+* The bias block's gate lines drive this DAC and a second array, as in the macro, where
+* one reference pair serves the I and Q arrays.
+Vbench vbench 0 {vdd}
+Xref iref vbench 0 ptat_reference
+Vpd_h pd_h 0 0
+Vpd_hb pd_hb 0 {vdd}
+XBIAS iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda 0 bias
+Iprobe_dac 0 dac_gate dc 0 ac 0
+Iprobe_cas 0 cas_gate dc 0 ac 0
 
-* POWER-DOWN CLAMPS, AS THE BIAS BLOCK PULLS BOTH LINES TO VSS
-Vpowerdown powerdown 0 0
-Sclamp_dac iref_dac 0 powerdown 0 clamp
-Sclamp_cas iref_cas 0 powerdown 0 clamp
-.model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e15
+* SECOND ARRAY, CODE 0, TAILS AT THE VECTOR EMITTER LEVEL
+Vsecond_tail second_tail 0 1.2
+Vsecond_high second_high 0 {vdd}
+XSECOND 0 second_high 0 second_high 0 second_high 0 second_high 0 second_high 0 second_high
++ second_tail second_tail dac_gate cas_gate 0 dac_array
 
 * BASE BIAS THROUGH THE RF SOURCE HALVES
 Vbase base_bias 0 {vdd-0.45}
@@ -41,10 +47,10 @@ Bmag3 mag3 0 v={vdd_logic}*(floor(v(code)/8+1e-3)-2*floor(v(code)/16+1e-3))
 Bmag4 mag4 0 v={vdd_logic}*(floor(v(code)/16+1e-3)-2*floor(v(code)/32+1e-3))
 
 * CELL AND DAC
-XCELL inp inn outp outn cell_taila cell_tailb 0 vector_cell
+XCELL inp inn outp outn cell_taila cell_tailb base_bias 0 vector_cell
 Vmeter_a cell_taila taila 0
 Vmeter_b cell_tailb tailb 0
-XDAC sign mag0 mag1 mag2 mag3 mag4 taila tailb iref_dac iref_cas vddl vdda 0 current_dac
+XDAC sign mag0 mag1 mag2 mag3 mag4 taila tailb dac_gate cas_gate vddl vdda 0 current_dac
 
 * A 1 Tohm shunt on every node helps the sweep converge and adds only pA.
 .option rshunt=1e12
@@ -108,14 +114,14 @@ alter vcode dc = 31
 op
 let base_nominal = v(base_bias)
 let current_top = i(vmeter_a)
-let iref_dac_v = v(iref_dac)
-let iref_cas_v = v(iref_cas)
+let dac_gate_v = v(dac_gate)
+let cas_gate_v = v(cas_gate)
 let base_forced = v(base_bias) - v(cell_taila) + 1.05
 set base_nominal = "$&base_nominal"
 set base_forced = "$&base_forced"
 set current_top = "$&current_top"
-echo "iref_dac_v = $&iref_dac_v"
-echo "iref_cas_v = $&iref_cas_v"
+echo "dac_gate_v = $&dac_gate_v"
+echo "cas_gate_v = $&cas_gate_v"
 foreach pass 0 1
   if $pass > 0
     alter vbase dc = $base_forced
@@ -163,28 +169,30 @@ meas dc tail_compliance_v find v(cell_taila) when current_ratio=0.99 rise=1
 let compliance_margin_v = $tail_min - tail_compliance_v
 echo "compliance_margin_v = $&compliance_margin_v"
 
-* REFERENCE LINE TIME CONSTANTS
+* GATE LINE TIME CONSTANTS
 alter iprobe_dac ac = 1
 ac dec 50 1e5 1e10
-let z_dac = abs(v(iref_dac))
+let z_dac = abs(v(dac_gate))
 meas ac z_dac_low find z_dac at=1e5
 let z_dac_rel = z_dac/z_dac_low
 meas ac f_dac when z_dac_rel=0.7071 fall=1
-let iref_dac_tau_ns = 1e9/(2*pi*f_dac)
-echo "iref_dac_tau_ns = $&iref_dac_tau_ns"
+let dac_gate_tau_ns = 1e9/(2*pi*f_dac)
+echo "dac_gate_tau_ns = $&dac_gate_tau_ns"
 alter iprobe_dac ac = 0
 alter iprobe_cas ac = 1
 ac dec 50 1e5 1e10
-let z_cas = abs(v(iref_cas))
+let z_cas = abs(v(cas_gate))
 meas ac z_cas_low find z_cas at=1e5
 let z_cas_rel = z_cas/z_cas_low
 meas ac f_cas when z_cas_rel=0.7071 fall=1
-let iref_cas_tau_ns = 1e9/(2*pi*f_cas)
-echo "iref_cas_tau_ns = $&iref_cas_tau_ns"
+let cas_gate_tau_ns = 1e9/(2*pi*f_cas)
+echo "cas_gate_tau_ns = $&cas_gate_tau_ns"
 
 * POWER-DOWN
 alter vcode dc = 31
-alter vpowerdown dc = 1
+let vdd_level = v(vdda)
+alter vpd_h dc = $&vdd_level
+alter vpd_hb dc = 0
 op
 let off_na = 1e9*(i(vmeter_a) + i(vmeter_b))
 echo "dac_off_current_na = $&off_na"

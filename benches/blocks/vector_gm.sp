@@ -17,7 +17,7 @@ Rsource_sc_n rf_sc_n inn_sc 50
 Vcollector_sc_p outp_sc 0 {vdd-0.45}
 Vcollector_sc_n outn_sc 0 {vdd-0.45}
 Btail_sc taila_sc 0 i=v(units)*50u*(temper+273.15)/300.15
-XCELL_SC inp_sc inn_sc outp_sc outn_sc taila_sc tailb_sc 0 vector_cell
+XCELL_SC inp_sc inn_sc outp_sc outn_sc taila_sc tailb_sc base_sc 0 vector_cell
 
 * GM INTO THE SUMMING LOAD
 * Bench sinks carry whatever the pair under test does not, so each load keeps its real
@@ -34,7 +34,7 @@ Vmeter_ld_n load_n outn_ld 0
 Bshare_p load_p 0 i=(62-v(units))*25u*(temper+273.15)/300.15
 Bshare_n load_n 0 i=(62-v(units))*25u*(temper+273.15)/300.15
 Btail_ld taila_ld 0 i=v(units)*50u*(temper+273.15)/300.15
-XCELL_LD inp_ld inn_ld outp_ld outn_ld taila_ld tailb_ld 0 vector_cell
+XCELL_LD inp_ld inn_ld outp_ld outn_ld taila_ld tailb_ld base_ld 0 vector_cell
 
 * OUTPUT CAPACITANCE
 Vbase_out base_out 0 {vdd-0.45}
@@ -43,7 +43,7 @@ Rbias_out_n base_out inn_out 50
 Vcollector_out_p outp_out 0 dc {vdd-0.45} ac 0.5
 Vcollector_out_n outn_out 0 dc {vdd-0.45} ac -0.5
 Btail_out taila_out 0 i=v(units)*50u*(temper+273.15)/300.15
-XCELL_OUT inp_out inn_out outp_out outn_out taila_out tailb_out 0 vector_cell
+XCELL_OUT inp_out inn_out outp_out outn_out taila_out tailb_out base_out 0 vector_cell
 
 .control
 let points = 32
