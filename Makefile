@@ -2,10 +2,11 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/phaseshifter.toml
 CORNERS := tt slow_cold fast_hot
+JOBS ?= 2
 BLOCK_BENCHES := rf_chain vector_dac vector_gm level_shift_switch dac_mismatch bias_dc bias_pd bias_wake
 GENERATED := benches/states_codes.inc benches/switching_sources.inc benches/switching_codes.inc
 
-.PHONY: all states generated test signoff check pending blocks clean
+.PHONY: all states generated test signoff check pending blocks offsets crossings clean
 
 all: states
 
@@ -27,9 +28,9 @@ benches/switching_codes.inc: phaseshifter/decks.py phaseshifter/codes.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; the limits files are included, not run
+# every configuration in signoff/, whole; the limits and bench lists are included, not run
 signoff: generated
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '\.benches\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -46,6 +47,17 @@ blocks: generated
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
+
+# offsets over 10 fixed-seed mismatch samples a corner, outside CI
+offsets:
+	$(SIGNOFF) sim $(CONFIG) offsets --corner tt,slow_cold,fast_hot --samples 10 -j $(JOBS)
+
+# shortest bench of each block at the crossings of benches/crossings.toml, outside CI
+CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
+CROSSING_BENCHES := rf_chain vector_dac level_shift_switch bias_dc bias_pd bias_wake powerdown states
+
+crossings: generated
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 clean:
 	rm -rf build
