@@ -21,33 +21,33 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
      - slow_cold
      - fast_hot
    * - Filter I/Q phase error (deg)
-     - 0.34
-     - 0.24
-     - 1.29
+     - 0.32
+     - 0.26
+     - 1.26
    * - Filter I/Q gain error (dB)
      - 0.08
      - 0.01
-     - 0.24
+     - 0.23
    * - Buffer gain (dB)
-     - -10.1
-     - -10.9
-     - -9.1
+     - -10.0
+     - -10.8
+     - -9.0
    * - Filter gain, two stages loaded (dB)
-     - 2.3
-     - 2.9
-     - 1.6
+     - 2.1
+     - 2.6
+     - 1.4
    * - Vector cells into the summing load (dB)
-     - 15.5
-     - 15.5
-     - 15.4
-   * - Output stage into the combiner pair (dB)
-     - 6.7
-     - 6.7
-     - 6.6
-   * - Chain (dB)
-     - 14.4
+     - 14.2
      - 14.1
-     - 14.4
+     - 14.1
+   * - Output stage into the combiner pair (dB)
+     - 6.5
+     - 6.6
+     - 6.4
+   * - Chain (dB)
+     - 12.8
+     - 12.4
+     - 12.8
    * - Swing at the buffer output (mV)
      - 15
      - 14
@@ -55,49 +55,63 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
    * - Swing at the filter I output (mV)
      - 20
      - 19
-     - 21
+     - 20
    * - Swing at the summing node (mV)
-     - 120
-     - 115
-     - 121
-   * - Noise resistance, buffer (ohm)
-     - 1101
-     - 1387
-     - 900
-   * - Noise resistance, filter (ohm)
-     - 128
+     - 101
+     - 96
      - 102
-     - 170
+   * - Noise resistance, buffer (ohm)
+     - 1089
+     - 1365
+     - 892
+   * - Noise resistance, filter (ohm)
+     - 129
+     - 104
+     - 169
    * - Noise resistance, vector cells (ohm)
-     - 229
-     - 269
-     - 192
+     - 238
+     - 277
+     - 203
    * - Noise resistance, output stage (ohm)
-     - 361
-     - 392
-     - 335
+     - 376
+     - 409
+     - 349
    * - Noise resistance, whole chain with the source (ohm)
-     - 3925
-     - 4546
-     - 3518
+     - 4027
+     - 4660
+     - 3617
 
-Each filter capacitor is 20 by 20 um (600 fF): gm_eff from an operating point of one npn13G2 (Nx = 4,
-0.3 mA, tt) is 10.1 mS, which puts the pole at 2.49 GHz with 645 fF, less about 20 fF of collector and wiring
-capacitance on each node. This bench then shows the I/Q phase error within 0.34 degrees over the band at tt. The buffer loses about 10 dB into the filter's input capacitance, 4 dB more than planned, which keeps every
+Each filter capacitor is four 10 by 10 um units (600 fF in all): gm_eff from an operating point of one npn13G2
+(Nx = 4, 0.3 mA, tt) is 10.1 mS, which puts the pole at 2.49 GHz with 645 fF, less about 20 fF of collector and
+wiring capacitance on each node. This bench then shows the I/Q phase error within 0.32 degrees over the band at
+tt. The buffer loses about 10 dB into the filter's input capacitance, 4 dB more than planned, which keeps every
 undegenerated pair near 20 mV peak at -25 dBm but makes the buffer the main noise source. The filter is
-centred at tt; at fast_hot the smaller capacitors (bcs) move its pole up and its I/Q phase error reaches
-1.3 degrees at 2.3 GHz, inside the 1.6 degree budget.
+centred at tt. At fast_hot the smaller capacitors (bcs) move its pole up, and its I/Q phase error reaches
+1.26 degrees at 2.3 GHz, inside the 1.6 degree budget, while its gain error of 0.23 dB is above the 0.2 dB
+budget before any mismatch.
+
+The vector cells and the output stage are AC coupled, with the vector cells' bias port on the filter's CM2. The
+coupling costs 1.3 dB in the vector cells and 0.2 dB in the output stage, so the chain is 1.6 dB below the
+DC-coupled first cut (14.4 dB at tt). The summing swing falls with it, and the vector cells' noise resistance
+rises by about 10 ohm.
 
 Vector cell and DAC (``vector_dac``, ``vector_gm``, ``level_shift_switch``)
 ---------------------------------------------------------------------------
 
 Every one of the 64 sign and magnitude codes is an operating point of a vector cell on its current DAC with
-summing loads. At tt the unit is 49.3 uA, the tail sum varies by 0.006 % over the codes, and the worst weight
-error is 0.003 units. With the tails forced to 1.05 V at slow_cold the sources keep 0.18 V of margin to
-saturation and the cascodes 0.18 V, and an on switch drops at most 51 mV. At fast_hot, where the tails sit at
-1.41 V, the cascodes keep 0.17 V; forced down to 1.05 V there they would leave saturation, which the chain
-never asks of them. The vector cell's short-circuit Gm is 0.94, 7.3, 14.0 and 25.6 mS at 1, 8, 16 and
-31 units (``vector_gm``, tt), 12 % below linear at full scale, with a phase of -0.5 degrees.
+summing loads. The DAC takes its gate lines from the bias block on the bench PTAT reference, and a second array
+at code 0 loads the same lines, as the Q array does in the macro. At tt the unit is 50.3 uA, the tail sum
+varies by 0.007 % over the codes, and the worst weight error is 0.003 units. With the tails forced to 1.05 V at
+slow_cold the sources keep 0.17 V of margin to saturation and the cascodes 0.19 V, and an on switch drops at
+most 47 mV. At tt the same test leaves the cascodes only 0.06 V, because CAS_GATE sits 60 mV higher than at
+slow_cold, and the tails sit at 1.26 V there anyway. At fast_hot, where the tails sit at 1.44 V, the cascodes
+keep 0.17 V. Forced down to 1.05 V there they would leave saturation, which the chain never asks of them. The
+gate lines' time constants, seen from a current injected into each line, are 10.7 to 11.0 ns (DAC_GATE) and
+10.9 to 11.5 ns (CAS_GATE).
+
+The vector cell's short-circuit Gm, from its input ports ahead of the coupling, is 0.90, 6.99, 13.5 and 24.5 mS
+at 1, 8, 16 and 31 units (``vector_gm``, tt), 12.4 % below linear at full scale, with a phase of -0.07 degrees.
+The coupling network takes about 4 % of the Gm and leads its phase by about 0.4 degrees.
 
 The level shifter drives the sign switches, its heaviest load, and flips both ways at every corner from 100 ps
 edges through 50 ohm in 0.6 to 2.1 ns. The tail difference settles to 1 % within 2.3 ns of the input edge
@@ -121,23 +135,163 @@ Bias (``bias_dc``, ``bias_pd``, ``bias_wake``)
      - 1.56
      - 1.53
      - 1.58
-   * - DAC reference current (uA)
-     - 51.2
-     - 42.8
-     - 61.6
+   * - DAC unit current, full scale over 31 (uA)
+     - 50.3
+     - 41.8
+     - 60.6
    * - Bias block's own VDDA current (uA)
      - 530
-     - 443
+     - 442
      - 637
    * - Settling to 1 % after PD falls, tail unit (ns)
      - 33
      - 36
      - 31
    * - Settling to 1 % after PD falls, VB_RF (ns)
-     - 66
-     - 80
+     - 67
+     - 81
      - 54
+   * - Settling to 1 % after PD falls, DAC full scale (ns)
+     - 82
+     - 83
+     - 81
+   * - Settling to 1 % after PD falls, CAS_GATE (ns)
+     - 95
+     - 105
+     - 92
 
-With PD high the bias block and its loads draw 2 nA at fast_hot. The time constants along each bias path add
-up to 17 ns or less, against the 30 ns budget. The DAC reference currents run 1.4 to 3.3 % high because the
-PMOS mirror outputs sit at a higher drain voltage than their diode, which scales both DACs alike.
+The bench loads the bias block with every tail unit of the chain, the buffer's bases and both DAC arrays, whose
+tails meet in one meter each at 1.2 V. The DAC figures are therefore each array's full scale, which shares one
+reference diode pair in the bias block. With PD high the bias block and its loads draw 17 nA at fast_hot, most
+of it the two arrays' leakage. The time constants from IREF are 4.6 to 4.7 ns to a tail unit, 12.7 to 16.1 ns to
+VB_RF, 16.5 to 17.1 ns to the DAC full scale and 19.9 to 21.7 ns to CAS_GATE, against the 30 ns budget.
+
+The DAC full scale takes 81 to 83 ns to settle to 1 % after PD falls, and CAS_GATE 92 to 105 ns. The one
+reference pair now charges the gate capacitance of both arrays, which the earlier bench, with a bench diode on
+each reference pin, did not load at all. The DAC unit currents lie within -0.7 and +1.6 % of half the IREF
+current, and both arrays move together.
+
+Offsets (``offsets``)
+----------------------
+
+The offsets bench is the macro at state 0 on the states bench's fixture, with ten fixed-seed mismatch samples
+a corner (``make offsets``, which runs ``signoff sim signoff/phaseshifter.toml offsets --corner
+tt,slow_cold,fast_hot --samples 10``). Its copy of phaseshifter_core differs from the macro only by 0 V meters in
+the four DAC tail lines and in the vector cells' collector lines, and a test holds the copy to the macro. The
+table gives the worst magnitude over the ten samples and, in parentheses, the median magnitude. Offsets are
+differential DC voltages. The second stage's gm imbalance is estimated from the current split that its load
+drops show, without the emitter resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Buffer outputs (mV)
+     -
+     - 4.7 (1.7)
+     - 4.2 (1.5)
+     - 5.4 (1.9)
+   * - First stage, I outputs (mV)
+     -
+     - 9.7 (3.4)
+     - 8.9 (3.3)
+     - 10.5 (3.6)
+   * - First stage, Q outputs (mV)
+     -
+     - 10.1 (4.5)
+     - 9.3 (4.2)
+     - 11.0 (4.8)
+   * - Second stage, I outputs (mV)
+     -
+     - 13.8 (5.7)
+     - 13.4 (5.8)
+     - 14.0 (5.8)
+   * - Second stage, Q outputs (mV)
+     -
+     - 15.9 (7.9)
+     - 15.5 (7.7)
+     - 16.0 (7.7)
+   * - Vector cell I, bases (mV)
+     -
+     - 0.36 (0.12)
+     - 0.37 (0.12)
+     - 0.31 (0.10)
+   * - Vector cell Q, bases (mV)
+     -
+     - 0.37 (0.13)
+     - 0.38 (0.14)
+     - 0.32 (0.12)
+   * - Output stage, bases (mV)
+     -
+     - 0.27 (0.09)
+     - 0.29 (0.10)
+     - 0.23 (0.08)
+   * - Summing node (mV)
+     -
+     - 23.8 (17.5)
+     - 21.4 (15.6)
+     - 26.5 (19.6)
+   * - Vector cell I, collector current imbalance (%)
+     -
+     - 4.0 (1.3)
+     - 3.9 (1.3)
+     - 4.2 (1.4)
+   * - Vector cell Q, collector current imbalance (%)
+     -
+     - 4.4 (1.4)
+     - 4.4 (1.4)
+     - 4.4 (1.4)
+   * - Second stage, I/Q gm imbalance (%)
+     - 4
+     - 2.2 (1.7)
+     - 2.6 (1.9)
+     - 1.9 (1.6)
+   * - I against Q DAC full scale (%)
+     - 0.5
+     - 0.33 (0.11)
+     - 0.38 (0.12)
+     - 0.27 (0.10)
+   * - Filter I/Q gain error at 2.3 GHz (dB)
+     - 0.2
+     - 0.23 (0.06)
+     - 0.18 (0.10)
+     - 0.37 (0.15)
+   * - Filter I/Q gain error at 2.45 GHz (dB)
+     - 0.2
+     - 0.19 (0.08)
+     - 0.17 (0.11)
+     - 0.28 (0.06)
+   * - Filter I/Q gain error at 2.7 GHz (dB)
+     - 0.2
+     - 0.16 (0.09)
+     - 0.18 (0.10)
+     - 0.19 (0.08)
+   * - Filter I/Q phase error at 2.3 GHz (deg)
+     - 1.6
+     - 0.31 (0.20)
+     - 0.45 (0.28)
+     - 1.23 (0.93)
+   * - Filter I/Q phase error at 2.45 GHz (deg)
+     - 1.6
+     - 0.45 (0.21)
+     - 0.39 (0.24)
+     - 0.70 (0.39)
+   * - Filter I/Q phase error at 2.7 GHz (deg)
+     - 1.6
+     - 0.44 (0.28)
+     - 0.26 (0.09)
+     - 0.41 (0.14)
+
+The DC-coupled offsets grow along the filter to 16 mV at the second stage's outputs, and the coupling stops
+them there. The vector bases and the output bases sit within 0.4 mV, which is the base current mismatch through
+the 5 kohm bias resistors. The vector pairs' own offsets show in their collector currents. At state 0 the I
+cell's pair A carries all 31 units, and its worst imbalance at tt (4.0 %) is an offset of about 2.3 mV. The summing
+node's DC offset reaches 26 mV, which the output stage's coupling keeps away from its pair.
+
+The second stage's I/Q gm imbalance stays within 2.6 % and the I/Q full-scale ratio within 0.38 %, both inside
+their budgets. The filter's I/Q gain error misses its 0.2 dB budget at fast_hot (0.37 dB at 2.3 GHz, 0.23 dB
+without mismatch in ``rf_chain``) and in one sample at tt (0.23 dB). The phase error stays within 1.23 degrees.

@@ -57,6 +57,9 @@ make check    # pytest, then signoff run on every configuration in signoff/, the
 ```
 
 `make blocks` runs the block benches (`benches/blocks/`) at the three corners. They are not judged by any row.
+`make offsets` runs the offsets bench over ten fixed-seed mismatch samples at the three corners, and
+`make crossings` runs each block's shortest bench at the four crossings of `benches/crossings.toml`
+(`doc/crossings.rst`). Neither is part of CI. Both run at most `JOBS` simulations at a time (default 2).
 
 ## Tools
 
@@ -74,7 +77,7 @@ The project needs:
 | `circuit/` | one subcircuit a file: the leaf cells rf_buffer, ppf, vector_cell, dac_array, level_shift, output_stage and bias, and the parents current_dac and phaseshifter_core |
 | `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression), bench cells (PTAT reference, combiner pair) and block benches |
 | `phaseshifter/` | the code table, the RMS error extraction, the phasor measurements and the post scripts that the benches call |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | the configuration, its bench and cell lists (also included by `benches/crossings.toml`), the copy of the locked limits, and the pending list |
 | `doc/` | the design review table and the notes on design failures |
 | `tests/` | pytest cases of the measurement code |
 
