@@ -95,6 +95,9 @@ coupling costs 1.3 dB in the vector cells and 0.2 dB in the output stage, so the
 DC-coupled first cut (14.4 dB at tt). The summing swing falls with it, and the vector cells' noise resistance
 rises by about 10 ohm.
 
+The buffer's transistors carry the largest collector-emitter voltage of the chain, 1.41 to 1.46 V over the three
+corners, against the model's vce_max of 1.6 V. Every other stage stays below 0.86 V.
+
 Vector cell and DAC (``vector_dac``, ``vector_gm``, ``level_shift_switch``)
 ---------------------------------------------------------------------------
 

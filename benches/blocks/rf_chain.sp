@@ -47,6 +47,14 @@ let vector_emitter_v = v(tail_ia)
 let summing_v = v(sum_p)
 let output_cm_v = v(out_p)
 print buffer_emitter_v ppf_collector_v vector_emitter_v summing_v output_cm_v
+
+* COLLECTOR-EMITTER VOLTAGE OF EACH STAGE, AGAINST THE MODEL'S 1.6 V
+let buffer_vce_v = v(buf_n) - v(xbuffer.ep)
+let stage1_vce_v = v(xppf.i1n) - v(xppf.t1i)
+let stage2_vce_v = v(i_n) - v(xppf.t2i)
+let vector_vce_v = v(sum_n) - v(tail_ia)
+let output_vce_v = v(out_n) - v(xoutput.ep)
+print buffer_vce_v stage1_vce_v stage2_vce_v vector_vce_v output_vce_v
 ac lin 41 2.3g 2.7g
 let vin = v(rfin_p)-v(rfin_n)
 let vbuf = v(buf_p)-v(buf_n)
