@@ -9,7 +9,7 @@ Signal chain (``rf_chain``)
 ---------------------------
 
 The buffer, the two-stage polyphase filter, both vector cells and the output stage, with bench tail currents for
-the vector cells at state 8 (26.5 and 4.5 units on each cell) and a PTAT bench bias in place of the bias block.
+the vector cells at state 8 (26.5 and 4.5 units on each cell) and the bias block on the bench PTAT reference.
 Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings are peak differential at
 -25 dBm available from the 100 ohm source; noise resistances are each stage's own noise referred to its input.
 
@@ -22,8 +22,8 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
      - fast_hot
    * - Filter I/Q phase error (deg)
      - 0.32
-     - 0.26
-     - 1.26
+     - 0.27
+     - 1.25
    * - Filter I/Q gain error (dB)
      - 0.08
      - 0.01
@@ -49,7 +49,7 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
      - 12.4
      - 12.8
    * - Swing at the buffer output (mV)
-     - 15
+     - 16
      - 14
      - 17
    * - Swing at the filter I output (mV)
@@ -59,11 +59,11 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
    * - Swing at the summing node (mV)
      - 101
      - 96
-     - 102
+     - 103
    * - Noise resistance, buffer (ohm)
-     - 1089
-     - 1365
-     - 892
+     - 1084
+     - 1360
+     - 887
    * - Noise resistance, filter (ohm)
      - 129
      - 104
@@ -77,9 +77,9 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
      - 409
      - 349
    * - Noise resistance, whole chain with the source (ohm)
-     - 4027
-     - 4660
-     - 3617
+     - 4007
+     - 4644
+     - 3595
 
 Each filter capacitor is four 10 by 10 um units (600 fF in all): gm_eff from an operating point of one npn13G2
 (Nx = 4, 0.3 mA, tt) is 10.1 mS, which puts the pole at 2.49 GHz with 645 fF, less about 20 fF of collector and
@@ -87,7 +87,7 @@ wiring capacitance on each node. This bench then shows the I/Q phase error withi
 tt. The buffer loses about 10 dB into the filter's input capacitance, 4 dB more than planned, which keeps every
 undegenerated pair near 20 mV peak at -25 dBm but makes the buffer the main noise source. The filter is
 centred at tt. At fast_hot the smaller capacitors (bcs) move its pole up, and its I/Q phase error reaches
-1.26 degrees at 2.3 GHz, inside the 1.6 degree budget, while its gain error of 0.23 dB is above the 0.2 dB
+1.25 degrees at 2.3 GHz, inside the 1.6 degree budget, while its gain error of 0.23 dB is above the 0.2 dB
 budget before any mismatch.
 
 The vector cells and the output stage are AC coupled, with the vector cells' bias port on the filter's CM2. The
@@ -95,7 +95,7 @@ coupling costs 1.3 dB in the vector cells and 0.2 dB in the output stage, so the
 DC-coupled first cut (14.4 dB at tt). The summing swing falls with it, and the vector cells' noise resistance
 rises by about 10 ohm.
 
-The buffer's transistors carry the largest collector-emitter voltage of the chain, 1.41 to 1.46 V over the three
+The buffer's transistors carry the largest collector-emitter voltage of the chain, 1.33 to 1.36 V over the three
 corners, against the model's vce_max of 1.6 V. Every other stage stays below 0.86 V.
 
 Vector cell and DAC (``vector_dac``, ``vector_gm``, ``level_shift_switch``)
