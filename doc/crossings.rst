@@ -1,0 +1,227 @@
+Crossings
+=========
+
+The locked corners pair the slow process with cold and the low supply, and the fast process with hot and the
+high supply. The specification's ranges also allow the other pairings, so we run each block's shortest bench
+once at four crossings before the corners count as closed. The crossings are held in ``benches/crossings.toml``,
+outside ``signoff/`` so that CI does not run them. That configuration includes the project's bench and cell
+lists but not the locked limits, whose corners would add up with these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - HBT
+     - Resistors and capacitors
+     - Temperature
+     - VDDA
+     - VDDL
+   * - slow_cold_high_supply
+     - ss
+     - wcs
+     - wcs
+     - -20 C
+     - 2.625 V
+     - 1.26 V
+   * - fast_hot_low_supply
+     - ff
+     - bcs
+     - bcs
+     - 85 C
+     - 2.375 V
+     - 1.14 V
+   * - slow_devices_fast_passives
+     - ss
+     - wcs
+     - bcs
+     - -20 C
+     - 2.375 V
+     - 1.14 V
+   * - fast_devices_slow_passives
+     - ff
+     - bcs
+     - wcs
+     - 85 C
+     - 2.625 V
+     - 1.26 V
+
+How it was run
+--------------
+
+``make crossings`` runs::
+
+    signoff sim benches/crossings.toml rf_chain vector_dac level_shift_switch bias_dc bias_pd bias_wake powerdown states
+        --corner slow_cold_high_supply,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
+        --samples 0 -j 2
+
+Every figure below comes from that run, on the schematic with estimated wire loads and no mismatch. The benches
+cover the buffer, filter, vector cells and output stage (``rf_chain``), the DAC with its vector cell
+(``vector_dac``), the level shifter (``level_shift_switch``), the bias block (``bias_dc``, ``bias_pd``,
+``bias_wake``) and the macro's own shortest rows (``states`` without mismatch, ``powerdown``). The run took
+7 minutes on two cores. Mismatch, the switching, wake-up, noise and compression benches were not run at the
+crossings.
+
+Results
+-------
+
+The limit column gives the specification's row where one exists, and otherwise the budget or the model limit
+that the figure is held to in the architecture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_high_supply
+     - fast_hot_low_supply
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - RMS phase error, 64 states (deg)
+     - 2.5
+     - 0.43
+     - 0.92
+     - 0.79
+     - 0.42
+   * - RMS amplitude error, 64 states (dB)
+     - 0.5
+     - 0.069
+     - 0.117
+     - 0.105
+     - 0.067
+   * - Mean gain at 2.45 GHz (dB)
+     - 6 min
+     - 12.6
+     - 12.8
+     - 10.9
+     - 14.5
+   * - Active power, worst state (mW)
+     - 30 (tt)
+     - 19.8
+     - 25.1
+     - 17.7
+     - 28.1
+   * - VDDA plus IREF current with PD high (uA)
+     - 5 (fast_hot)
+     - 2.12
+     - 1.61
+     - 2.20
+     - 1.54
+   * - Filter I/Q phase error, worst in band (deg)
+     - 1.6
+     - 0.22
+     - 1.16
+     - 0.93
+     - 0.14
+   * - Filter I/Q gain error, worst in band (dB)
+     - 0.2
+     - 0.01
+     - 0.21
+     - 0.18
+     - 0.02
+   * - Chain gain, state 8 (dB)
+     -
+     - 12.5
+     - 12.7
+     - 10.9
+     - 14.3
+   * - Buffer collector-emitter voltage (V)
+     - 1.5 (model 1.6)
+     - 1.57
+     - 1.13
+     - 1.51
+     - 1.09
+   * - Output common mode (V)
+     - 1.5 to VDDA - 0.3
+     - 2.18
+     - 1.85
+     - 2.01
+     - 1.98
+   * - DAC unit current (uA)
+     -
+     - 42.5
+     - 59.8
+     - 41.8
+     - 60.6
+   * - DAC worst weight error (units)
+     -
+     - 0.002
+     - 0.012
+     - 0.002
+     - 0.004
+   * - DAC tails at the vector emitters' level (V)
+     -
+     - 1.33
+     - 1.19
+     - 1.08
+     - 1.44
+   * - DAC cascode margin to saturation there (V)
+     - 0
+     - 0.45
+     - -0.05
+     - 0.22
+     - 0.17
+   * - DAC source margin to saturation there (V)
+     - 0
+     - 0.18
+     - 0.23
+     - 0.17
+     - 0.25
+   * - Level shifter, slowest output edge (ns)
+     -
+     - 1.74
+     - 2.05
+     - 2.02
+     - 1.80
+   * - Tail difference settled to 1 % after a sign edge (ns)
+     -
+     - 2.1
+     - 2.1
+     - 2.3
+     - 2.0
+   * - Time constants from IREF to the DAC full scale (ns)
+     - 30
+     - 16.4
+     - 17.2
+     - 16.4
+     - 17.3
+   * - Time constants from IREF to CAS_GATE (ns)
+     - 30
+     - 19.7
+     - 22.6
+     - 19.2
+     - 22.6
+   * - DAC full scale settled to 1 % after PD falls (ns)
+     -
+     - 83
+     - 82
+     - 84
+     - 81
+   * - Bias block and loads with PD high (nA)
+     -
+     - 7
+     - 17
+     - 6
+     - 17
+
+Findings
+--------
+
+No block stops working at the crossings, and every row that the ``states`` and ``powerdown`` benches carry is
+met at all four. Three figures leave their budget or come close to a limit.
+
+- The buffer's collector-emitter voltage reaches 1.57 V at slow_cold_high_supply and 1.51 V at
+  slow_devices_fast_passives, above the 1.5 V that the architecture allows and 35 mV under the model's
+  vce_max of 1.6 V. The buffer's collectors sit a fixed drop below VDDA, while its emitters follow VB_RF, which
+  does not follow VDDA. At the locked corners it stays at 1.33 to 1.36 V.
+- At fast_hot_low_supply the DAC cascodes leave saturation by 50 mV at the chain's own tail level (1.19 V),
+  because CAS_GATE rises to 1.76 V when hot while the low supply pulls the vector emitters down. The cost is
+  small here (a worst weight error of 0.012 units, against 0.002 at the slow crossings), and the states rows
+  are met.
+- The filter's I/Q gain error is 0.21 dB at fast_hot_low_supply, just above its 0.2 dB budget, as at the locked
+  fast_hot corner (0.23 dB). Its phase error stays within 1.16 degrees.
+
+Slow devices with fast passives give the lowest gain of the four (10.9 dB against the row's 6 dB), because the
+low-value load resistors and the slow HBT's larger emitter resistance both cut each stage's gm R.
+
+The two headroom findings are listed in ``signoff/pending``. No circuit was changed for this note.
