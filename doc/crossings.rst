@@ -59,7 +59,7 @@ Every figure below comes from that run, on the schematic with estimated wire loa
 cover the buffer, filter, vector cells and output stage (``rf_chain``), the DAC with its vector cell
 (``vector_dac``), the level shifter (``level_shift_switch``), the bias block (``bias_dc``, ``bias_pd``,
 ``bias_wake``) and the macro's own shortest rows (``states`` without mismatch, ``powerdown``). The run took
-7 minutes on two cores. Mismatch, the switching, wake-up, noise and compression benches were not run at the
+about 7 minutes on two cores. Mismatch, the switching, wake-up, noise and compression benches were not run at the
 crossings.
 
 Results

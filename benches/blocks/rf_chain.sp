@@ -57,6 +57,7 @@ let stage2_vce_v = v(i_n) - v(xppf.t2i)
 let vector_vce_v = v(sum_n) - v(tail_ia)
 let output_vce_v = v(out_n) - v(xoutput.ep)
 print buffer_vce_v stage1_vce_v stage2_vce_v vector_vce_v output_vce_v
+
 ac lin 41 2.3g 2.7g
 let vin = v(rfin_p)-v(rfin_n)
 let vbuf = v(buf_p)-v(buf_n)
