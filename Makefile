@@ -5,13 +5,15 @@ CORNERS := tt slow_cold fast_hot
 JOBS ?= 2
 BLOCK_BENCHES := rf_chain vector_dac vector_gm level_shift_switch dac_mismatch bias_dc bias_pd bias_wake
 GENERATED := benches/states_codes.inc benches/switching_sources.inc benches/switching_codes.inc
+KLAYOUT ?= klayout
+KLAYOUT_TECH := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all states generated test signoff check pending blocks offsets crossings clean
+.PHONY: all states generated layout picture test signoff check pending blocks offsets crossings clean
 
 all: states
 
 # 64 states at tt, no mismatch
-states: generated
+states: generated layout
 	$(SIGNOFF) sim $(CONFIG) states --corner tt --samples 0
 
 generated: $(GENERATED)
@@ -25,11 +27,18 @@ benches/switching_sources.inc: phaseshifter/decks.py phaseshifter/codes.py
 benches/switching_codes.inc: phaseshifter/decks.py phaseshifter/codes.py
 	$(PYTHON) -m phaseshifter.decks switching $@
 
+# drawn filter, rebuilt every time because a fault build patches its script
+layout:
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/ppf.py
+
+picture: layout
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits and bench lists are included, not run
-signoff: generated
+signoff: generated layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '\.benches\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -43,20 +52,20 @@ pending:
 check: test signoff
 
 # block benches at every corner, outside CI
-blocks: generated
+blocks: generated layout
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
 
 # offsets over 10 fixed-seed mismatch samples a corner, outside CI
-offsets:
+offsets: layout
 	$(SIGNOFF) sim $(CONFIG) offsets --corner tt,slow_cold,fast_hot --samples 10 -j $(JOBS)
 
 # shortest bench of each block at the crossings of benches/crossings.toml, outside CI
 CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
 CROSSING_BENCHES := rf_chain vector_dac level_shift_switch bias_dc bias_pd bias_wake powerdown states
 
-crossings: generated
+crossings: generated layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 clean:
