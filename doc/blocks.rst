@@ -1,9 +1,11 @@
 Block results
 =============
 
-Each block bench loads its block with the next stage and runs on the schematic, with estimated wire loads and no
-mismatch. The figures below come from ``signoff sim signoff/phaseshifter.toml BENCH --corner CORNER`` (or
-``make blocks``), run on the tree that this note was written with.
+Each block bench loads its block with the next stage and runs without mismatch. The polyphase filter is drawn,
+so every bench that holds it (``rf_chain`` and ``offsets`` here) simulates its extracted layout (C only), and
+every other block is simulated from its schematic with estimated wire loads. The figures below come from
+``make blocks``, which runs ``signoff sim signoff/phaseshifter.toml BENCH --corner CORNER`` for each bench and
+corner, on the tree that this note was written with.
 
 Signal chain (``rf_chain``)
 ---------------------------
@@ -21,79 +23,75 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
      - slow_cold
      - fast_hot
    * - Filter I/Q phase error (deg)
-     - 0.32
-     - 0.27
-     - 1.25
+     - 0.12
+     - 0.54
+     - 0.77
    * - Filter I/Q gain error (dB)
-     - 0.08
-     - 0.01
-     - 0.23
+     - 0.03
+     - 0.02
+     - 0.14
    * - Buffer gain (dB)
-     - -10.0
-     - -10.8
-     - -9.0
+     - -10.5
+     - -11.2
+     - -9.6
    * - Filter gain, two stages loaded (dB)
-     - 2.1
-     - 2.6
-     - 1.4
+     - 1.9
+     - 2.4
+     - 1.3
    * - Vector cells into the summing load (dB)
      - 14.2
-     - 14.1
+     - 14.0
      - 14.1
    * - Output stage into the combiner pair (dB)
      - 6.5
      - 6.6
      - 6.4
    * - Chain (dB)
-     - 12.8
-     - 12.4
-     - 12.8
+     - 12.1
+     - 11.8
+     - 12.1
    * - Swing at the buffer output (mV)
+     - 15
+     - 13
      - 16
-     - 14
-     - 17
    * - Swing at the filter I output (mV)
-     - 20
+     - 18
+     - 18
      - 19
-     - 20
    * - Swing at the summing node (mV)
-     - 101
-     - 96
-     - 103
+     - 93
+     - 89
+     - 95
    * - Noise resistance, buffer (ohm)
-     - 1084
-     - 1360
-     - 887
+     - 1110
+     - 1391
+     - 906
    * - Noise resistance, filter (ohm)
-     - 129
-     - 104
-     - 169
+     - 131
+     - 111
+     - 165
    * - Noise resistance, vector cells (ohm)
-     - 238
-     - 277
-     - 203
+     - 236
+     - 272
+     - 206
    * - Noise resistance, output stage (ohm)
      - 376
      - 409
      - 349
    * - Noise resistance, whole chain with the source (ohm)
-     - 4007
-     - 4644
-     - 3595
+     - 4472
+     - 5168
+     - 4024
 
-Each filter capacitor is four 10 by 10 um units (600 fF in all): gm_eff from an operating point of one npn13G2
-(Nx = 4, 0.3 mA, tt) is 10.1 mS, which puts the pole at 2.49 GHz with 645 fF, less about 20 fF of collector and
-wiring capacitance on each node. This bench then shows the I/Q phase error within 0.32 degrees over the band at
-tt. The buffer loses about 10 dB into the filter's input capacitance, 4 dB more than planned, which keeps every
-undegenerated pair near 20 mV peak at -25 dBm but makes the buffer the main noise source. The filter is
-centred at tt. At fast_hot the smaller capacitors (bcs) move its pole up, and its I/Q phase error reaches
-1.25 degrees at 2.3 GHz, inside the 1.6 degree budget, while its gain error of 0.23 dB is above the 0.2 dB
-budget before any mismatch.
+Each filter capacitor is four 10.25 by 10.25 um units (about 630 fF in all), sized on the extracted layout so
+that the filter is centred over the corners. The I/Q phase error over the band is 0.12 degrees at tt and
+0.77 degrees at fast_hot, where the smaller capacitors (bcs) move the pole up, and the gain error stays within
+0.14 dB. The buffer loses 10 to 11 dB into the filter's input capacitance, about 4 dB more than planned, which
+keeps every undegenerated pair near 20 mV peak at -25 dBm but makes the buffer the main noise source.
 
 The vector cells and the output stage are AC coupled, with the vector cells' bias port on the filter's CM2. The
-coupling costs 1.3 dB in the vector cells and 0.2 dB in the output stage, so the chain is 1.6 dB below the
-DC-coupled first cut (14.4 dB at tt). The summing swing falls with it, and the vector cells' noise resistance
-rises by about 10 ohm.
+coupling costs 1.3 dB in the vector cells and 0.2 dB in the output stage. With the extracted filter the chain
+is 12.1 dB at tt, 2.3 dB below the DC-coupled schematic of the first cut (14.4 dB).
 
 The buffer's transistors carry the largest collector-emitter voltage of the chain, 1.33 to 1.36 V over the three
 corners, against the model's vce_max of 1.6 V. Every other stage stays below 0.86 V.
@@ -200,101 +198,102 @@ drops show, without the emitter resistance.
      - 5.4 (1.9)
    * - First stage, I outputs (mV)
      -
-     - 9.7 (3.4)
-     - 8.9 (3.3)
-     - 10.5 (3.6)
+     - 5.5 (1.8)
+     - 5.2 (1.8)
+     - 5.9 (1.9)
    * - First stage, Q outputs (mV)
      -
-     - 10.1 (4.5)
-     - 9.3 (4.2)
-     - 11.0 (4.8)
+     - 8.5 (3.4)
+     - 7.8 (3.1)
+     - 9.1 (3.7)
    * - Second stage, I outputs (mV)
      -
-     - 13.8 (5.7)
-     - 13.4 (5.8)
-     - 14.0 (5.8)
+     - 10.2 (4.1)
+     - 10.0 (4.2)
+     - 10.3 (4.1)
    * - Second stage, Q outputs (mV)
      -
-     - 15.9 (7.9)
-     - 15.5 (7.7)
-     - 16.0 (7.7)
+     - 10.7 (6.2)
+     - 10.5 (5.9)
+     - 10.9 (6.4)
    * - Vector cell I, bases (mV)
      -
-     - 0.36 (0.12)
-     - 0.37 (0.12)
-     - 0.31 (0.10)
+     - 0.39 (0.15)
+     - 0.41 (0.15)
+     - 0.34 (0.13)
    * - Vector cell Q, bases (mV)
      -
-     - 0.37 (0.13)
-     - 0.38 (0.14)
-     - 0.32 (0.12)
+     - 0.29 (0.08)
+     - 0.30 (0.08)
+     - 0.25 (0.07)
    * - Output stage, bases (mV)
      -
-     - 0.27 (0.09)
-     - 0.29 (0.10)
-     - 0.23 (0.08)
+     - 0.41 (0.16)
+     - 0.45 (0.18)
+     - 0.35 (0.14)
    * - Summing node (mV)
      -
-     - 23.8 (17.5)
-     - 21.4 (15.6)
-     - 26.5 (19.6)
+     - 39.0 (10.9)
+     - 35.1 (9.7)
+     - 43.3 (12.2)
    * - Vector cell I, collector current imbalance (%)
      -
-     - 4.0 (1.3)
-     - 3.9 (1.3)
-     - 4.2 (1.4)
+     - 3.9 (1.2)
+     - 3.8 (1.2)
+     - 4.1 (1.3)
    * - Vector cell Q, collector current imbalance (%)
      -
-     - 4.4 (1.4)
-     - 4.4 (1.4)
-     - 4.4 (1.4)
+     - 6.9 (1.0)
+     - 6.9 (1.0)
+     - 6.9 (1.0)
    * - Second stage, I/Q gm imbalance (%)
      - 4
-     - 2.2 (1.7)
-     - 2.6 (1.9)
-     - 1.9 (1.6)
+     - 2.0 (0.7)
+     - 2.2 (0.8)
+     - 1.8 (0.5)
    * - I against Q DAC full scale (%)
      - 0.5
-     - 0.33 (0.11)
-     - 0.38 (0.12)
-     - 0.27 (0.10)
+     - 0.29 (0.08)
+     - 0.34 (0.08)
+     - 0.23 (0.08)
    * - Filter I/Q gain error at 2.3 GHz (dB)
      - 0.2
-     - 0.23 (0.06)
-     - 0.18 (0.10)
-     - 0.37 (0.15)
+     - 0.12 (0.03)
+     - 0.17 (0.02)
+     - 0.16 (0.12)
    * - Filter I/Q gain error at 2.45 GHz (dB)
      - 0.2
-     - 0.19 (0.08)
-     - 0.17 (0.11)
-     - 0.28 (0.06)
+     - 0.14 (0.02)
+     - 0.17 (0.03)
+     - 0.10 (0.06)
    * - Filter I/Q gain error at 2.7 GHz (dB)
      - 0.2
-     - 0.16 (0.09)
-     - 0.18 (0.10)
-     - 0.19 (0.08)
+     - 0.15 (0.02)
+     - 0.14 (0.04)
+     - 0.11 (0.01)
    * - Filter I/Q phase error at 2.3 GHz (deg)
      - 1.6
-     - 0.31 (0.20)
-     - 0.45 (0.28)
-     - 1.23 (0.93)
+     - 0.54 (0.28)
+     - 0.65 (0.32)
+     - 1.10 (0.54)
    * - Filter I/Q phase error at 2.45 GHz (deg)
      - 1.6
-     - 0.45 (0.21)
-     - 0.39 (0.24)
-     - 0.70 (0.39)
+     - 0.63 (0.30)
+     - 0.59 (0.30)
+     - 0.73 (0.23)
    * - Filter I/Q phase error at 2.7 GHz (deg)
      - 1.6
-     - 0.44 (0.28)
-     - 0.26 (0.09)
-     - 0.41 (0.14)
+     - 0.57 (0.33)
+     - 1.05 (0.43)
+     - 0.61 (0.29)
 
-The DC-coupled offsets grow along the filter to 16 mV at the second stage's outputs, and the coupling stops
-them there. The vector bases and the output bases sit within 0.4 mV, which is the base current mismatch through
+The DC-coupled offsets grow along the filter to 11 mV at the second stage's outputs, and the coupling stops
+them there. The vector bases and the output bases sit within 0.45 mV, which is the base current mismatch through
 the 5 kohm bias resistors. The vector pairs' own offsets show in their collector currents. At state 0 the I
-cell's pair A carries all 31 units, and its worst imbalance at tt (4.0 %) is an offset of about 2.3 mV. The summing
-node's DC offset reaches 26 mV, which the output stage's coupling keeps away from its pair.
+cell's pair A carries all 31 units, and its worst imbalance at tt (3.9 %) is an offset of about 2.2 mV. The Q
+cell's figure is the difference of its two pairs, and one sample holds it at 6.9 % at every corner. The summing
+node's DC offset reaches 43 mV in that sample, which the output stage's coupling keeps away from its pair.
 
-The second stage's I/Q gm imbalance stays within 2.6 % and the I/Q full-scale ratio within 0.38 %, both inside
-their budgets. The filter's I/Q gain error misses its 0.2 dB budget at fast_hot (0.37 dB at 2.3 GHz, 0.23 dB
-without mismatch in ``rf_chain``) and in one sample at tt (0.23 dB). The phase error stays within 1.23 degrees.
+The second stage's I/Q gm imbalance stays within 2.2 % and the I/Q full-scale ratio within 0.34 %, both inside
+their budgets. The filter's I/Q gain error stays within 0.17 dB and its phase error within 1.10 degrees, inside
+the 0.2 dB and 1.6 degree budgets.

@@ -55,11 +55,12 @@ How it was run
         --corner slow_cold_high_supply,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
         --samples 0 -j 2
 
-Every figure below comes from that run, on the schematic with estimated wire loads and no mismatch. The benches
+Every figure below comes from that run, without mismatch. The polyphase filter is simulated from its extracted
+layout (C only) and every other block from its schematic with estimated wire loads. The benches
 cover the buffer, filter, vector cells and output stage (``rf_chain``), the DAC with its vector cell
 (``vector_dac``), the level shifter (``level_shift_switch``), the bias block (``bias_dc``, ``bias_pd``,
 ``bias_wake``) and the macro's own shortest rows (``states`` without mismatch, ``powerdown``). The run took
-about 7 minutes on two cores. Mismatch, the switching, wake-up, noise and compression benches were not run at the
+about 8 minutes on two cores. Mismatch, the switching, wake-up, noise and compression benches were not run at the
 crossings.
 
 Results
@@ -79,22 +80,22 @@ that the figure is held to in the architecture.
      - fast_devices_slow_passives
    * - RMS phase error, 64 states (deg)
      - 2.5
-     - 0.43
-     - 0.92
-     - 0.79
-     - 0.42
+     - 0.49
+     - 0.63
+     - 0.55
+     - 0.45
    * - RMS amplitude error, 64 states (dB)
      - 0.5
-     - 0.069
-     - 0.117
-     - 0.105
-     - 0.067
+     - 0.073
+     - 0.089
+     - 0.082
+     - 0.070
    * - Mean gain at 2.45 GHz (dB)
      - 6 min
-     - 12.6
-     - 12.8
-     - 10.9
-     - 14.5
+     - 12.0
+     - 12.1
+     - 10.1
+     - 13.8
    * - Active power, worst state (mW)
      - 30 (tt)
      - 19.8
@@ -109,22 +110,22 @@ that the figure is held to in the architecture.
      - 1.54
    * - Filter I/Q phase error, worst in band (deg)
      - 1.6
-     - 0.22
-     - 1.16
-     - 0.93
-     - 0.14
+     - 0.47
+     - 0.70
+     - 0.52
+     - 0.34
    * - Filter I/Q gain error, worst in band (dB)
      - 0.2
-     - 0.01
-     - 0.21
-     - 0.18
+     - 0.02
+     - 0.13
+     - 0.10
      - 0.02
    * - Chain gain, state 8 (dB)
      -
-     - 12.5
-     - 12.7
-     - 10.9
-     - 14.3
+     - 11.9
+     - 12.0
+     - 10.1
+     - 13.7
    * - Buffer collector-emitter voltage (V)
      - 1.5 (model 1.6)
      - 1.57
@@ -208,7 +209,7 @@ Findings
 --------
 
 No block stops working at the crossings, and every row that the ``states`` and ``powerdown`` benches carry is
-met at all four. Three figures leave their budget or come close to a limit.
+met at all four. Two headroom figures leave their budget or come close to a limit.
 
 - The buffer's collector-emitter voltage reaches 1.57 V at slow_cold_high_supply and 1.51 V at
   slow_devices_fast_passives, above the 1.5 V that the architecture allows and 35 mV under the model's
@@ -218,10 +219,9 @@ met at all four. Three figures leave their budget or come close to a limit.
   because CAS_GATE rises to 1.76 V when hot while the low supply pulls the vector emitters down. The cost is
   small here (a worst weight error of 0.012 units, against 0.002 at the slow crossings), and the states rows
   are met.
-- The filter's I/Q gain error is 0.21 dB at fast_hot_low_supply, just above its 0.2 dB budget, as at the locked
-  fast_hot corner (0.23 dB). Its phase error stays within 1.16 degrees.
 
-Slow devices with fast passives give the lowest gain of the four (10.9 dB against the row's 6 dB), because the
-low-value load resistors and the slow HBT's larger emitter resistance both cut each stage's gm R.
+The filter stays within its I/Q budgets at every crossing (0.70 degrees and 0.13 dB at worst). Slow devices
+with fast passives give the lowest gain of the four (10.1 dB against the row's 6 dB), because the low-value
+load resistors and the slow HBT's larger emitter resistance both cut each stage's gm R.
 
 The two headroom findings are listed in ``signoff/pending``. No circuit was changed for this note.
