@@ -1,4 +1,5 @@
 rf_chain: buffer, polyphase filter, vector cells and output stage with bench tail currents
+.include ../cells/reference.sp
 .include ../../circuit/rf_buffer.sp
 .include ../../circuit/ppf.sp
 .include ../../circuit/vector_cell.sp
@@ -7,12 +8,13 @@ rf_chain: buffer, polyphase filter, vector cells and output stage with bench tai
 .option method=gear reltol=1e-4
 Vdda vdda 0 {vdd}
 
-* BENCH BIAS, PTAT
-Btail vdda vgt i = 100u*(temper+273.15)/300.15
-XMD vgt vgt 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=21.2u pd=21.2u
-Bbase vdda vb_rf i = 50u*(temper+273.15)/300.15
-XQD vb_rf vb_rf vb_diode 0 npn13G2 Nx=1
-XRD vb_diode 0 0 rppd w=1u l=55u
+* BIAS BLOCK ON THE PTAT REFERENCE
+* The DAC gate lines are left to the bias block's own diodes.
+Vbench vbench 0 {vdd}
+Xref iref vbench 0 ptat_reference
+Vpd_h pd_h 0 0
+Vpd_hb pd_hb 0 {vdd}
+XBIAS iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda 0 bias
 
 * RF SOURCE, -25 DBM AVAILABLE, ONE DIFFERENTIAL SOURCE BETWEEN TWO 50 OHM HALVES
 .param amplitude = 50.3m
@@ -27,9 +29,9 @@ Rtemperature kelvin 0 1meg
 
 * CHAIN, VECTOR CELLS AT STATE 8 (I = Q = 22 UNITS)
 Xbuffer rfin_p rfin_n buf_p buf_n vb_rf vgt vdda 0 rf_buffer
-Xppf buf_p buf_n i_p i_n q_p q_n vgt vdda 0 ppf
-Xvector_i i_p i_n sum_p sum_n tail_ia tail_ib 0 vector_cell
-Xvector_q q_p q_n sum_p sum_n tail_qa tail_qb 0 vector_cell
+Xppf buf_p buf_n i_p i_n q_p q_n cm2 vgt vdda 0 ppf
+Xvector_i i_p i_n sum_p sum_n tail_ia tail_ib cm2 0 vector_cell
+Xvector_q q_p q_n sum_p sum_n tail_qa tail_qb cm2 0 vector_cell
 Bia tail_ia 0 i = 50u*26.5*(temper+273.15)/300.15
 Bib tail_ib 0 i = 50u*4.5*(temper+273.15)/300.15
 Bqa tail_qa 0 i = 50u*26.5*(temper+273.15)/300.15
@@ -47,6 +49,15 @@ let vector_emitter_v = v(tail_ia)
 let summing_v = v(sum_p)
 let output_cm_v = v(out_p)
 print buffer_emitter_v ppf_collector_v vector_emitter_v summing_v output_cm_v
+
+* COLLECTOR-EMITTER VOLTAGE OF EACH STAGE, AGAINST THE MODEL'S 1.6 V
+let buffer_vce_v = v(buf_n) - v(xbuffer.ep)
+let stage1_vce_v = v(xppf.i1n) - v(xppf.t1i)
+let stage2_vce_v = v(i_n) - v(xppf.t2i)
+let vector_vce_v = v(sum_n) - v(tail_ia)
+let output_vce_v = v(out_n) - v(xoutput.ep)
+print buffer_vce_v stage1_vce_v stage2_vce_v vector_vce_v output_vce_v
+
 ac lin 41 2.3g 2.7g
 let vin = v(rfin_p)-v(rfin_n)
 let vbuf = v(buf_p)-v(buf_n)
