@@ -20,7 +20,7 @@ XWCAS CAS_GATE VSS cparasitic c=100f
 
 * BUFFER BASE BIAS
 XMVB VB_RF PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=30 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 300 uA keeps the source impedance near 2.6 kohm
-XRVB VB_RF VBE VSS rppd w=1u l=9.3u $ 2.5 kohm, 0.75 V at 300 uA
+XRVB VB_RF VBE VSS rppd w=1u l=11u $ 2.9 kohm, 0.87 V at 300 uA, holds the buffer VCE under 1.5 V at slow and cold with the high supply
 XQVB VBE VBE VSS VSS npn13G2 Nx=2 $ current density of the buffer devices
 XCVB VB_RF VSS cap_cmim w=18u l=18u $ 0.5 pF, small against the buffer's coupling caps
 

@@ -211,10 +211,14 @@ Findings
 No block stops working at the crossings, and every row that the ``states`` and ``powerdown`` benches carry is
 met at all four. Two headroom figures leave their budget or come close to a limit.
 
-- The buffer's collector-emitter voltage reaches 1.57 V at slow_cold_high_supply and 1.51 V at
-  slow_devices_fast_passives, above the 1.5 V that the architecture allows and 35 mV under the model's
-  vce_max of 1.6 V. The buffer's collectors sit a fixed drop below VDDA, while its emitters follow VB_RF, which
-  does not follow VDDA. At the locked corners it stays at 1.33 to 1.36 V.
+- The buffer's collector-emitter voltage reached 1.57 V at slow_cold_high_supply and 1.51 V at
+  slow_devices_fast_passives in this run, above the 1.5 V that the architecture allows and 35 mV under the
+  model's vce_max of 1.6 V. The buffer's collectors sit a fixed drop below VDDA, while its emitters follow VB_RF,
+  which does not follow VDDA. We mended it by raising the base bias resistor in the bias block from 2.5 to
+  2.9 kohm, which lifts VB_RF by about 0.12 V. The rerun of ``rf_chain`` at the three crossings that matter
+  (``signoff sim benches/crossings.toml rf_chain --corner slow_cold_high_supply,slow_devices_fast_passives,
+  fast_hot_low_supply --samples 0``, schematic, filter extracted) gave 1.44, 1.41 and 0.99 V, and the chain
+  gain moved by less than 0.1 dB. The rest of this table predates that change.
 - At fast_hot_low_supply the DAC cascodes leave saturation by 50 mV at the chain's own tail level (1.19 V),
   because CAS_GATE rises to 1.76 V when hot while the low supply pulls the vector emitters down. The cost is
   small here (a worst weight error of 0.012 units, against 0.002 at the slow crossings), and the states rows
@@ -224,4 +228,5 @@ The filter stays within its I/Q budgets at every crossing (0.70 degrees and 0.13
 with fast passives give the lowest gain of the four (10.1 dB against the row's 6 dB), because the low-value
 load resistors and the slow HBT's larger emitter resistance both cut each stage's gm R.
 
-The two headroom findings are listed in ``signoff/pending``. No circuit was changed for this note.
+The DAC cascode finding stays listed in ``signoff/pending`` with its figure. The buffer finding is mended and
+its case is kept as a run of ``make crossings``.
