@@ -93,8 +93,12 @@ The vector cells and the output stage are AC coupled, with the vector cells' bia
 coupling costs 1.3 dB in the vector cells and 0.2 dB in the output stage. With the extracted filter the chain
 is 12.1 dB at tt, 2.3 dB below the DC-coupled schematic of the first cut (14.4 dB).
 
-The buffer's transistors carry the largest collector-emitter voltage of the chain, 1.33 to 1.36 V over the three
-corners, against the model's vce_max of 1.6 V. Every other stage stays below 0.86 V.
+The buffer's transistors carry the largest collector-emitter voltage of the chain. It was 1.33 to 1.36 V over the
+three corners in the run above, and reached 1.57 V at a crossing (``doc/crossings.rst``), so the base bias
+resistor in the bias block went from 2.5 to 2.9 kohm. A rerun of ``rf_chain`` after that change
+(``signoff sim signoff/phaseshifter.toml rf_chain --corner tt,slow_cold,fast_hot``, filter extracted) gave
+1.21 to 1.22 V, with the I/Q figures and the chain gain within 0.05 dB of the table. Every other stage stays
+below 0.86 V.
 
 Vector cell and DAC (``vector_dac``, ``vector_gm``, ``level_shift_switch``)
 ---------------------------------------------------------------------------
