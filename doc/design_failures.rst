@@ -69,5 +69,59 @@ then run unbalanced, with weights that depend on the offset rather than on the c
 The full run of ten samples at each corner (``make check``) then gave 1.3 to 30.9 degrees, with 12 of the 30
 samples outside the 2.5 degree row, and 0.13 to 9.8 dB, with 20 outside the 0.5 dB row.
 
-The fix is AC coupling ahead of the pairs that the offsets hurt (design review R11). It is not built yet, and
-the two rows that carry mismatch stand in ``signoff/pending``.
+The fix is AC coupling ahead of the vector cells and the output stage, with every buffer and filter transistor
+split into four Nx = 1 devices and every vector transistor into four Nx = 2 devices (design review R11 to R14).
+The offsets bench now shows at most 11 mV at the second filter stage, under 0.5 mV at every coupled base, and
+an I/Q gm imbalance of the second stage within 2.2 % (``make offsets``, ten samples a corner). The states bench
+figures with mismatch are in the README.
+
+Coupling loss larger than planned
+---------------------------------
+
+The review of the revision expected about 0.25 dB of loading from the coupling networks. The chain bench
+measured 1.3 dB in the vector cells and 0.2 dB in the output stage (``rf_chain``, schematic), because the 2 pF
+capacitor's bottom plate and the 5 kohm bias resistors load the filter's outputs, which sit at gm_eff R near
+1.5. The mean gain row keeps more than 5 dB of margin, so the loss was accepted.
+
+Extracted filter loads four times the estimate
+----------------------------------------------
+
+The first extraction of the drawn filter put 30 to 36 fF on each filter output and about 105 fF on each input,
+against the 8 to 10 fF estimates of the schematic. The inputs run as rings around the four quarters, which keeps
+every phase alike but makes them long. The mean gain fell by 0.5 dB and the filter's pole moved down, so the
+capacitor units went from 10 to 10.25 um, which centres the I/Q phase error over the corners (``quadrature``:
+0.12, 0.53 and 0.77 degrees at tt, slow_cold and fast_hot, extracted).
+
+Filter tails open through the substrate
+---------------------------------------
+
+The first layout failed LVS on every tail finger: the sources and the rows' substrate ties reached the VSS guard
+ring only through the substrate, which the kit's extraction does not count as a connection. The source bars now
+run on Metal1 to the guard ring.
+
+Input rings coupled to each other
+---------------------------------
+
+With the INP and INN rings side by side, extraction gave 45.6 fF between them. The CM1 ring now runs between the
+two, which cut the coupling to 20.6 fF with no change in the quadrature figures.
+
+Chain bench biased apart from the macro
+---------------------------------------
+
+The chain bench used its own PTAT diode for the buffer's base bias. At cold and the high supply it sat about
+80 mV below the bias block's VB_RF, and showed the buffer's VCE at 1.65 V where the macro has 1.57 V. The bench
+now takes its bias from the bias block.
+
+DAC reference settling measured without its load
+------------------------------------------------
+
+The first bias benches left the DAC arrays off the reference lines and showed 36 to 49 ns of settling after PD
+falls. With both arrays on the shared gate lines the DAC full scale takes 81 to 83 ns to settle to 1 %
+(``bias_wake``). The benches now load the lines with both arrays.
+
+Buffer VCE above 1.5 V at a crossing
+------------------------------------
+
+At slow and cold with the high supply the buffer's VCE reached 1.57 V, 35 mV under the model's vce_max, because
+its collectors follow VDDA and its emitters do not. The base bias resistor went from 2.5 to 2.9 kohm, which
+brings it to 1.44 V there (``doc/crossings.rst``).
