@@ -53,7 +53,9 @@ Run time of one bench on one core at tt (`signoff sim signoff/phaseshifter.toml 
 
 ```
 make          # the 64-state sweep at tt: RMS phase and amplitude error, mean gain and power
-make check    # pytest, then signoff run on every configuration in signoff/, then the open items
+make layout   # the drawn filter, build/layout/ppf.gds
+make picture  # doc/ppf_layout.png from that GDS
+make check    # pytest, then the layout and signoff run on every configuration in signoff/, then the open items
 ```
 
 `make blocks` runs the block benches (`benches/blocks/`) at the three corners. They are not judged by any row.
@@ -66,6 +68,8 @@ make check    # pytest, then signoff run on every configuration in signoff/, the
 The project needs:
 - `signoff`, the sign-off command installed on the design machine. It runs the benches over the corners and mismatch and holds each figure to the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout with its Python module, which draws the filter from the kit's PCells (`KLAYOUT_PATH` is set by the Makefile). signoff's own DRC and LVS use the kit's KLayout deck, Magic and Netgen.
+- `patch`, with which signoff plants the faults of `tests/faults/` in a copy of the tree.
 - Python 3 with numpy, and pytest for the tests.
 
 `.ci/run` installs the Python packages and runs `make check`. CI fails on `SIGNOFF FAIL` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
@@ -75,10 +79,11 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | `circuit/` | one subcircuit a file: the leaf cells rf_buffer, ppf, vector_cell, dac_array, level_shift, output_stage and bias, and the parents current_dac and phaseshifter_core |
-| `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression), bench cells (PTAT reference, combiner pair) and block benches |
+| `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression), the filter's quadrature bench, bench cells (PTAT reference, combiner pair), block benches and the crossings configuration |
 | `phaseshifter/` | the code table, the RMS error extraction, the phasor measurements and the post scripts that the benches call |
-| `signoff/` | the configuration, its bench and cell lists (also included by `benches/crossings.toml`), the copy of the locked limits, and the pending list |
-| `doc/` | the design review table and the notes on design failures |
-| `tests/` | pytest cases of the measurement code |
+| `layout/` | the klayout.db script that draws the polyphase filter, and the script that pictures it |
+| `signoff/` | the macro's configuration and the drawn filter's (`ppf.toml`), the macro's bench and cell lists (also included by `benches/crossings.toml`), the copy of the locked limits, and the pending list |
+| `doc/` | the design review table, the notes on design failures, block results, the filter layout and the crossings |
+| `tests/` | pytest cases of the measurement code, and the planted faults (`tests/faults/`) |
 
 `circuit/dac_array.sp` and the `benches/*.inc` files are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators.
