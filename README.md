@@ -3,15 +3,15 @@
 A 2.45 GHz receive vector-sum phase shifter hard macro in IHP SG13G2, one per receive channel of a four-element vital-sign radar. It takes the LNA's differential signal, shifts its phase in 64 steps of 5.625 degrees at constant gain, and drives the channel combiner's input pair. The I/Q generator is a two-stage gm-C polyphase filter: npn13G2 transconductors take the place of the resistors of an RC polyphase filter, so the filter gives gain instead of loss, and its pole gm/C is held in place over temperature by a PTAT tail current.
 
 ```
-            VDDA 2.5 V
- RFIN_P ->|          |    |  two-stage   |-- I -->| vector   |--+                 |
- RFIN_N ->| rf_buffer|--->|  gm-C PPF    |        | cell (I) |  +--> summing ---> | output_stage |--> OUT_P/N --> combiner pair
-          |          |    |  (ppf)       |-- Q -->| vector   |--+     load        |              |
-                                ^                 | cell (Q) |
-                                |                   ^      ^
- IREF (PTAT) --> bias ----------+-------------------|------|------------------------------+
- PD  ----------> (power-down)                       |      |
-                                          current_dac(I)  current_dac(Q)  <-- 2 x (sign, mag[4:0]) at 1.2 V
+                                                   AC coupled             AC coupled
+ RFIN_P ->|          |    |  two-stage   |-- I --||-->| vector   |--+                    |
+ RFIN_N ->| rf_buffer|--->|  gm-C PPF    |           | cell (I) |  +--> summing --||--> | output_stage |--> OUT_P/N --> combiner pair
+          |          |    |  (ppf, drawn)|-- Q --||-->| vector   |--+     load           |              |
+                                ^     |  CM2 (base bias) -->| cell (Q) |
+                                |                      ^      ^
+ IREF (PTAT) --> bias ----------+----------------------|------|---------------------------------+
+ PD  ----------> (power-down)   +--> DAC_GATE, CAS_GATE (one reference for both DACs)
+                                             current_dac(I)  current_dac(Q)  <-- 2 x (sign, mag[4:0]) at 1.2 V
 ```
 
 ## Results
@@ -53,16 +53,23 @@ Run time of one bench on one core at tt (`signoff sim signoff/phaseshifter.toml 
 
 ```
 make          # the 64-state sweep at tt: RMS phase and amplitude error, mean gain and power
-make check    # pytest, then signoff run on every configuration in signoff/, then the open items
+make layout   # the drawn filter, build/layout/ppf.gds
+make picture  # doc/ppf_layout.png from that GDS
+make check    # pytest, then the layout and signoff run on every configuration in signoff/, then the open items
 ```
 
 `make blocks` runs the block benches (`benches/blocks/`) at the three corners. They are not judged by any row.
+`make offsets` runs the offsets bench over ten fixed-seed mismatch samples at the three corners, and
+`make crossings` runs each block's shortest bench at the four crossings of `benches/crossings.toml`
+(`doc/crossings.rst`). Neither is part of CI. Both run at most `JOBS` simulations at a time (default 2).
 
 ## Tools
 
 The project needs:
 - `signoff`, the sign-off command installed on the design machine. It runs the benches over the corners and mismatch and holds each figure to the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout with its Python module, which draws the filter from the kit's PCells (`KLAYOUT_PATH` is set by the Makefile). signoff's own DRC and LVS use the kit's KLayout deck, Magic and Netgen.
+- `patch`, with which signoff plants the faults of `tests/faults/` in a copy of the tree.
 - Python 3 with numpy, and pytest for the tests.
 
 `.ci/run` installs the Python packages and runs `make check`. CI fails on `SIGNOFF FAIL` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
@@ -72,10 +79,11 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | `circuit/` | one subcircuit a file: the leaf cells rf_buffer, ppf, vector_cell, dac_array, level_shift, output_stage and bias, and the parents current_dac and phaseshifter_core |
-| `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression), bench cells (PTAT reference, combiner pair) and block benches |
+| `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression), the filter's quadrature bench, bench cells (PTAT reference, combiner pair), block benches and the crossings configuration |
 | `phaseshifter/` | the code table, the RMS error extraction, the phasor measurements and the post scripts that the benches call |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table and the notes on design failures |
-| `tests/` | pytest cases of the measurement code |
+| `layout/` | the klayout.db script that draws the polyphase filter, and the script that pictures it |
+| `signoff/` | the macro's configuration and the drawn filter's (`ppf.toml`), the macro's bench and cell lists (also included by `benches/crossings.toml`), the copy of the locked limits, and the pending list |
+| `doc/` | the design review table, the notes on design failures, block results, the filter layout and the crossings |
+| `tests/` | pytest cases of the measurement code, and the planted faults (`tests/faults/`) |
 
 `circuit/dac_array.sp` and the `benches/*.inc` files are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators.
