@@ -41,13 +41,22 @@ analysis and `doc/design_review.rst` (R11) the proposed fix. Block figures are i
 not met or not built yet is listed in `signoff/pending`, which CI prints. The whole `make check` took 30 minutes
 on 8 cores.
 
-Run time of one bench on one core at tt (`signoff sim signoff/phaseshifter.toml BENCH --corner tt`, schematic), on an otherwise lightly loaded machine:
+Run time of one bench on one core at tt (`signoff sim -j 1 signoff/phaseshifter.toml BENCH --corner tt`, extracted
+filter), with a second simulation running beside it on the shared machine:
 
 | Bench | Target | Measured |
 |---|---|---|
-| states | 60 s | 100 s |
-| switching | 3 min | 1 min 49 s |
-| wakeup, one state | 5 min | 7 min 53 s, with the first DAC |
+| states | 60 s | 39 s |
+| switching | 3 min | 1 min 50 s |
+| wakeup, one state | 5 min | 2 min 51 s |
+
+The first Newton pass of a macro operating point never converges, because the drawn filter's dummy npn13G2 carry
+no current and the kit's self-heating network gives NaN there. The benches therefore go straight to gmin stepping
+(`noopiter`) and step gmin down by 2.5 rather than 10 (`gminfactor`), which halves the iterations. The states
+bench takes each state's power from the operating point of its own AC sweep (`keepopinfo`), so it solves 64
+operating points instead of 128. The wake-up bench lets PD fall at 10 ns, records 510 ns after it (the row's
+500 ns and a little more), and integrates with the trapezoidal rule at a 35 ps step. Most of the switching bench is its
+100 ns transient at 10 ps.
 
 ## Use
 
