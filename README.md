@@ -16,38 +16,35 @@ A 2.45 GHz receive vector-sum phase shifter hard macro in IHP SG13G2, one per re
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with estimated wire loads, nothing drawn yet). The
-rows come from one `signoff run signoff/phaseshifter.toml` (the run that `make check` makes) in a fresh clone of
-this tree; the no-mismatch RMS errors come from `signoff sim signoff/phaseshifter.toml states --corner CORNER
---samples 0`.
+The polyphase filter is drawn, and every macro row simulates its extracted layout (capacitance only); every
+other block is simulated from its schematic with estimated wire loads. The rows come from one
+`signoff run signoff/phaseshifter.toml -j 6` of this tree (the same run that `make check` makes), and the
+filter's own row from `signoff run signoff/ppf.toml`.
 
 | Figure | Specification | Value | Status |
 |---|---|---|---|
-| RMS phase error, 64 states, worst frequency 2.3 to 2.7 GHz, 10 fixed-seed mismatch samples a corner | at most 2.5 deg | 1.3 to 30.9 deg, 12 of 30 samples outside | missed |
-| RMS amplitude error, same conditions | at most 0.5 dB | 0.13 to 9.8 dB, 20 of 30 samples outside | missed |
-| RMS phase error without mismatch | | 0.49 deg tt, 0.44 deg slow_cold, 1.02 deg fast_hot | |
-| RMS amplitude error without mismatch | | 0.075 dB tt, 0.069 dB slow_cold, 0.13 dB fast_hot | |
-| Mean voltage gain at 2.45 GHz, pins to combiner input | at least 6 dB | 14.5 dB tt, 14.1 dB slow_cold, 14.6 dB fast_hot | met |
+| RMS phase error, 64 states, worst frequency 2.3 to 2.7 GHz, 10 fixed-seed mismatch samples a corner | at most 2.5 deg | 0.44 to 0.61 deg tt, 0.52 to 0.81 deg slow_cold, 0.59 to 0.78 deg fast_hot | met |
+| RMS amplitude error, same conditions | at most 0.5 dB | 0.069 to 0.082 dB tt, 0.076 to 0.089 dB slow_cold, 0.085 to 0.106 dB fast_hot | met |
+| RMS phase error without mismatch | | 0.43 deg tt, 0.51 deg slow_cold, 0.68 deg fast_hot | |
+| RMS amplitude error without mismatch | | 0.069 dB tt, 0.075 dB slow_cold, 0.093 dB fast_hot | |
+| Mean voltage gain at 2.45 GHz, pins to combiner input | at least 6 dB | 12.2 dB tt, 11.8 dB slow_cold, 12.3 dB fast_hot; 11.3 to 12.6 dB over the mismatch samples | met |
 | Active power, worst state, tt | at most 30 mW | 22.3 mW | met |
 | Code sequence switched in a transient: states off their phase or their AC response | 0 | 0 at every corner | met |
 | VDDA plus IREF current with PD high, fast_hot | at most 5 uA | 1.84 uA | met |
-| Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | 73 to 80 ns | met |
-| Noise figure at 2.45 GHz, from .noise (stretch) | at most 15 dB | 15.3 to 16.2 dB | missed |
-| Input 1 dB compression, state 8 (stretch) | at least -25 dBm | -22.5 to -21.4 dBm | met |
+| Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | 74 to 81 ns | met |
+| Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | 0.12 deg tt, 0.53 deg slow_cold, 0.77 deg fast_hot | met |
+| Noise figure at 2.45 GHz, from .noise, referred to 290 K (stretch) | at most 15 dB | 16.2 to 16.7 dB | missed |
+| Input 1 dB compression, state 8 (stretch) | at least -25 dBm | -21.3 to -19.9 dBm | met |
 
-The quantised code table alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`). The mismatch
-rows are missed because npn13G2 offsets pile up along the DC-coupled chain; `doc/design_failures.rst` gives the
-analysis and `doc/design_review.rst` (R11) the proposed fix. Block figures are in `doc/blocks.rst`. Everything
-not met or not built yet is listed in `signoff/pending`, which CI prints. The whole `make check` took 30 minutes
-on 8 cores.
-
-Run time of one bench on one core at tt (`signoff sim signoff/phaseshifter.toml BENCH --corner tt`, schematic), on an otherwise lightly loaded machine:
-
-| Bench | Target | Measured |
-|---|---|---|
-| states | 60 s | 100 s |
-| switching | 3 min | 1 min 49 s |
-| wakeup, one state | 5 min | 7 min 53 s, with the first DAC |
+The quantised code table alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`). The first cut
+missed both mismatch rows, because npn13G2 offsets piled up along its DC-coupled chain. The vector cells and the
+output stage are now AC coupled and the critical transistors are split into separate devices (design review
+R11 to R14, `doc/design_failures.rst`). The offsets bench (`make offsets`) shows what is left of the offsets
+along the chain, and `doc/blocks.rst` gives its spread and the block figures. The drawn filter is described in
+`doc/ppf_layout.rst`, and the crossings of the specification's ranges in `doc/crossings.rst`. Both planted faults
+of this stage are caught: the DAC with bits 3 and 4 exchanged fails the function row at every corner (one of the
+four states of the switching sequence lands 12.5 to 13.0 degrees off, in a hand run on the schematic filter), and a filter capacitor drawn from a smaller unit fails LVS. Everything not
+met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
