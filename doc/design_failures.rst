@@ -40,6 +40,18 @@ the cascodes keep 0.18 V of margin with the tails at 1.05 V at slow_cold (``vect
 about 1.5 s and the states bench 100 s at tt. Every operating point still goes through gmin stepping, now
 cheaper, because the level shifters and the switches together still defeat the first Newton pass.
 
+The offsets revision took the macro from 29 to 107 npn13G2 instances, and the states bench grew to 116 s. A ``.nodeset`` of every node,
+taken from one converged operating point of the same run, then let every state converge by plain Newton, and the
+bench ran in 34 s on the schematic filter. Once the drawn filter was simulated extracted, its 16 dummy npn13G2,
+with every terminal on VSS, stopped that start: an npn13G2 that carries no current sends the kit's self-heating
+network to NaN in any plain Newton pass, and with the nodeset loaded each iteration cost about 20 ms instead of
+3 ms, so the states bench took 11 minutes. The nodeset start was dropped. The benches now skip the first Newton
+pass (``noopiter``), step gmin down by 2.5 instead of 10 (``gminfactor``, about 145 iterations an operating point
+instead of 310), and the states bench reads each state's power from the operating point of its own AC sweep
+(``keepopinfo``), so it solves 64 operating points instead of 128. It runs in 39 s at tt with the same figures
+to 1e-6 (``signoff sim -j 1 signoff/phaseshifter.toml states --corner tt``). The dummies stay, because they give
+the outer devices of each row the same neighbours as the inner ones.
+
 DAC logic nodes left floating
 -----------------------------
 

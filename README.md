@@ -53,7 +53,7 @@ filter), with a second simulation running beside it on the shared machine:
 |---|---|---|
 | states | 60 s | 39 s |
 | switching | 3 min | 1 min 50 s |
-| wakeup, one state | 5 min | 2 min 51 s |
+| wakeup, one state | 3 min | 2 min 51 s |
 
 The first Newton pass of a macro operating point never converges, because the drawn filter's dummy npn13G2 carry no
 current and the kit's self-heating network gives NaN there. The benches therefore go straight to gmin stepping
