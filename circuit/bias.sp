@@ -14,7 +14,7 @@ XMPREF PGATE PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=10 as=1.2p ad=1.2p ps
 XMDAC DAC_GATE PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=10 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 100 uA
 XMCAS CAS_GATE PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 20 uA
 XMDREF DAC_GATE DAC_GATE VSS VSS sg13_hv_nmos w=12u l=2.5u ng=4 as=3.6p ad=3.6p ps=26.4u pd=26.4u $ four half-unit fingers carry 100 uA
-XMCREF CAS_GATE CAS_GATE VSS VSS sg13_hv_nmos w=2u l=5.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ weak diode, leaves the sources about 0.2 V above saturation
+XMCREF CAS_GATE CAS_GATE VSS VSS sg13_hv_nmos w=2.5u l=5.5u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ weak diode, splits the headroom between sources and cascodes, 0.09 V or more each at every corner and crossing
 XWDAC DAC_GATE VSS cparasitic c=100f $ runs to both arrays
 XWCAS CAS_GATE VSS cparasitic c=100f
 

@@ -106,13 +106,20 @@ Vector cell and DAC (``vector_dac``, ``vector_gm``, ``level_shift_switch``)
 Every one of the 64 sign and magnitude codes is an operating point of a vector cell on its current DAC with
 summing loads. The DAC takes its gate lines from the bias block on the bench PTAT reference, and a second array
 at code 0 loads the same lines, as the Q array does in the macro. At tt the unit is 50.3 uA, the tail sum
-varies by 0.007 % over the codes, and the worst weight error is 0.003 units. With the tails forced to 1.05 V at
-slow_cold the sources keep 0.17 V of margin to saturation and the cascodes 0.19 V, and an on switch drops at
-most 47 mV. At tt the same test leaves the cascodes only 0.06 V, because CAS_GATE sits 60 mV higher than at
-slow_cold, and the tails sit at 1.26 V there anyway. At fast_hot, where the tails sit at 1.44 V, the cascodes
-keep 0.17 V. Forced down to 1.05 V there they would leave saturation, which the chain never asks of them. The
-gate lines' time constants, seen from a current injected into each line, are 10.7 to 11.0 ns (DAC_GATE) and
-10.9 to 11.5 ns (CAS_GATE).
+varies by 0.007 % over the codes, and the worst weight error is 0.003 units. These three figures predate the last change to the cascode reference,
+which follows.
+
+At a crossing of the supply and temperature ranges (fast and hot at the low supply, ``doc/crossings.rst``) the
+cascodes left saturation by 50 mV, so the cascode diode in the bias block went from 2 to 2.5 um wide, which
+lowers CAS_GATE by about 0.1 V and moves that much headroom from the sources to the cascodes. A rerun of
+``vector_dac`` after the change (``signoff sim signoff/phaseshifter.toml vector_dac --corner tt,slow_cold,fast_hot``
+and the same bench on ``benches/crossings.toml`` at its four crossings) gave at the chain's own tail levels a
+margin to saturation of at least 0.093 V on the sources and 0.065 V on the cascodes, over the three corners and
+the four crossings, and a worst weight error of 0.006 units at the corners and 0.010 at the crossings. With the
+tails forced to 1.05 V at slow_cold the sources keep 0.093 V and the cascodes 0.27 V. Forced to 1.05 V at
+fast_hot, where the chain's tails sit at 1.44 V, the cascodes would sit 11 mV out of saturation, which the
+chain never asks of them. In the same rerun the gate lines' time constants, seen from a current injected into
+each line, are 10.9 to 11.2 ns (DAC_GATE) and 9.8 to 10.1 ns (CAS_GATE).
 
 The vector cell's short-circuit Gm, from its input ports ahead of the coupling, is 0.90, 6.99, 13.5 and 24.5 mS
 at 1, 8, 16 and 31 units (``vector_gm``, tt), 12.4 % below linear at full scale, with a phase of -0.07 degrees.

@@ -219,14 +219,17 @@ met at all four. Two headroom figures leave their budget or come close to a limi
   (``signoff sim benches/crossings.toml rf_chain --corner slow_cold_high_supply,slow_devices_fast_passives,
   fast_hot_low_supply --samples 0``, schematic, filter extracted) gave 1.44, 1.41 and 0.99 V, and the chain
   gain moved by less than 0.1 dB. The rest of this table predates that change.
-- At fast_hot_low_supply the DAC cascodes leave saturation by 50 mV at the chain's own tail level (1.19 V),
-  because CAS_GATE rises to 1.76 V when hot while the low supply pulls the vector emitters down. The cost is
-  small here (a worst weight error of 0.012 units, against 0.002 at the slow crossings), and the states rows
-  are met.
+- At fast_hot_low_supply the DAC cascodes left saturation by 50 mV at the chain's own tail level (1.19 V),
+  because CAS_GATE rises to 1.76 V when hot while the low supply pulls the vector emitters down. The cost was
+  small (a worst weight error of 0.012 units, against 0.002 at the slow crossings), and the states rows were
+  met. We mended it by widening the cascode diode in the bias block from 2 to 2.5 um, which lowers CAS_GATE by
+  about 0.1 V and moves that headroom from the sources to the cascodes. The rerun of ``vector_dac`` at the
+  four crossings (``signoff sim benches/crossings.toml vector_dac --corner ... --samples 0``, schematic) gave a
+  margin of at least 0.093 V on the sources and 0.065 V on the cascodes, and a worst weight error of 0.010 units.
+  The DAC rows of the table above predate that change.
 
 The filter stays within its I/Q budgets at every crossing (0.70 degrees and 0.13 dB at worst). Slow devices
 with fast passives give the lowest gain of the four (10.1 dB against the row's 6 dB), because the low-value
 load resistors and the slow HBT's larger emitter resistance both cut each stage's gm R.
 
-The DAC cascode finding stays listed in ``signoff/pending`` with its figure. The buffer finding is mended and
-its case is kept as a run of ``make crossings``.
+Both findings are mended, and their cases are kept as runs of ``make crossings``.
