@@ -218,7 +218,7 @@ met at all four. Two headroom figures leave their budget or come close to a limi
   2.9 kohm, which lifts VB_RF by about 0.12 V. The rerun of ``rf_chain`` at the three crossings that matter
   (``signoff sim benches/crossings.toml rf_chain --corner slow_cold_high_supply,slow_devices_fast_passives,
   fast_hot_low_supply --samples 0``, schematic, filter extracted) gave 1.44, 1.41 and 0.99 V, and the chain
-  gain moved by less than 0.1 dB. The rest of this table predates that change.
+  gain moved by less than 0.1 dB.
 - At fast_hot_low_supply the DAC cascodes left saturation by 50 mV at the chain's own tail level (1.19 V),
   because CAS_GATE rises to 1.76 V when hot while the low supply pulls the vector emitters down. The cost was
   small (a worst weight error of 0.012 units, against 0.002 at the slow crossings), and the states rows were
