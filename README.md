@@ -86,7 +86,7 @@ The project needs:
 - `patch`, with which signoff plants the faults of `tests/faults/` in a copy of the tree.
 - Python 3 with numpy, and pytest for the tests.
 
-`.ci/run` installs the Python packages and runs `make check`. CI fails on `SIGNOFF FAIL` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+`.ci/run` installs make, patch and the Python packages where they are missing, checks that signoff, ngspice and KLayout are there, and runs `make check`. CI fails on `SIGNOFF FAIL` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
 
 ## Layout of the tree
 
@@ -100,4 +100,4 @@ The project needs:
 | `doc/` | the design review table, the notes on design failures, block results, the filter layout and the crossings |
 | `tests/` | pytest cases of the measurement code, and the planted faults (`tests/faults/`) |
 
-`circuit/dac_array.sp` and the `benches/*.inc` files are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators.
+`circuit/dac_array.sp` and the `benches/*.inc` files are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. `doc/ppf_layout.png` is drawn from the built GDS by `layout/plot.py` (`make picture`).
