@@ -55,13 +55,13 @@ How it was run
         --corner slow_cold_high_supply,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
         --samples 0 -j 2
 
-Every figure below comes from that run, without mismatch. The polyphase filter is simulated from its extracted
-layout (C only) and every other block from its schematic with estimated wire loads. The benches
-cover the buffer, filter, vector cells and output stage (``rf_chain``), the DAC with its vector cell
-(``vector_dac``), the level shifter (``level_shift_switch``), the bias block (``bias_dc``, ``bias_pd``,
-``bias_wake``) and the macro's own shortest rows (``states`` without mismatch, ``powerdown``). The run took
-about 8 minutes on two cores. Mismatch, the switching, wake-up, noise and compression benches were not run at the
-crossings.
+Every figure below comes from that run, made after the two changes that the findings below describe, without
+mismatch. The polyphase filter is simulated from its extracted layout (C only) and every other block from its
+schematic with estimated wire loads. The benches cover the buffer, filter, vector cells and output stage
+(``rf_chain``), the DAC with its vector cell (``vector_dac``), the level shifter (``level_shift_switch``), the bias
+block (``bias_dc``, ``bias_pd``, ``bias_wake``) and the macro's own shortest rows (``states`` without mismatch,
+``powerdown``). The run took 4 minutes on two cores. Mismatch, the switching, wake-up, noise and compression
+benches were not run at the crossings.
 
 Results
 -------
@@ -87,21 +87,21 @@ that the figure is held to in the architecture.
    * - RMS amplitude error, 64 states (dB)
      - 0.5
      - 0.073
-     - 0.089
+     - 0.088
      - 0.082
      - 0.070
    * - Mean gain at 2.45 GHz (dB)
      - 6 min
      - 12.0
-     - 12.1
+     - 12.0
      - 10.1
      - 13.8
    * - Active power, worst state (mW)
      - 30 (tt)
      - 19.8
      - 25.1
-     - 17.7
-     - 28.1
+     - 17.6
+     - 28.0
    * - VDDA plus IREF current with PD high (uA)
      - 5 (fast_hot)
      - 2.12
@@ -124,14 +124,14 @@ that the figure is held to in the architecture.
      -
      - 11.9
      - 12.0
-     - 10.1
+     - 10.2
      - 13.7
    * - Buffer collector-emitter voltage (V)
      - 1.5 (model 1.6)
-     - 1.57
-     - 1.13
-     - 1.51
-     - 1.09
+     - 1.44
+     - 0.99
+     - 1.41
+     - 0.92
    * - Output common mode (V)
      - 1.5 to VDDA - 0.3
      - 2.18
@@ -140,16 +140,16 @@ that the figure is held to in the architecture.
      - 1.98
    * - DAC unit current (uA)
      -
-     - 42.5
-     - 59.8
-     - 41.8
-     - 60.6
+     - 42.3
+     - 59.3
+     - 41.6
+     - 60.2
    * - DAC worst weight error (units)
      -
-     - 0.002
-     - 0.012
-     - 0.002
-     - 0.004
+     - 0.003
+     - 0.010
+     - 0.003
+     - 0.006
    * - DAC tails at the vector emitters' level (V)
      -
      - 1.33
@@ -158,16 +158,16 @@ that the figure is held to in the architecture.
      - 1.44
    * - DAC cascode margin to saturation there (V)
      - 0
-     - 0.45
-     - -0.05
-     - 0.22
-     - 0.17
+     - 0.53
+     - 0.07
+     - 0.30
+     - 0.29
    * - DAC source margin to saturation there (V)
      - 0
-     - 0.18
-     - 0.23
-     - 0.17
-     - 0.25
+     - 0.10
+     - 0.13
+     - 0.09
+     - 0.14
    * - Level shifter, slowest output edge (ns)
      -
      - 1.74
@@ -179,25 +179,25 @@ that the figure is held to in the architecture.
      - 2.1
      - 2.1
      - 2.3
-     - 2.0
+     - 1.9
    * - Time constants from IREF to the DAC full scale (ns)
      - 30
-     - 16.4
-     - 17.2
-     - 16.4
+     - 16.5
      - 17.3
+     - 16.5
+     - 17.4
    * - Time constants from IREF to CAS_GATE (ns)
      - 30
-     - 19.7
-     - 22.6
-     - 19.2
-     - 22.6
+     - 18.7
+     - 19.9
+     - 18.2
+     - 20.3
    * - DAC full scale settled to 1 % after PD falls (ns)
      -
-     - 83
-     - 82
      - 84
-     - 81
+     - 83
+     - 85
+     - 82
    * - Bias block and loads with PD high (nA)
      -
      - 7
@@ -209,27 +209,21 @@ Findings
 --------
 
 No block stops working at the crossings, and every row that the ``states`` and ``powerdown`` benches carry is
-met at all four. Two headroom figures leave their budget or come close to a limit.
+met at all four. The first run, before the changes below, found two headroom figures outside their budget.
 
 - The buffer's collector-emitter voltage reached 1.57 V at slow_cold_high_supply and 1.51 V at
-  slow_devices_fast_passives in this run, above the 1.5 V that the architecture allows and 35 mV under the
-  model's vce_max of 1.6 V. The buffer's collectors sit a fixed drop below VDDA, while its emitters follow VB_RF,
-  which does not follow VDDA. We mended it by raising the base bias resistor in the bias block from 2.5 to
-  2.9 kohm, which lifts VB_RF by about 0.12 V. The rerun of ``rf_chain`` at the three crossings that matter
-  (``signoff sim benches/crossings.toml rf_chain --corner slow_cold_high_supply,slow_devices_fast_passives,
-  fast_hot_low_supply --samples 0``, schematic, filter extracted) gave 1.44, 1.41 and 0.99 V, and the chain
-  gain moved by less than 0.1 dB.
+  slow_devices_fast_passives, above the 1.5 V that the architecture allows and 35 mV under the model's vce_max
+  of 1.6 V. The buffer's collectors sit a fixed drop below VDDA, while its emitters follow VB_RF, which does not
+  follow VDDA. We raised the base bias resistor in the bias block from 2.5 to 2.9 kohm, which lifts VB_RF by
+  about 0.12 V. The buffer now keeps 1.44 V at most, and the chain gain moved by less than 0.1 dB.
 - At fast_hot_low_supply the DAC cascodes left saturation by 50 mV at the chain's own tail level (1.19 V),
   because CAS_GATE rises to 1.76 V when hot while the low supply pulls the vector emitters down. The cost was
-  small (a worst weight error of 0.012 units, against 0.002 at the slow crossings), and the states rows were
-  met. We mended it by widening the cascode diode in the bias block from 2 to 2.5 um, which lowers CAS_GATE by
-  about 0.1 V and moves that headroom from the sources to the cascodes. The rerun of ``vector_dac`` at the
-  four crossings (``signoff sim benches/crossings.toml vector_dac --corner ... --samples 0``, schematic) gave a
-  margin of at least 0.093 V on the sources and 0.065 V on the cascodes, and a worst weight error of 0.010 units.
-  The DAC rows of the table above predate that change.
+  small (a worst weight error of 0.012 units), and the states rows were met. We widened the cascode diode in the
+  bias block from 2 to 2.5 um, which lowers CAS_GATE by about 0.1 V and moves that headroom from the sources to
+  the cascodes. The sources now keep at least 0.09 V and the cascodes 0.07 V at every crossing.
 
 The filter stays within its I/Q budgets at every crossing (0.70 degrees and 0.13 dB at worst). Slow devices
 with fast passives give the lowest gain of the four (10.1 dB against the row's 6 dB), because the low-value
 load resistors and the slow HBT's larger emitter resistance both cut each stage's gm R.
 
-Both findings are mended, and their cases are kept as runs of ``make crossings``.
+Both findings are mended, and their cases stay in ``make crossings``.
