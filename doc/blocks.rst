@@ -144,41 +144,43 @@ Bias (``bias_dc``, ``bias_pd``, ``bias_wake``)
      - 41.9
      - 59.5
    * - VB_RF (V)
-     - 1.56
-     - 1.53
-     - 1.58
+     - 1.68
+     - 1.65
+     - 1.72
    * - DAC unit current, full scale over 31 (uA)
-     - 50.3
-     - 41.8
-     - 60.6
+     - 49.9
+     - 41.6
+     - 60.1
    * - Bias block's own VDDA current (uA)
-     - 530
+     - 529
      - 442
-     - 637
+     - 636
    * - Settling to 1 % after PD falls, tail unit (ns)
      - 33
-     - 36
+     - 35
      - 31
    * - Settling to 1 % after PD falls, VB_RF (ns)
-     - 67
-     - 81
-     - 54
+     - 73
+     - 88
+     - 60
    * - Settling to 1 % after PD falls, DAC full scale (ns)
-     - 82
      - 83
-     - 81
+     - 84
+     - 82
    * - Settling to 1 % after PD falls, CAS_GATE (ns)
-     - 95
-     - 105
-     - 92
+     - 91
+     - 100
+     - 86
 
 The bench loads the bias block with every tail unit of the chain, the buffer's bases and both DAC arrays, whose
 tails meet in one meter each at 1.2 V. The DAC figures are therefore each array's full scale, which shares one
 reference diode pair in the bias block. With PD high the bias block and its loads draw 17 nA at fast_hot, most
-of it the two arrays' leakage. The time constants from IREF are 4.6 to 4.7 ns to a tail unit, 12.7 to 16.1 ns to
-VB_RF, 16.5 to 17.1 ns to the DAC full scale and 19.9 to 21.7 ns to CAS_GATE, against the 30 ns budget.
+of it the two arrays' leakage. The time constants from IREF are 4.6 to 4.7 ns to a tail unit, 14.0 to 17.8 ns to
+VB_RF, 16.6 to 17.1 ns to the DAC full scale and 18.8 to 19.5 ns to CAS_GATE, against the 30 ns budget. These
+figures and the table come from a rerun of ``bias_dc`` and ``bias_wake`` at the three corners after the buffer's
+base bias resistor went to 2.9 kohm and the cascode diode to 2.5 um; the leakage figure predates it.
 
-The DAC full scale takes 81 to 83 ns to settle to 1 % after PD falls, and CAS_GATE 92 to 105 ns. The one
+The DAC full scale takes 82 to 84 ns to settle to 1 % after PD falls, and CAS_GATE 86 to 100 ns. The one
 reference pair now charges the gate capacitance of both arrays, which the earlier bench, with a bench diode on
 each reference pin, did not load at all. The DAC unit currents lie within -0.7 and +1.6 % of half the IREF
 current, and both arrays move together.

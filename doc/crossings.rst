@@ -215,7 +215,7 @@ met at all four. The first run, before the changes below, found two headroom fig
   slow_devices_fast_passives, above the 1.5 V that the architecture allows and 35 mV under the model's vce_max
   of 1.6 V. The buffer's collectors sit a fixed drop below VDDA, while its emitters follow VB_RF, which does not
   follow VDDA. We raised the base bias resistor in the bias block from 2.5 to 2.9 kohm, which lifts VB_RF by
-  about 0.12 V. The buffer now keeps 1.44 V at most, and the chain gain moved by less than 0.1 dB.
+  about 0.12 V. The buffer's VCE is now 1.44 V at most, and the chain gain moved by less than 0.1 dB.
 - At fast_hot_low_supply the DAC cascodes left saturation by 50 mV at the chain's own tail level (1.19 V),
   because CAS_GATE rises to 1.76 V when hot while the low supply pulls the vector emitters down. The cost was
   small (a worst weight error of 0.012 units), and the states rows were met. We widened the cascode diode in the
