@@ -138,3 +138,12 @@ Buffer VCE above 1.5 V at a crossing
 At slow and cold with the high supply the buffer's VCE reached 1.57 V, 35 mV under the model's vce_max, because
 its collectors follow VDDA and its emitters do not. The base bias resistor went from 2.5 to 2.9 kohm, which
 brings it to 1.44 V there (``doc/crossings.rst``).
+
+DAC cascodes out of saturation at a crossing
+--------------------------------------------
+
+At fast and hot with the low supply the DAC cascodes sat 50 mV out of saturation, because CAS_GATE rises to
+1.76 V when hot while the low supply pulls the vector emitters down to 1.19 V. The worst weight error there was
+only 0.012 units, but the sources had 0.17 V to spare at every corner. The cascode diode in the bias block went
+from 2 to 2.5 um wide, which lowers CAS_GATE by about 0.1 V. The sources now keep at least 0.09 V and the
+cascodes 0.07 V at every corner and crossing (``vector_dac``, ``doc/crossings.rst``).
