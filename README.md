@@ -17,23 +17,24 @@ A 2.45 GHz receive vector-sum phase shifter hard macro in IHP SG13G2, one per re
 ## Results
 
 The polyphase filter is drawn, and every macro row simulates its extracted layout (capacitance only); every
-other block is simulated from its schematic with estimated wire loads. The rows come from one
-`signoff run signoff/phaseshifter.toml -j 6` of this tree (the same run that `make check` makes), and the
-filter's own row from `signoff run signoff/ppf.toml`.
+other block is simulated from its schematic with estimated wire loads. The rows come from the `signoff run
+signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "Crossings note wording"),
+and the filter's own row from `signoff run signoff/ppf.toml` in the same run. That `.ci/run` took 8 min 51 s on
+8 cores (48 CPU-minutes), both planted faults included.
 
 | Figure | Specification | Value | Status |
 |---|---|---|---|
-| RMS phase error, 64 states, worst frequency 2.3 to 2.7 GHz, 10 fixed-seed mismatch samples a corner | at most 2.5 deg | 0.44 to 0.61 deg tt, 0.52 to 0.81 deg slow_cold, 0.59 to 0.78 deg fast_hot | met |
-| RMS amplitude error, same conditions | at most 0.5 dB | 0.069 to 0.082 dB tt, 0.076 to 0.089 dB slow_cold, 0.085 to 0.106 dB fast_hot | met |
+| RMS phase error, 64 states, worst frequency 2.3 to 2.7 GHz, 10 fixed-seed mismatch samples a corner | at most 2.5 deg | 0.44 to 0.61 deg tt, 0.52 to 0.80 deg slow_cold, 0.59 to 0.78 deg fast_hot | met |
+| RMS amplitude error, same conditions | at most 0.5 dB | 0.069 to 0.082 dB tt, 0.076 to 0.090 dB slow_cold, 0.085 to 0.106 dB fast_hot | met |
 | RMS phase error without mismatch | | 0.43 deg tt, 0.51 deg slow_cold, 0.68 deg fast_hot | |
 | RMS amplitude error without mismatch | | 0.069 dB tt, 0.075 dB slow_cold, 0.093 dB fast_hot | |
-| Mean voltage gain at 2.45 GHz, pins to combiner input | at least 6 dB | 12.2 dB tt, 11.8 dB slow_cold, 12.3 dB fast_hot; 11.3 to 12.6 dB over the mismatch samples | met |
-| Active power, worst state, tt | at most 30 mW | 22.3 mW | met |
+| Mean voltage gain at 2.45 GHz, pins to combiner input | at least 6 dB | 12.2 dB tt, 11.7 dB slow_cold, 12.3 dB fast_hot; 11.3 to 12.5 dB over the mismatch samples | met |
+| Active power, worst state, tt | at most 30 mW | 22.2 mW | met |
 | Code sequence switched in a transient: states off their phase or their AC response | 0 | 0 at every corner | met |
 | VDDA plus IREF current with PD high, fast_hot | at most 5 uA | 1.84 uA | met |
-| Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | 74 to 81 ns | met |
+| Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | 75 to 82 ns | met |
 | Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | 0.12 deg tt, 0.53 deg slow_cold, 0.77 deg fast_hot | met |
-| Noise figure at 2.45 GHz, from .noise, referred to 290 K (stretch) | at most 15 dB | 16.2 to 16.7 dB | missed |
+| Noise figure at 2.45 GHz, from .noise, referred to 290 K (stretch) | at most 15 dB | 16.2 to 16.8 dB | missed |
 | Input 1 dB compression, state 8 (stretch) | at least -25 dBm | -21.3 to -19.9 dBm | met |
 
 The quantised code table alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`). The first cut
