@@ -194,7 +194,9 @@ tt,slow_cold,fast_hot --samples 10``). Its copy of phaseshifter_core differs fro
 the four DAC tail lines and in the vector cells' collector lines, and a test holds the copy to the macro. The
 table gives the worst magnitude over the ten samples and, in parentheses, the median magnitude. Offsets are
 differential DC voltages. The second stage's gm imbalance is estimated from the current split that its load
-drops show, without the emitter resistance.
+drops show, without the emitter resistance. The table predates the last two bias changes (the buffer's base
+bias resistor and the DAC cascode diode); a rerun of ``make offsets`` after them gave the same worst figures
+within 0.2 mV and 0.02 %.
 
 .. list-table::
    :header-rows: 1
