@@ -19,10 +19,12 @@ Floorplan
   has two of its four devices in one arm and two in the opposite arm, so every pair is interleaved with its
   partner and has its centroid at the centre of the filter. Dummies have every terminal on VSS and are dropped
   by LVS.
-- Each capacitor's four units sit in a 2 by 2 block around the block's centre. The units are not interleaved
-  with those of the other capacitors of the same stage, so the matching between the four capacitors of a stage
-  rests on the rotational symmetry alone, and a linear gradient across the filter is not cancelled between
-  opposite phases.
+- Each capacitor's four units sit in a 2 by 2 block around the block's centre, and the two capacitors of one
+  differential path (C1A and C1B for I, C1C and C1D for Q, and likewise in the second stage) sit in opposite
+  quarters. A linear gradient across the filter then moves the two halves of each path by equal and opposite
+  amounts, which cancels to first order in the differential response, and leaves the I and Q paths the same
+  mean value. The units are not interleaved with those of other capacitors, so a gradient does convert a
+  little of the differential signal to common mode.
 - Each tail is drawn as two halves (ng = 6 each), one in each arm of its pair.
 - A VSS guard ring, then rings for VGT, INN, CM1, INP and CM2. CM1 runs between the two input rings to keep
   their coupling down. The outputs IP, IN, QP and QN are labelled at the edges on Metal4. In the centre the I
