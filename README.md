@@ -20,7 +20,8 @@ The polyphase filter is drawn, and every macro row simulates its extracted layou
 other block is simulated from its schematic with estimated wire loads. The rows come from the `signoff run
 signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "Crossings note wording"),
 and the filter's own row from `signoff run signoff/ppf.toml` in the same run. That `.ci/run` took 8 min 51 s on
-8 cores (48 CPU-minutes), both planted faults included.
+8 cores (48 CPU-minutes), both planted faults included, and a second one on the final tree 9 min 40 s
+(59 CPU-minutes).
 
 | Figure | Specification | Value | Status |
 |---|---|---|---|
