@@ -1,4 +1,6 @@
 quadrature: I/Q phase and gain error of the drawn filter between the buffer and both vector cells
+.include cells/reference.sp
+.include ../circuit/bias.sp
 .include ../circuit/rf_buffer.sp
 .include ../circuit/vector_cell.sp
 .include ../circuit/output_stage.sp
@@ -6,12 +8,12 @@ quadrature: I/Q phase and gain error of the drawn filter between the buffer and 
 .option method=gear reltol=1e-4
 Vdda vdda 0 {vdd}
 
-* BENCH BIAS, PTAT
-Btail vdda vgt i = 100u*(temper+273.15)/300.15
-XMD vgt vgt 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=21.2u pd=21.2u
-Bbase vdda vb_rf i = 50u*(temper+273.15)/300.15
-XQD vb_rf vb_rf vb_diode 0 npn13G2 Nx=1
-XRD vb_diode 0 0 rppd w=1u l=55u
+* BIAS BLOCK ON THE PTAT REFERENCE, AS IN THE MACRO
+Vbench vbench 0 {vdd}
+Xref iref vbench 0 ptat_reference
+Vpd_h pd_h 0 0
+Vpd_hb pd_hb 0 {vdd}
+XBIAS iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda 0 bias
 
 * RF SOURCE, TWO 50 OHM HALVES
 Vsp sp 0 dc 0 ac 0.5

@@ -103,7 +103,7 @@ The first extraction of the drawn filter put 30 to 36 fF on each filter output a
 against the 8 to 10 fF estimates of the schematic. The inputs run as rings around the four quarters, which keeps
 every phase alike but makes them long. The mean gain fell by 0.5 dB and the filter's pole moved down, so the
 capacitor units went from 10 to 10.25 um, which centres the I/Q phase error over the corners (``quadrature``:
-0.12, 0.53 and 0.77 degrees at tt, slow_cold and fast_hot, extracted).
+0.12, 0.54 and 0.77 degrees at tt, slow_cold and fast_hot, extracted).
 
 Filter tails open through the substrate
 ---------------------------------------

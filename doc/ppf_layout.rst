@@ -41,7 +41,8 @@ Extraction puts 30 to 36 fF on each filter output, balanced between phases withi
 input and 20.6 fF between the two inputs.
 
 The filter's own row holds its I/Q phase error, driven by the buffer and loaded by both vector cells. With the
-capacitor units at 10.25 um, ``signoff sim signoff/ppf.toml quadrature`` (extracted) gives:
+capacitor units at 10.25 um and the bias block on the PTAT reference, ``signoff sim signoff/ppf.toml
+quadrature`` (extracted) gives:
 
 .. list-table::
    :header-rows: 1
@@ -53,13 +54,14 @@ capacitor units at 10.25 um, ``signoff sim signoff/ppf.toml quadrature`` (extrac
      - 0.12
      - 0.03
    * - slow_cold
-     - 0.53
+     - 0.54
      - 0.02
    * - fast_hot
      - 0.77
      - 0.14
 
-The row is at most 1.6 degrees. A sweep of the unit from 9 to 11 um in a copy of the tree put the best
+The row is at most 1.6 degrees. A sweep of the unit from 9 to 11 um in a copy of the tree, made while the bench still had a stand-in
+PTAT bias in place of the bias block, put the best
 centring between 10.25 and 10.5 um (0.77 and 0.84 degrees at the worst corner) and left DRC and LVS clean at
 every size.
 

@@ -34,7 +34,7 @@ and the filter's own row from `signoff run signoff/ppf.toml` in the same run. Th
 | Code sequence switched in a transient: states off their phase or their AC response | 0 | 0 at every corner | met |
 | VDDA plus IREF current with PD high, fast_hot | at most 5 uA | 1.84 uA | met |
 | Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | 75 to 82 ns | met |
-| Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | 0.12 deg tt, 0.53 deg slow_cold, 0.77 deg fast_hot | met |
+| Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | 0.12 deg tt, 0.54 deg slow_cold, 0.77 deg fast_hot | met |
 | Noise figure at 2.45 GHz, from .noise, referred to 290 K (stretch) | at most 15 dB | 16.2 to 16.8 dB | missed |
 | Input 1 dB compression, state 8 (stretch) | at least -25 dBm | -21.3 to -19.9 dBm | met |
 
