@@ -60,10 +60,9 @@ quadrature`` (extracted) gives:
      - 0.77
      - 0.14
 
-The row is at most 1.6 degrees. A sweep of the unit from 9 to 11 um in a copy of the tree, made while the bench still had a stand-in
-PTAT bias in place of the bias block, put the best
-centring between 10.25 and 10.5 um (0.77 and 0.84 degrees at the worst corner) and left DRC and LVS clean at
-every size.
+The row is at most 1.6 degrees. A sweep of the unit from 9 to 11 um in a copy of the tree, made while the bench
+still had a stand-in PTAT bias in place of the bias block, put the best centring between 10.25 and 10.5 um (0.77
+and 0.84 degrees at the worst corner) and left DRC and LVS clean at every size.
 
 The planted fault ``fault_layout_unit`` (``tests/faults/layout_unit.patch``) draws the four units of one
 second-stage capacitor at 0.9 of their width and length. LVS catches it on size.
