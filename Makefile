@@ -4,7 +4,7 @@ CONFIG := signoff/phaseshifter.toml
 CORNERS := tt slow_cold fast_hot
 JOBS ?= 2
 BLOCK_BENCHES := rf_chain vector_dac vector_gm level_shift_switch dac_mismatch bias_dc bias_pd bias_wake
-GENERATED := benches/states_codes.inc benches/switching_sources.inc benches/switching_codes.inc
+GENERATED := benches/states_codes.inc benches/switching_sources.inc benches/switching_codes.inc benches/decoder/vectors.hex
 KLAYOUT ?= klayout
 KLAYOUT_TECH := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -26,6 +26,9 @@ benches/switching_sources.inc: phaseshifter/decks.py phaseshifter/codes.py
 
 benches/switching_codes.inc: phaseshifter/decks.py phaseshifter/codes.py
 	$(PYTHON) -m phaseshifter.decks switching $@
+
+benches/decoder/vectors.hex: phaseshifter/decks.py phaseshifter/codes.py
+	$(PYTHON) -m phaseshifter.decks decoder-vectors $@
 
 # drawn filter, rebuilt every time because a fault build patches its script
 layout:

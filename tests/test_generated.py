@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
     ("states", "benches/states_codes.inc"),
     ("switching-sources", "benches/switching_sources.inc"),
     ("switching", "benches/switching_codes.inc"),
+    ("decoder-vectors", "benches/decoder/vectors.hex"),
 ])
 def test_bench_includes_match_their_generator(kind, path, tmp_path):
     fresh = tmp_path / "fresh.inc"
