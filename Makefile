@@ -8,7 +8,7 @@ GENERATED := benches/states_codes.inc benches/switching_sources.inc benches/swit
 KLAYOUT ?= klayout
 KLAYOUT_TECH := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all states generated layout picture test signoff check pending blocks offsets crossings clean
+.PHONY: all states generated layout decoder picture test signoff check pending blocks offsets crossings clean
 
 all: states
 
@@ -41,7 +41,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits and bench lists are included, not run
-signoff: generated layout
+signoff: generated layout decoder
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '\.benches\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -73,3 +73,17 @@ crossings: generated layout
 
 clean:
 	rm -rf build
+
+# DECODER
+# The routed decoder as a SPICE subcircuit of the kit's cells, for the top cell in the switching bench.
+DECODER_WORK := build/decoder
+DECODER_NETLIST := $(DECODER_WORK)/phase_decoder.sp
+DECODER_SOURCES := rtl/phase_decoder.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+	phaseshifter/flow.py phaseshifter/netlist.py
+
+decoder: $(DECODER_NETLIST)
+
+$(DECODER_NETLIST): $(DECODER_SOURCES)
+	rm -rf $(DECODER_WORK)
+	$(PYTHON) -m phaseshifter.flow --work $(DECODER_WORK)
+	$(PYTHON) -m phaseshifter.netlist $(DECODER_WORK)/results/ihp-sg13g2/phase_decoder/base/6_final.v $@
