@@ -2,8 +2,8 @@
 + STATE0 STATE1 STATE2 STATE3 STATE4 STATE5 STROBE RST_N
 + I_SIGN I_MAG0 I_MAG1 I_MAG2 I_MAG3 I_MAG4 Q_SIGN Q_MAG0 Q_MAG1 Q_MAG2 Q_MAG3 Q_MAG4
 + VDDA VDDL VSS
-* The decoder and the core in the order of phaseshifter_top, so that a fixed seed draws the same
-* devices, with the decoder's outputs open and the core's code ports driven from outside.
+* The decoder and the core in the order of phaseshifter_top, so that a seeded mismatch run draws
+* them in the same order, with the decoder's outputs open and the core's code ports driven from outside.
 XDEC STATE0 STATE1 STATE2 STATE3 STATE4 STATE5 STROBE RST_N
 + open_i_sign open_i_mag0 open_i_mag1 open_i_mag2 open_i_mag3 open_i_mag4
 + open_q_sign open_q_mag0 open_q_mag1 open_q_mag2 open_q_mag3 open_q_mag4
