@@ -79,8 +79,8 @@ with the first-cut netlists as its input, and that review gave rows R12 to R14.
      - Function rows could pass on a wrongly joined macro
      - A top cell joins the routed decoder netlist to phaseshifter_core, and the switching bench drives
        STATE, STROBE and RST_N of that cell instead of the code ports.
-     - Not built yet: the decoder does not exist, so the switching bench still drives the code ports.
-       Listed in ``signoff/pending``.
+     - Built: ``circuit/phaseshifter_top.sp`` joins the routed decoder (``make decoder``) to the core, and
+       ``switching`` (state_faults, every corner) loads the sequence through STATE, STROBE and RST_N.
    * - R10
      - Wake-up had no independent settled value. Taking the end of the record as settled lets a slow tail
        pass: 0.5 dB x exp(-t/1 us) ending 600 ns after PD falls reads as 55 ns instead of 916 ns.

@@ -16,8 +16,9 @@ set_input_delay -clock strobe -max [expr {$period - $window}] [get_ports STATE*]
 set_input_delay -clock strobe -min $window [get_ports STATE*]
 
 # RST_N
-# RST_N is asynchronous to STROBE. Its path to the clears is bounded and has no removal check.
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports RST_N]
+# RST_N is asynchronous to STROBE and must rise 1.5 ns ahead of an edge that loads. Its path to the
+# clears, recovery included, is bounded to that and has no removal check.
+set_max_delay 1.5 -ignore_clock_latency -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 
 # OUTPUTS

@@ -1,0 +1,238 @@
+Phase-state decoder and top cell
+================================
+
+The decoder turns the 6-bit phase state into the sign and magnitude codes of the two current DACs. It is a
+table and a 12-bit register on the 1.2 V logic supply (VDDL). The rising edge of STROBE loads the decoded
+codes of STATE into the register, whose flip-flops drive the DAC inputs, so all 12 bits change together
+and no decoding glitch reaches a level shifter. RST_N clears the register asynchronously to state 0. The RTL
+is ``rtl/phase_decoder.sv``. It is taken through the kit's stock OpenROAD flow, and the routed netlist is
+joined to the analog core in ``circuit/phaseshifter_top.sp``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Direction
+     - Function
+   * - STATE[5:0]
+     - in
+     - phase state k, for a shift of k x 5.625 degrees
+   * - STROBE
+     - in
+     - rising edge loads STATE, the register's only clock
+   * - RST_N
+     - in
+     - low clears the register to state 0, without a clock edge
+   * - I_SIGN, I_MAG[4:0]
+     - out
+     - sign and magnitude of the I DAC
+   * - Q_SIGN, Q_MAG[4:0]
+     - out
+     - sign and magnitude of the Q DAC
+
+Code table
+----------
+
+State k has I_MAG = round(31 abs(cos(k x 5.625 deg))) and Q_MAG = round(31 abs(sin(k x 5.625 deg))), and a
+sign bit is set where the cosine or sine is negative. A magnitude of zero keeps its sign bit clear, so states
+16, 32 and 48 have a single sign set, as the code table in ``phaseshifter/codes.py`` has them.
+
+We write the table as its first quadrant and fold it. STATE[3:0] is the step within a quadrant and
+STATE[5:4] the quadrant. The cosine magnitude of step j is the entry for j and the sine magnitude the entry
+for 16 - j:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step j
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+   * - Magnitude
+     - 31
+     - 31
+     - 30
+     - 30
+     - 29
+     - 27
+     - 26
+     - 24
+     - 22
+     - 20
+     - 17
+     - 15
+     - 12
+     - 9
+     - 6
+     - 3
+     - 0
+
+Odd quadrants exchange the I and Q magnitudes. I is negative in quadrants 1 and 2, and Q in quadrants 2
+and 3.
+
+Timing
+------
+
+- STROBE is timed as a 20 ns clock. STATE must be valid from 2 ns before to 2 ns after the rising edge.
+  Outside that window it may take any value, and the register holds.
+- The outputs settle within 5 ns of the rising edge. Every output is one flip-flop, behind an inverter for
+  the I magnitude bits, whose reset value is 1.
+- RST_N is asynchronous. It must rise at least 1.5 ns before a STROBE edge that should load, and the SDC
+  bounds its path to the clears, recovery included, to that time. The reset test asserts it with STROBE high
+  and without an edge.
+- PD does not reach the decoder. The register keeps its state while the analog core is powered down, and
+  the DACs return to that state when PD falls.
+
+RTL testbench
+-------------
+
+``benches/decoder/phase_decoder_tb.sv`` runs in Icarus (``python3 -m phaseshifter.decoder``, the command
+bench ``decoder``). Its reference is ``benches/decoder/vectors.hex``, written from the code table by
+``python3 -m phaseshifter.decks decoder-vectors benches/decoder/vectors.hex``. The bench does the following:
+
+- It starts from power-up with nothing initialised, asserts RST_N, and checks every output bit for X or Z and
+  against state 0.
+- It loads the 64 states in order, with STATE driven only within the 2 ns window and unknown outside it, and
+  compares all 12 outputs with the vectors at the end of each cycle.
+- It loads state 47, asserts RST_N half-way through the next cycle with no STROBE edge following, and checks
+  the outputs for X or Z and against state 0. A STROBE edge while RST_N is low must not load, and the first
+  edge after its release must.
+
+It prints ``failures``, ``checked_states`` and ``unknown_outputs``, and fails when Icarus is missing, the RTL
+does not compile, or the output is incomplete. The clean RTL gives 0, 64 and 0 in about 1 s. The planted fault
+``fault_decoder_sign`` marks Q negative in quadrant 1 as well, and the bench then reports 16 failures
+(states 16 to 31).
+
+Flow
+----
+
+``python3 -m phaseshifter.flow`` (the command bench ``flow``) runs ``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk finish`` with its work folder under the run folder, then times the routed
+block once at each corner in a session of its own (``flow/timing.tcl``), with only that corner's Liberty
+loaded and the flow's extracted parasitics. The settings in ``flow/config.mk`` and ``flow/constraint.sdc``
+are these:
+
+- CORNERS = slow fast, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell libraries.
+- A 5 % timing derate, early and late, in the SDC.
+- Each output is loaded with 15 fF. A level_shift input has 0.13 um2 of lv PMOS gate, 0.065 um2 of lv NMOS
+  and 1.8 um2 of hv NMOS, which at the kit's oxide thicknesses is 11.7 fF, and the rest covers overlap and
+  wire.
+- Clock tree leaves of at most 8 sinks and a buffer distance of 100 um, because the Liberty fanout limit of 8
+  holds on the tree too.
+- Routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a layer adjustment of 0.3, which
+  fit the cells' grid.
+- Fill from sg13g2_fill_1 and sg13g2_fill_2 only.
+- ABC maps for area and the ports are not buffered, because every transistor of the decoder is simulated in
+  the switching bench. This took the block from 126 cells (970 transistors) to 112 cells (804 transistors).
+
+The figure ``violations`` adds the detailed router's DRC count, the antenna violations and the max slew,
+capacitance and fanout violations at both corners. ``worst_slack_ns`` is the worst setup or hold slack of
+both corners. Results of ``python3 -m phaseshifter.flow --work build/decoder`` (routed layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack, STATE to register (ns)
+     - 0.78
+     - 1.50
+   * - Slack of the RST_N bound, recovery included (ns)
+     - 0.88
+     - 1.24
+   * - Hold slack (ns)
+     - 1.87
+     - 1.94
+   * - Routing DRC, antenna, slew, capacitance and fanout violations
+     - 0
+     - 0
+
+The worst setup path runs from STATE through the table to a flip-flop, within the 2 ns that STATE is valid
+ahead of the edge. The block holds 112 cells (1410 um2) in a 103 um square. With NUM_CORES = 2 the flow took
+128 s wall and 197 s of CPU time, most of it in detailed routing, while other simulations ran on the machine.
+The command bench took 2 min 5 s in all (``signoff sim signoff/phaseshifter.toml flow``). The first settings,
+with port buffers and ABC's default mapping, had routed in 65 s wall and 79 s of CPU time.
+
+Top cell
+--------
+
+``circuit/phaseshifter_top.sp`` is wiring only. It joins the subcircuit ``phase_decoder`` to
+``phaseshifter_core`` through the 12 code nets, and its ports are RFIN_P RFIN_N OUT_P OUT_N IREF PD STATE0 to
+STATE5 STROBE RST_N VDDA VDDL VSS. The decoder sits on VDDL and VSS.
+
+``make decoder`` runs the flow into ``build/decoder`` and converts its final Verilog with ``python3 -m
+phaseshifter.netlist`` into ``build/decoder/phase_decoder.sp``. Each cell becomes an instance of the kit's
+sg13g2_stdcell subcircuit of that name, with its pins in the order of the kit's SPICE library, its power pins
+on VDDL and VSS, and fill and decap cells dropped. An unknown cell or pin, or a line that cannot be read,
+stops the conversion. ``make signoff`` depends on ``make decoder``, so CI routes the decoder afresh from the
+RTL before the switching bench needs it, and no netlist is committed that could fall behind the RTL. The
+cost is a second flow run in CI, beside the one of the flow bench.
+
+The deck only instantiates the kit's cells. signoff finds them in the kit's library and supplies them with the
+models. An ``[spice] include`` of the kit's library as well defined every cell twice, so it is not used.
+
+Switching bench
+---------------
+
+``benches/switching.sp`` drives STATE, STROBE and RST_N of the top cell from {vdd_logic} through 50 ohm with
+100 ps edges. RST_N is low for the first nanosecond, so the register starts from a defined state. The states
+0, 7, 47 and 0 are loaded by STROBE edges at 3, 25, 50 and 75 ns, each with STATE valid 2 ns around its edge
+and the complement of the next state elsewhere. Each settled phasor is compared with its ideal phase step and
+with its AC response at 2.45 GHz, as before.
+
+The AC reference cannot use the top cell, because the register has no defined state in an operating point.
+After the transient the control block sets ``reference=1`` and parses the deck again. The ``.if`` in the
+deck then places ``benches/cells/top_code_ports.sp``, the same decoder and core in the same order with the
+decoder held in reset and its outputs open, and the code ports driven by DC sources. The same deck, corner
+and run are reused, so the reference falls on the same devices.
+
+``signoff sim signoff/phaseshifter.toml switching --corner tt,slow_cold,fast_hot -j 2`` (filter extracted,
+other blocks and the decoder's cells from their schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - state_faults
+     - Worst step error (deg)
+     - Worst phase against AC (deg)
+     - Worst gain against AC (dB)
+   * - tt
+     - 0
+     - 0.32
+     - 0.32
+     - 0.040
+   * - slow_cold
+     - 0
+     - 0.34
+     - 0.34
+     - 0.044
+   * - fast_hot
+     - 0
+     - 0.69
+     - 0.29
+     - 0.035
+
+The bench took 4 min 53 s on one core at tt, against 1 min 6 s for the bench on the code ports in the same
+session. The decoder's 804 transistors cost about twice as much as the whole analog core at each Newton
+iteration, and the 10 ps step over 100 ns sets the number of iterations. KLU saves about a quarter against the
+default solver. The 3 min target of the plan is missed.
