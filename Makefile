@@ -70,3 +70,16 @@ crossings: generated layout
 
 clean:
 	rm -rf build
+
+# BEAM AND FIGURES
+BEAM_PHASORS ?= build/model_tt/spec/model/tt/model_phasors.csv
+
+.PHONY: beam figures
+
+# pointing error of the four-element array from the model's phasors at tt
+beam: model
+	$(PYTHON) -m phaseshifter.beam $(BEAM_PHASORS) --table doc/beam.txt --plot doc/beam.png
+
+# the datasheet's curves, each from its own run in build/figures_*
+figures: generated layout beam
+	$(PYTHON) -m phaseshifter.figures --jobs $(JOBS)
