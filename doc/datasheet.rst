@@ -1,0 +1,451 @@
+orgvec-phaseshifter datasheet
+=============================
+
+orgvec-phaseshifter is a 2.45 GHz receive vector-sum phase shifter hard macro in IHP SG13G2. Each receive
+channel of a four-element vital-sign radar carries one macro between its LNA and the channel combiner. The
+macro shifts the phase of the LNA's differential signal in 64 steps of 5.625 degrees at constant gain and
+drives the combiner's input pair. A 6-bit state is loaded on the rising edge of STROBE, and PD removes every
+analog current.
+
+- 2.3 to 2.7 GHz, 64 states, untrimmed
+- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.80 degrees and 0.106 dB over
+  the corners with mismatch
+- 12.2 dB voltage gain at 2.45 GHz into the combiner pair
+- 22.2 mW from a 2.5 V analog and a 1.2 V logic supply
+- under 2 uA with PD high, and settled within 82 ns after PD falls
+
+Block diagram
+-------------
+
+The I/Q generator is a two-stage gm-C polyphase filter. npn13G2 transconductors take the place of the
+resistors of an RC polyphase filter, so the filter gives gain instead of loss, and its pole gm/C is held in
+place over temperature by the PTAT reference current. Two Gilbert-type vector cells weight I and Q by sign and
+magnitude, and their currents add in one resistive load. Each vector cell takes its tail currents from a
+binary-weighted current DAC with five magnitude bits and a sign. The phase decoder maps the state to the two
+DAC codes and holds them in its strobe register.
+
+::
+
+                                                   AC coupled             AC coupled
+ RFIN_P ->|          |    |  two-stage   |-- I --||-->| vector   |--+                    |
+ RFIN_N ->| rf_buffer|--->|  gm-C PPF    |           | cell (I) |  +--> summing --||--> | output_stage |--> OUT_P/N
+          |          |    |  (ppf)       |-- Q --||-->| vector   |--+     load           |              |
+                                ^                     | cell (Q) |
+                                |                      ^      ^
+ IREF (PTAT) --> bias ----------+----------------------|------|---------------------------------+
+ PD  ----------> (power-down)                          |      |
+                                             current_dac(I)  current_dac(Q)  <-- 2 x (sign, mag[4:0])
+ STATE[5:0], STROBE, RST_N --> phase_decoder (strobe register and table) --------^
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - RFIN_P, RFIN_N
+     - in
+     - RF
+     - Differential input from the LNA through 100 ohm. AC coupled inside, high impedance, no termination.
+   * - OUT_P, OUT_N
+     - out
+     - RF
+     - Differential output, DC coupled to the combiner's npn13G2 input pair.
+   * - IREF
+     - in
+     - analog
+     - PTAT reference current, 100 uA at 27 C, sunk by the macro while PD is low and opened while PD is high.
+   * - STATE[5:0]
+     - in
+     - 1.2 V
+     - Phase state k, for a shift of k x 5.625 degrees.
+   * - STROBE
+     - in
+     - 1.2 V
+     - Rising edge loads STATE. It is the state register's only clock.
+   * - RST_N
+     - in
+     - 1.2 V
+     - Low clears the state register to state 0, asynchronously.
+   * - PD
+     - in
+     - 1.2 V
+     - High turns every analog current off. The state register keeps its value.
+   * - VDDA
+     - supply
+     -
+     - Analog supply, 2.5 V.
+   * - VDDL
+     - supply
+     -
+     - Logic supply, 1.2 V, for the decoder and the input side of the level shifters.
+   * - VSS
+     - supply
+     -
+     - Ground.
+
+The analog core (phaseshifter_core) has the twelve DAC code bits I_SIGN, I_MAG[4:0], Q_SIGN and Q_MAG[4:0] as
+ports in place of STATE, STROBE and RST_N, and the decoder drives them in the macro.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Analog supply VDDA
+     - 2.375
+     - 2.5
+     - 2.625
+     - V
+   * - Logic supply VDDL
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - IREF, proportional to absolute temperature
+     - 84.3 at -20 C
+     - 100 at 27 C
+     - 119.3 at 85 C
+     - uA
+   * - RF source impedance, differential
+     -
+     - 100
+     -
+     - ohm
+   * - Output common mode allowed by the combiner pair
+     - 1.5
+     -
+     - VDDA - 0.3
+     - V
+
+The load in every figure below is the combiner input pair: an npn13G2 pair with Nx = 4, 50 ohm emitter
+degeneration, a 1 mA tail and 100 ohm rppd loads. The reference reaches IREF through a PMOS mirror from VDDA,
+so it saturates when PD opens IREF.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from transistors. The polyphase filter is simulated from its extracted layout
+(capacitance only), and every other block from its schematic with estimated wire loads. Typical figures are
+at tt without mismatch. Min and max are the extremes over the tt, slow_cold and fast_hot corners, and over the
+ten fixed-seed mismatch samples of each corner where the conditions say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 8 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Frequency range
+     -
+     - 2.3
+     -
+     - 2.7
+     - GHz
+     -
+   * - Phase step
+     - 64 states
+     -
+     - 5.625
+     -
+     - deg
+     -
+   * - RMS phase error, worst frequency
+     - no mismatch
+     - 0.43
+     - 0.43
+     - 0.68
+     - deg
+     - B
+   * - RMS phase error, worst frequency
+     - with mismatch
+     - 0.44
+     -
+     - 0.80
+     - deg
+     - A
+   * - RMS amplitude error, worst frequency
+     - no mismatch
+     - 0.069
+     - 0.069
+     - 0.093
+     - dB
+     - B
+   * - RMS amplitude error, worst frequency
+     - with mismatch
+     - 0.069
+     -
+     - 0.106
+     - dB
+     - A
+   * - Mean voltage gain, input pins to combiner input
+     - 2.45 GHz, no mismatch
+     - 11.7
+     - 12.2
+     - 12.3
+     - dB
+     - B
+   * - Mean voltage gain, input pins to combiner input
+     - 2.45 GHz, with mismatch
+     - 11.3
+     -
+     - 12.5
+     - dB
+     - A
+   * - Mean voltage gain, input pins to combiner input
+     - 2.3 GHz, no mismatch
+     - 12.3
+     - 12.7
+     - 12.8
+     - dB
+     - B
+   * - Mean voltage gain, input pins to combiner input
+     - 2.7 GHz, no mismatch
+     - 10.8
+     - 11.3
+     - 11.5
+     - dB
+     - B
+   * - Active power, worst state
+     -
+     - 17.6
+     - 22.2
+     - 28.0
+     - mW
+     - B
+   * - VDDA and IREF current, PD high
+     -
+     - 1.84
+     - 1.93
+     - 1.93
+     - uA
+     - C
+   * - Wake-up to 0.2 dB and 1 degree after PD falls
+     - states 0 and 8
+     - 75
+     - 77
+     - 82
+     - ns
+     - A, B
+   * - Code change to settled output
+     - states 0, 7, 47, 0
+     -
+     -
+     - 25
+     - ns
+     - A
+   * - Noise figure, from .noise, referred to 290 K
+     - 2.45 GHz, state 0
+     - 16.2
+     - 16.3
+     - 16.8
+     - dB
+     - C
+   * - Input 1 dB compression, available power
+     - 2.45 GHz, state 8
+     - -21.3
+     - -20.7
+     - -19.9
+     - dBm
+     - A, D
+   * - Output common mode
+     - state 8
+     - 1.93
+     - 2.01
+     - 2.09
+     - V
+     - E
+   * - Filter I/Q phase error, worst frequency
+     - no mismatch
+     - 0.12
+     - 0.12
+     - 0.77
+     - deg
+     - A
+
+The code change row is the switching bench, which drives the code ports of the analog core directly and
+finds every state settled to its phase and to its own AC response within its 25 ns slot at every corner. The
+active power is specified at tt only. The power-down current is specified at fast_hot, and is highest at tt.
+Of the specification's rows measured on transistors, only the stretch noise figure (15 dB) is missed.
+
+The runs are the following:
+
+- A: ``signoff run signoff/phaseshifter.toml`` and ``signoff run signoff/ppf.toml``, made by ``.ci/run`` in a
+  fresh clone at the commit "Crossings note wording", as recorded in the README.
+- B: ``python3 -m phaseshifter.figures``, which runs the states bench at the three corners and the wake-up
+  bench at tt (states 0 and 8) without mismatch. It gave 76.7 and 76.9 ns of wake-up at tt.
+- C: ``signoff sim signoff/phaseshifter.toml noise powerdown --corner tt,slow_cold,fast_hot --samples 0``.
+- D: ``signoff sim signoff/phaseshifter.toml compression --corner tt --samples 0``.
+- E: ``signoff sim signoff/phaseshifter.toml rf_chain --corner tt,slow_cold,fast_hot``, the chain block bench with
+  bench tail currents at state 8.
+
+Corners
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - HBT
+     - Resistors and capacitors
+     - Temperature
+     - VDDA
+     - VDDL
+   * - tt
+     - tt
+     - typical
+     - typical
+     - 27 C
+     - 2.5 V
+     - 1.2 V
+   * - slow_cold
+     - ss
+     - wcs
+     - wcs
+     - -20 C
+     - 2.375 V
+     - 1.14 V
+   * - fast_hot
+     - ff
+     - bcs
+     - bcs
+     - 85 C
+     - 2.625 V
+     - 1.26 V
+
+The other pairings of process, supply and temperature that the ranges allow are covered by ``doc/crossings.rst``.
+
+Typical curves
+~~~~~~~~~~~~~~
+
+Gain and phase of the 64 states at tt (run B). Each state is drawn relative to state 0.
+
+.. image:: states_tt.png
+   :width: 70%
+
+RMS phase and amplitude error over the band at the three corners, without mismatch (run B).
+
+.. image:: states_error.png
+   :width: 70%
+
+Gain and phase of the output against their settled values after PD falls, at tt (run B). The phase is drawn
+once the output is within 10 dB of its settled gain. The dashed lines are the 0.2 dB and 1 degree limits.
+
+.. image:: wakeup.png
+   :width: 70%
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - STROBE period
+     - 20
+     -
+     - ns
+   * - STATE setup before the rising edge of STROBE
+     - 2
+     -
+     - ns
+   * - STATE hold after the rising edge of STROBE
+     - 2
+     -
+     - ns
+   * - Output settled after a state change
+     -
+     - 25
+     - ns
+   * - Output settled after PD falls
+     -
+     - 82
+     - ns
+
+The register loads STATE on the rising edge of STROBE, and all twelve DAC code bits change together on that
+edge. RST_N is asynchronous and clears the register to state 0, which gives the DAC codes a defined start.
+The decoder's flow is timed against the STROBE period and
+the STATE window above at the slow and fast corners with a 5% derate, with the level shifters as its load.
+
+The settling after a state change is counted from the code inputs of the analog core. The DAC codes drive the
+vector cells through level shifters, which flip in 0.6 to 2.1 ns, and the tail currents settle to 1% within
+2.3 ns of the code edge (level_shift_switch block bench, slow_cold).
+
+Power-down and wake-up
+----------------------
+
+With PD high the bias block opens IREF and pulls every mirror's gate or base to its off rail, so the macro draws
+no current from the reference. The state register on VDDL keeps its value, and the macro wakes at the state last
+loaded. The VDDA current in power-down is 1.84 to 1.93 uA (run C), counted at the VDDA pin plus IREF.
+
+After PD falls the output is within 0.2 dB and 1 degree of its settled value in 75 to 82 ns over the corners
+(runs A and B). The slowest path is the DAC gate lines, which start from VSS and charge the gate capacitance of
+both arrays. The DAC full scale settles to 1% in 82 to 84 ns after PD falls (bias_wake block bench).
+
+Phase decoder
+-------------
+
+State k stands for a phase θk = k x 5.625 degrees. The decoder sets I_MAG to ``round(31 |cos θk|)`` and Q_MAG
+to ``round(31 |sin θk|)``, and sets each sign bit where its cosine or sine is negative.
+``python3 -m phaseshifter.codes`` prints the table, which both the states bench and the decoder's bench take as
+their reference. The quantised table alone gives 0.42 degrees and 0.067 dB of RMS error, which is most of the
+macro's error at tt.
+
+Each magnitude bit of a DAC is split into two half-weight current sources, and the unit is 50 uA at 27 C.
+With the bit set, both halves
+go to the vector cell pair chosen by the sign, and with it clear one half goes to each pair. Each vector cell
+therefore carries 31 units of 50 uA in every state, so the load on the filter does not change with the state.
+
+The decoder is written in SystemVerilog and built from sg13g2_stdcell by the kit's OpenROAD flow.
+
+Four-element array
+------------------
+
+For a uniform four-element array at half a wavelength at 2.45 GHz, steered from -60 to +60 degrees with each
+element set to the nearest state, the 64 phasors of the states bench at tt (run B) move the beam by at most
+0.16 degrees from where an ideal 6-bit shifter points it, at 2.3 GHz and -56.5 degrees. The RMS of that error
+over the angles and the band is 0.052 degrees. The ideal 6-bit shifter itself squints by up to 8.5 degrees at
+the band edges, because a phase shifter holds its phase rather than its delay across the band. Note that the
+array factor alone is used, with no element pattern. ``doc/beam.txt`` gives the worst error and squint at six
+frequencies, and ``python3 -m phaseshifter.beam PHASORS --table FILE --plot FILE`` repeats the calculation on
+any phasor file.
+
+.. image:: beam.png
+   :width: 70%
+
+Model
+-----
+
+A Verilog-A model of the macro, compiled with OpenVAF, holds the buffer gain, the two filter stages as the
+equations of section 3.2.2.1 of the thesis "Research on microwave control circuit technology for improving
+the performance of active electronically steered array antennas" with their effective transconductance,
+capacitance, load resistance and parasitic capacitance, each vector cell as Gm(IA) - Gm(IB) with Gm(I) and its
+phase tabulated from a sweep of the tail current, the DAC weights and the output stage. The model bench takes
+these parameters from block simulations at the same corner, and holds the model's RMS phase error at tt to
+within 0.3 degrees of the transistors'.
+
+``make beam`` runs the array calculation of the previous section on the model's 64 phasors at tt.
