@@ -1,5 +1,5 @@
 .subckt rf_buffer RFIN_P RFIN_N OUTP OUTN VB_RF VGT VDDA VSS
-.param rdeg=1u rload=2u rcmb=8u
+.param rdeg=0.5u rload=2u rcmb=8u
 
 * INPUT COUPLING
 XCP RFIN_P BP cap_cmim w=30u l=30u $ 1.35 pF, input pole far below the band
@@ -17,7 +17,7 @@ XQN1 OUTP BN EN VSS npn13G2 Nx=1
 XQN2 OUTP BN EN VSS npn13G2 Nx=1
 XQN3 OUTP BN EN VSS npn13G2 Nx=1
 XQN4 OUTP BN EN VSS npn13G2 Nx=1
-XREP EP TAIL VSS rppd w=4u l={rdeg} $ degeneration sets the buffer loss ahead of the filter
+XREP EP TAIL VSS rppd w=4u l={rdeg} $ 33 ohm, balances the noise figure against input compression
 XREN EN TAIL VSS rppd w=4u l={rdeg}
 XMT TAIL VGT VSS VSS sg13_hv_nmos w=120u l=1u ng=24 as=36p ad=36p ps=254.4u pd=254.4u $ 24 tail units, 1.2 mA
 

@@ -31,9 +31,9 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
      - 0.02
      - 0.14
    * - Buffer gain (dB)
-     - -10.5
-     - -11.2
-     - -9.6
+     - -8.1
+     - -8.8
+     - -7.3
    * - Filter gain, two stages loaded (dB)
      - 1.9
      - 2.4
@@ -47,28 +47,28 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
      - 6.6
      - 6.4
    * - Chain (dB)
-     - 12.1
-     - 11.8
-     - 12.1
+     - 14.5
+     - 14.2
+     - 14.4
    * - Swing at the buffer output (mV)
-     - 15
-     - 13
-     - 16
-   * - Swing at the filter I output (mV)
-     - 18
-     - 18
      - 19
+     - 18
+     - 21
+   * - Swing at the filter I output (mV)
+     - 24
+     - 23
+     - 24
    * - Swing at the summing node (mV)
-     - 93
-     - 89
-     - 95
+     - 123
+     - 118
+     - 123
    * - Noise resistance, buffer (ohm)
-     - 1110
-     - 1391
-     - 906
+     - 706
+     - 869
+     - 588
    * - Noise resistance, filter (ohm)
      - 131
-     - 111
+     - 112
      - 165
    * - Noise resistance, vector cells (ohm)
      - 236
@@ -77,21 +77,27 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
    * - Noise resistance, output stage (ohm)
      - 376
      - 409
-     - 349
+     - 350
    * - Noise resistance, whole chain with the source (ohm)
-     - 4472
-     - 5168
-     - 4024
+     - 2697
+     - 3069
+     - 2468
 
 Each filter capacitor is four 10.25 by 10.25 um units (about 630 fF in all), sized on the extracted layout so
 that the filter is centred over the corners. The I/Q phase error over the band is 0.12 degrees at tt and
 0.77 degrees at fast_hot, where the smaller capacitors (bcs) move the pole up, and the gain error stays within
-0.14 dB. The buffer loses 10 to 11 dB into the filter's input capacitance, about 4 dB more than planned, which
-keeps every undegenerated pair near 20 mV peak at -25 dBm but makes the buffer the main noise source.
+0.14 dB. The buffer drives the filter's input capacitance, which is lower in impedance than planned. With the
+first cut's 65 ohm degeneration it lost 10 to 11 dB there, about 4 dB more than planned, and its noise
+resistance of 1.1 kohm set a noise figure of 16.2 to 16.8 dB against the 15 dB stretch row. The degeneration is
+now 33 ohm. The buffer loses 7 to 9 dB, each filter pair sees about 24 mV peak at -25 dBm, and the noise figure is
+14.0 to 14.7 dB with input P1dB still at -23.8 to -22.3 dBm (``noise`` and ``compression`` at the three
+corners). The buffer rows, the swings, the noise resistances and the chain gain in the table come from a rerun
+of ``rf_chain`` after that change (``signoff sim signoff/phaseshifter.toml rf_chain --corner
+tt,slow_cold,fast_hot``, filter extracted). The other rows did not move by more than 1 in their last digit.
 
 The vector cells and the output stage are AC coupled, with the vector cells' bias port on the filter's CM2. The
 coupling costs 1.3 dB in the vector cells and 0.2 dB in the output stage. With the extracted filter the chain
-is 12.1 dB at tt, 2.3 dB below the DC-coupled schematic of the first cut (14.4 dB).
+is 14.5 dB at tt.
 
 The buffer's transistors carry the largest collector-emitter voltage of the chain. It was 1.33 to 1.36 V over the
 three corners in the run above, and reached 1.57 V at a crossing (``doc/crossings.rst``), so the base bias

@@ -227,3 +227,9 @@ with fast passives give the lowest gain of the four (10.1 dB against the row's 6
 load resistors and the slow HBT's larger emitter resistance both cut each stage's gm R.
 
 Both findings are mended, and their cases stay in ``make crossings``.
+
+The buffer's degeneration was halved after this run, to lower the noise figure (``doc/blocks.rst``). Only
+``rf_chain`` was run again at the four crossings (``signoff sim benches/crossings.toml rf_chain --corner`` with the
+four crossings, ``--samples 0``). It gave a chain gain of 14.3, 14.3, 12.3 and 16.3 dB and a buffer
+collector-emitter voltage of 1.44, 0.98, 1.41 and 0.91 V, in the order of the table. The filter's I/Q figures
+did not change, and the other rows of the table predate the change.
