@@ -188,8 +188,10 @@ base bias resistor went to 2.9 kohm and the cascode diode to 2.5 um; the leakage
 
 The DAC full scale takes 82 to 84 ns to settle to 1 % after PD falls, and CAS_GATE 86 to 100 ns. The one
 reference pair now charges the gate capacitance of both arrays, which the earlier bench, with a bench diode on
-each reference pin, did not load at all. The DAC unit currents lie within -0.7 and +1.6 % of half the IREF
-current, and both arrays move together.
+each reference pin, did not load at all. The lines slew while they charge that capacitance, so they settle
+later than the time constants from IREF suggest (16.6 to 19.5 ns in all, inside the 30 ns of design review R7,
+which counts time constants alone). The macro's wake-up is 75 to 82 ns with it, well inside its 500 ns row. The
+DAC unit currents lie within -0.7 and +1.6 % of half the IREF current, and both arrays move together.
 
 Offsets (``offsets``)
 ----------------------
