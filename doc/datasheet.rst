@@ -8,11 +8,11 @@ drives the combiner's input pair. A 6-bit state is loaded on the rising edge of 
 analog current.
 
 - 2.3 to 2.7 GHz, 64 states, untrimmed
-- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.80 degrees and 0.106 dB over
-  the corners with mismatch
-- 12.2 dB voltage gain at 2.45 GHz into the combiner pair
+- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.80 degrees and
+  0.105 dB over the corners with mismatch
+- 14.5 dB voltage gain at 2.45 GHz into the combiner pair
 - 22.2 mW from a 2.5 V analog and a 1.2 V logic supply
-- under 2 uA with PD high, and settled within 82 ns after PD falls
+- under 2 uA with PD high, and settled within 82.2 ns after PD falls
 
 Block diagram
 -------------
@@ -176,63 +176,63 @@ ten fixed-seed mismatch samples of each corner where the conditions say so.
      - 0.43
      - 0.68
      - deg
-     - B
+     - A
    * - RMS phase error, worst frequency
      - with mismatch
      - 0.44
      -
      - 0.80
      - deg
-     - A
+     - B
    * - RMS amplitude error, worst frequency
      - no mismatch
      - 0.069
      - 0.069
      - 0.093
      - dB
-     - B
+     - A
    * - RMS amplitude error, worst frequency
      - with mismatch
      - 0.069
      -
-     - 0.106
+     - 0.105
      - dB
-     - A
+     - B
    * - Mean voltage gain, input pins to combiner input
      - 2.45 GHz, no mismatch
-     - 11.7
-     - 12.2
-     - 12.3
-     - dB
-     - B
-   * - Mean voltage gain, input pins to combiner input
-     - 2.45 GHz, with mismatch
-     - 11.3
-     -
-     - 12.5
+     - 14.1
+     - 14.5
+     - 14.5
      - dB
      - A
    * - Mean voltage gain, input pins to combiner input
-     - 2.3 GHz, no mismatch
-     - 12.3
-     - 12.7
-     - 12.8
+     - 2.45 GHz, with mismatch
+     - 13.6
+     -
+     - 14.8
      - dB
      - B
    * - Mean voltage gain, input pins to combiner input
-     - 2.7 GHz, no mismatch
-     - 10.8
-     - 11.3
-     - 11.5
+     - 2.3 GHz, no mismatch
+     - 14.7
+     - 15.0
+     - 15.0
      - dB
-     - B
+     - A
+   * - Mean voltage gain, input pins to combiner input
+     - 2.7 GHz, no mismatch
+     - 13.2
+     - 13.6
+     - 13.7
+     - dB
+     - A
    * - Active power, worst state
      -
      - 17.6
      - 22.2
-     - 28.0
+     - 28.1
      - mW
-     - B
+     - A
    * - VDDA and IREF current, PD high
      -
      - 1.84
@@ -242,62 +242,63 @@ ten fixed-seed mismatch samples of each corner where the conditions say so.
      - C
    * - Wake-up to 0.2 dB and 1 degree after PD falls
      - states 0 and 8
-     - 75
-     - 77
-     - 82
+     - 75.3
+     - 76.9
+     - 82.2
      - ns
-     - A, B
+     - A, E
    * - Code change to settled output
      - states 0, 7, 47, 0
      -
      -
      - 25
      - ns
-     - A
+     - F
    * - Noise figure, from .noise, referred to 290 K
      - 2.45 GHz, state 0
-     - 16.2
-     - 16.3
-     - 16.8
+     - 14.0
+     - 14.2
+     - 14.7
      - dB
      - C
    * - Input 1 dB compression, available power
      - 2.45 GHz, state 8
-     - -21.3
-     - -20.7
-     - -19.9
+     - -23.8
+     - -23.2
+     - -22.3
      - dBm
-     - A, D
+     - D
    * - Output common mode
      - state 8
      - 1.93
      - 2.01
      - 2.09
      - V
-     - E
+     - C
    * - Filter I/Q phase error, worst frequency
      - no mismatch
      - 0.12
      - 0.12
      - 0.77
      - deg
-     - A
+     - C
 
 The code change row is the switching bench, which drives the code ports of the analog core directly and
 finds every state settled to its phase and to its own AC response within its 25 ns slot at every corner. The
 active power is specified at tt only. The power-down current is specified at fast_hot, and is highest at tt.
-Of the specification's rows measured on transistors, only the stretch noise figure (15 dB) is missed.
+The output common mode and the filter's I/Q error come from the chain block bench (rf_chain), which sets the
+vector cells' tails by bench sources at state 8. Every row of the specification that is measured on
+transistors is met, the stretch rows included.
 
-The runs are the following:
+Every run was made on the tree after the buffer's emitter degeneration was halved:
 
-- A: ``signoff run signoff/phaseshifter.toml`` and ``signoff run signoff/ppf.toml``, made by ``.ci/run`` in a
-  fresh clone at the commit "Crossings note wording", as recorded in the README.
-- B: ``python3 -m phaseshifter.figures``, which runs the states bench at the three corners and the wake-up
-  bench at tt (states 0 and 8) without mismatch. It gave 76.7 and 76.9 ns of wake-up at tt.
-- C: ``signoff sim signoff/phaseshifter.toml noise powerdown --corner tt,slow_cold,fast_hot --samples 0``.
-- D: ``signoff sim signoff/phaseshifter.toml compression --corner tt --samples 0``.
-- E: ``signoff sim signoff/phaseshifter.toml rf_chain --corner tt,slow_cold,fast_hot``, the chain block bench with
-  bench tail currents at state 8.
+- A: ``python3 -m phaseshifter.figures``, which runs the states bench at the three corners and the wake-up
+  bench at tt (states 0 and 8) without mismatch.
+- B: ``signoff sim signoff/phaseshifter.toml states --corner tt,slow_cold,fast_hot --samples 10``.
+- C: ``signoff sim signoff/phaseshifter.toml noise powerdown rf_chain --corner tt,slow_cold,fast_hot --samples 0``.
+- D: ``signoff sim signoff/phaseshifter.toml compression --corner tt,slow_cold,fast_hot --samples 0``.
+- E: ``signoff sim signoff/phaseshifter.toml wakeup --corner slow_cold,fast_hot --at state=0,8 --samples 0``.
+- F: ``signoff sim signoff/phaseshifter.toml switching --corner tt,slow_cold,fast_hot --samples 0``.
 
 Corners
 ~~~~~~~
@@ -339,17 +340,17 @@ The other pairings of process, supply and temperature that the ranges allow are 
 Typical curves
 ~~~~~~~~~~~~~~
 
-Gain and phase of the 64 states at tt (run B). Each state is drawn relative to state 0.
+Gain and phase of the 64 states at tt (run A). Each state is drawn relative to state 0.
 
 .. image:: states_tt.png
    :width: 70%
 
-RMS phase and amplitude error over the band at the three corners, without mismatch (run B).
+RMS phase and amplitude error over the band at the three corners, without mismatch (run A).
 
 .. image:: states_error.png
    :width: 70%
 
-Gain and phase of the output against their settled values after PD falls, at tt (run B). The phase is drawn
+Gain and phase of the output against their settled values after PD falls, at tt (run A). The phase is drawn
 once the output is within 10 dB of its settled gain. The dashed lines are the 0.2 dB and 1 degree limits.
 
 .. image:: wakeup.png
@@ -383,13 +384,13 @@ Timing
      - ns
    * - Output settled after PD falls
      -
-     - 82
+     - 82.2
      - ns
 
 The register loads STATE on the rising edge of STROBE, and all twelve DAC code bits change together on that
 edge. RST_N is asynchronous and clears the register to state 0, which gives the DAC codes a defined start.
-The decoder's flow is timed against the STROBE period and
-the STATE window above at the slow and fast corners with a 5% derate, with the level shifters as its load.
+The decoder's flow is timed against the STROBE period and the STATE window above at the slow and fast corners
+with a 5% derate, with the level shifters as its load.
 
 The settling after a state change is counted from the code inputs of the analog core. The DAC codes drive the
 vector cells through level shifters, which flip in 0.6 to 2.1 ns, and the tail currents settle to 1% within
@@ -402,8 +403,8 @@ With PD high the bias block opens IREF and pulls every mirror's gate or base to 
 no current from the reference. The state register on VDDL keeps its value, and the macro wakes at the state last
 loaded. The VDDA current in power-down is 1.84 to 1.93 uA (run C), counted at the VDDA pin plus IREF.
 
-After PD falls the output is within 0.2 dB and 1 degree of its settled value in 75 to 82 ns over the corners
-(runs A and B). The slowest path is the DAC gate lines, which start from VSS and charge the gate capacitance of
+After PD falls the output is within 0.2 dB and 1 degree of its settled value in 75.3 to 82.2 ns over the
+corners (runs A and E). The slowest path is the DAC gate lines, which start from VSS and charge the gate capacitance of
 both arrays. The DAC full scale settles to 1% in 82 to 84 ns after PD falls (bias_wake block bench).
 
 Phase decoder
@@ -426,7 +427,7 @@ Four-element array
 ------------------
 
 For a uniform four-element array at half a wavelength at 2.45 GHz, steered from -60 to +60 degrees with each
-element set to the nearest state, the 64 phasors of the states bench at tt (run B) move the beam by at most
+element set to the nearest state, the 64 phasors of the states bench at tt (run A) move the beam by at most
 0.16 degrees from where an ideal 6-bit shifter points it, at 2.3 GHz and -56.5 degrees. The RMS of that error
 over the angles and the band is 0.052 degrees. The ideal 6-bit shifter itself squints by up to 8.5 degrees at
 the band edges, because a phase shifter holds its phase rather than its delay across the band. Note that the
