@@ -404,8 +404,9 @@ no current from the reference. The state register on VDDL keeps its value, and t
 loaded. The VDDA current in power-down is 1.84 to 1.93 uA (run C), counted at the VDDA pin plus IREF.
 
 After PD falls the output is within 0.2 dB and 1 degree of its settled value in 75.3 to 82.2 ns over the
-corners (runs A and E). The slowest path is the DAC gate lines, which start from VSS and charge the gate capacitance of
-both arrays. The DAC full scale settles to 1% in 82 to 84 ns after PD falls (bias_wake block bench).
+corners (runs A and E). The slowest path is the DAC gate lines, which start from VSS and charge the gate
+capacitance of both arrays. The DAC full scale settles to 1% in 82 to 84 ns after PD falls (bias_wake block
+bench).
 
 Phase decoder
 -------------
@@ -416,10 +417,10 @@ to ``round(31 |sin θk|)``, and sets each sign bit where its cosine or sine is n
 their reference. The quantised table alone gives 0.42 degrees and 0.067 dB of RMS error, which is most of the
 macro's error at tt.
 
-Each magnitude bit of a DAC is split into two half-weight current sources, and the unit is 50 uA at 27 C.
-With the bit set, both halves
-go to the vector cell pair chosen by the sign, and with it clear one half goes to each pair. Each vector cell
-therefore carries 31 units of 50 uA in every state, so the load on the filter does not change with the state.
+Each magnitude bit of a DAC is split into two half-weight current sources, and the unit is 50 uA at 27 C. With
+the bit set, both halves go to the vector cell pair chosen by the sign, and with it clear one half goes to each
+pair. Each vector cell therefore carries 31 units in every state, and the load on the filter does not change
+with the state.
 
 The decoder is written in SystemVerilog and built from sg13g2_stdcell by the kit's OpenROAD flow.
 
@@ -446,7 +447,7 @@ equations of section 3.2.2.1 of the thesis "Research on microwave control circui
 the performance of active electronically steered array antennas" with their effective transconductance,
 capacitance, load resistance and parasitic capacitance, each vector cell as Gm(IA) - Gm(IB) with Gm(I) and its
 phase tabulated from a sweep of the tail current, the DAC weights and the output stage. The model bench takes
-these parameters from block simulations at the same corner, and holds the model's RMS phase error at tt to
-within 0.3 degrees of the transistors'.
+these parameters from block simulations at the same corner. The model's RMS phase error at tt must agree with
+that of the transistors within 0.3 degrees, and the model bench compares the two.
 
 ``make beam`` runs the array calculation of the previous section on the model's 64 phasors at tt.
