@@ -1,4 +1,5 @@
-states: 64 phase states, operating point and AC sweep each
+* states: 64 phase states, operating point and AC sweep each
+* The title is a comment line, so that the model bench can include this deck whole.
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
 .include cells/reference.sp
