@@ -79,7 +79,7 @@ def block_parameters(folder, header, netlist):
     for name in ("vin", "vb", "vi1", "vq1", "vi2", "vq2", "vs", "vo", "iunit"):
         if name not in chain:
             raise ValueError(f"{folder / 'chain_ac.txt'}: no vector '{name}'")
-    bias = _single_row(folder / "chain_op.txt", ("tail_a", "tail_b", "emitter", "collector", "base"))
+    bias = _single_row(folder / "chain_op.txt", ("current_ia", "current_ib", "current_qa", "current_qb", "emitter", "collector", "base"))
     capacitance = units * fit.unit_capacitance(frequency, chain["iunit"])
     parameters = fit.fit_chain(frequency, chain, capacitance)
     quadrature_fit = fit.quadrature_error(parameters, frequency, chain)
@@ -93,7 +93,8 @@ def block_parameters(folder, header, netlist):
     sweeps = [complex_vector(folder / f"gm_{point:02d}.txt", "frequency", "gm") for point in range(fit.TABLE_POINTS)]
     parameters.update(fit.gm_table(step, sweeps[0][0], [gm for _, gm in sweeps]))
 
-    parameters.update(fit.fit_output(parameters, frequency, chain, (bias["tail_a"], bias["tail_b"])))
+    tails = tuple(bias[name] for name in ("current_ia", "current_ib", "current_qa", "current_qb"))
+    parameters.update(fit.fit_output(parameters, frequency, chain, tails))
     return {name: parameters[name] for name in fit.PARAMETERS}, quadrature_fit
 
 

@@ -8,7 +8,7 @@ WIDE_POINTS = 101
 WIDE_START_HZ, WIDE_STOP_HZ = 2.0e9, 3.0e9
 
 # The chain runs at state 8, where both vector cells carry 26.5 and 4.5 units.
-CHAIN_UNITS = (26.5, 4.5)
+CHAIN_STATE = 8
 DAC_CODES = (0, 1, 2, 4, 8, 16)
 
 # The extracted filter's dummy npn13G2 carry no current, and the kit's self-heating network gives NaN
@@ -16,15 +16,23 @@ DAC_CODES = (0, 1, 2, 4, 8, 16)
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 keepopinfo noopiter gminfactor=2.5"
 
 
+def _levels(sign, magnitude):
+    """dac_array code nodes after the level shifters: SIGN SIGNB MAG0 MAG0B ... MAG4 MAG4B."""
+    nodes = ["high", "low"] if sign else ["low", "high"]
+    for bit in range(5):
+        nodes += ["high", "low"] if magnitude >> bit & 1 else ["low", "high"]
+    return " ".join(nodes)
+
+
 def _sweep(points, start, stop):
     return f"ac lin {points} {start:g} {stop:g}"
 
 
-def chain_deck(header, netlist, root, unit_size, wide=True):
-    """Buffer, filter, vector cells and output stage on the bias block, with a unit capacitor beside them."""
+def chain_deck(header, netlist, root, unit_size):
+    """Buffer, filter, vector cells on their DACs and output stage on the bias block, with a unit capacitor beside them."""
     width, length = unit_size
-    units_a, units_b = CHAIN_UNITS
-    sweep = _sweep(WIDE_POINTS, WIDE_START_HZ, WIDE_STOP_HZ) if wide else _sweep(BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ)
+    i_sign, i_mag, q_sign, q_mag = code(CHAIN_STATE)
+    sweep = _sweep(WIDE_POINTS, WIDE_START_HZ, WIDE_STOP_HZ)
     return f"""model bench: buffer, filter, vector cells and output stage
 .include {header}
 .include {netlist}
@@ -54,15 +62,15 @@ Xvector_q q_p q_n sum_p sum_n tail_qa tail_qb cm2 0 vector_cell
 Xoutput sum_p sum_n out_p out_n vgt vdda 0 output_stage
 Xcombiner out_p out_n comb_p comb_n vbench 0 combiner_pair
 
-* TAILS AT STATE 8, METERED
-Vmeter_ia tail_ia tail_ia_source 0
-Vmeter_ib tail_ib tail_ib_source 0
-Vmeter_qa tail_qa tail_qa_source 0
-Vmeter_qb tail_qb tail_qb_source 0
-Bia tail_ia_source 0 i = 50u*{units_a}*(temper+273.15)/300.15
-Bib tail_ib_source 0 i = 50u*{units_b}*(temper+273.15)/300.15
-Bqa tail_qa_source 0 i = 50u*{units_a}*(temper+273.15)/300.15
-Bqb tail_qb_source 0 i = 50u*{units_b}*(temper+273.15)/300.15
+* DACS AT STATE {CHAIN_STATE}, METERED
+Vhigh high 0 {{vdd}}
+Vlow low 0 0
+Vmeter_ia tail_ia dac_ia 0
+Vmeter_ib tail_ib dac_ib 0
+Vmeter_qa tail_qa dac_qa 0
+Vmeter_qb tail_qb dac_qb 0
+Xdac_i {_levels(i_sign, i_mag)} dac_ia dac_ib dac_gate cas_gate 0 dac_array
+Xdac_q {_levels(q_sign, q_mag)} dac_qa dac_qb dac_gate cas_gate 0 dac_array
 
 * UNIT CAPACITOR OF THE FILTER
 Vunit unit 0 dc 0 ac 1
@@ -83,12 +91,14 @@ let vo = v(out_p) - v(out_n)
 let iunit = -i(vunit)
 wrdata chain_ac.txt vin vb vi1 vq1 vi2 vq2 vs vo iunit
 setplot previous
-let tail_a = i(vmeter_ia)
-let tail_b = i(vmeter_ib)
+let current_ia = i(vmeter_ia)
+let current_ib = i(vmeter_ib)
+let current_qa = i(vmeter_qa)
+let current_qb = i(vmeter_qb)
 let emitter = v(tail_ia)
 let collector = (v(sum_p) + v(sum_n))/2
 let base = v(cm2)
-wrdata chain_op.txt tail_a tail_b emitter collector base
+wrdata chain_op.txt current_ia current_ib current_qa current_qb emitter collector base
 .endc
 .end
 """

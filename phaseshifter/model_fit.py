@@ -248,15 +248,16 @@ def cell_weight(parameters, sign, magnitude, frequency):
 def fit_output(parameters, frequency, voltages, tails):
     """Summing node load and output stage from the chain, whose cells run at the metered tails.
 
-    The cells' current into the summing node comes from the Gm table, so the summing load is what
-    turns that current into the measured summing voltage.
+    tails holds the I cell's pair A and pair B currents, then the Q cell's. The cells' current into
+    the summing node comes from the Gm table, so the summing load is what turns that current into
+    the measured summing voltage.
     """
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
     vi2, vq2, vs, vo = (np.asarray(voltages[name], dtype=complex) for name in ("vi2", "vq2", "vs", "vo"))
-    tail_a, tail_b = tails
-    weight = pair_gm(parameters, tail_a, frequency) - pair_gm(parameters, tail_b, frequency)
-    current = weight * (vi2 + vq2)
+    tail_ia, tail_ib, tail_qa, tail_qb = tails
+    current = ((pair_gm(parameters, tail_ia, frequency) - pair_gm(parameters, tail_ib, frequency)) * vi2
+               + (pair_gm(parameters, tail_qa, frequency) - pair_gm(parameters, tail_qb, frequency)) * vq2)
     conductance, capacitance = _least_squares([vs, s * vs], current)
     inverse_gain, lag = _least_squares([vo, s * vo], vs)
     fitted = {"r_sum": 1 / conductance, "c_sum": capacitance, "gain_out": 1 / inverse_gain, "tau_out": lag / inverse_gain}
