@@ -9,6 +9,7 @@ KLAYOUT ?= klayout
 KLAYOUT_TECH := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all states generated layout picture test signoff check pending blocks offsets crossings clean
+.PHONY: model model-band model-temperature
 
 all: states
 
@@ -67,6 +68,23 @@ CROSSING_BENCHES := rf_chain vector_dac level_shift_switch bias_dc bias_pd bias_
 
 crossings: generated layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# MODEL
+# Verilog-A model against the transistors at tt; the beam calculation reads
+# build/model_tt/spec/model/tt/model_phasors.csv
+model: generated layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/model_tt
+
+# model alone over 2 to 3 GHz at three corners, and over temperature at tt, outside CI
+MODEL_TEMPERATURES := $(shell seq -s, -20 5 85)
+
+model-band: layout
+	$(SIGNOFF) sim $(CONFIG) model_band --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/model_band
+	$(PYTHON) -m phaseshifter.model_records band build/model_band
+
+model-temperature: layout
+	$(SIGNOFF) sim $(CONFIG) model_temperature --corner tt --at temp=$(MODEL_TEMPERATURES) -j $(JOBS) --out build/model_temperature
+	$(PYTHON) -m phaseshifter.model_records temperature build/model_temperature
 
 clean:
 	rm -rf build

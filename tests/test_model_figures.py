@@ -1,0 +1,144 @@
+import numpy as np
+import pytest
+
+from phaseshifter import model
+from phaseshifter.phasor_table import HEADER, read_phasors, write_phasors
+
+GRID = np.round(np.linspace(2.3e9, 2.7e9, 41))
+
+
+# AGREEMENT
+
+def test_agreement_known_answer():
+    model_rms = np.full(GRID.size, 0.45)
+    transistor_rms = np.full(GRID.size, 0.43)
+    transistor_rms[12] = 0.25
+    difference, where = model.agreement(GRID, model_rms, transistor_rms, GRID)
+    assert difference == pytest.approx(0.20)
+    assert where == GRID[12]
+
+
+@pytest.mark.parametrize("worst", [0, 40])
+def test_agreement_worst_at_either_end_and_either_sign(worst):
+    model_rms = np.full(GRID.size, 0.50)
+    transistor_rms = np.full(GRID.size, 0.48)
+    transistor_rms[worst] = 0.80
+    transistor_rms[40 - worst] = 0.30
+    difference, where = model.agreement(GRID, model_rms, transistor_rms, GRID)
+    assert difference == pytest.approx(0.30)
+    assert where == GRID[worst]
+    swapped, _ = model.agreement(GRID, transistor_rms, model_rms, GRID)
+    assert swapped == pytest.approx(0.30)
+
+
+def test_agreement_ignores_points_outside_the_band():
+    grid = np.round(np.linspace(2.0e9, 3.0e9, 101))
+    model_rms = np.full(grid.size, 0.4)
+    transistor_rms = np.full(grid.size, 0.4)
+    transistor_rms[0] = 3.0
+    transistor_rms[50] = 0.5
+    difference, where = model.agreement(grid, model_rms, transistor_rms, grid)
+    assert difference == pytest.approx(0.1)
+    assert where == grid[50]
+
+
+def test_agreement_refuses_different_grids():
+    with pytest.raises(ValueError, match="different frequency grids"):
+        model.agreement(GRID, np.zeros(41), np.zeros(41), GRID + 10e6)
+    with pytest.raises(ValueError, match="different frequency grids"):
+        model.agreement(GRID, np.zeros(41), np.zeros(40), GRID[:-1])
+
+
+# BAND
+
+def band_curve():
+    grid = np.round(np.linspace(2.0e9, 3.0e9, 101))
+    return grid, 0.4 + 8 * ((grid - 2.45e9) / 1e9) ** 2
+
+
+def test_band_edges_known_answer():
+    grid, curve = band_curve()
+    # 0.4 + 8 x^2 = 2.5 at x = 0.512 GHz, past the sweep start and before its end
+    assert model.band_within(grid, curve) == (2.0e9, 2.96e9, True, False)
+    # 0.4 + 8 x^2 = 1.0 at x = 0.274 GHz
+    low, high, low_open, high_open = model.band_within(grid, curve, limit=1.0)
+    assert (low, high) == pytest.approx((2.18e9, 2.72e9))
+    assert not low_open and not high_open
+
+
+def test_band_stops_at_the_first_crossing_on_each_side():
+    grid, curve = band_curve()
+    curve[60] = 3.0
+    low, high, _, high_open = model.band_within(grid, curve)
+    assert high == pytest.approx(2.59e9)
+    assert not high_open
+    curve = curve[::-1].copy()
+    low, high, low_open, _ = model.band_within(grid, curve)
+    assert low == pytest.approx(2.41e9)
+    assert not low_open
+
+
+def test_band_refused_when_the_carrier_misses():
+    grid, curve = band_curve()
+    with pytest.raises(ValueError, match="at the carrier"):
+        model.band_within(grid, curve + 3.0)
+
+
+# PHASOR FILE
+
+def phasors():
+    states = np.arange(64)[:, np.newaxis]
+    return 3.9 * np.exp(1j * np.radians(states * 5.625 - GRID[np.newaxis, :] * 1e-9 * 40))
+
+
+def test_phasor_file_round_trip(tmp_path):
+    path = tmp_path / "model_phasors.csv"
+    write_phasors(path, GRID, phasors())
+    lines = path.read_text().splitlines()
+    assert lines[0] == "frequency_hz,state,real,imag"
+    assert len(lines) == 1 + 64 * 41
+    assert lines[1].startswith("2300000000,0,")
+    assert lines[2].startswith("2300000000,1,")
+    frequency, transfers = read_phasors(path)
+    assert np.array_equal(frequency, GRID)
+    assert np.allclose(transfers, phasors(), rtol=1e-8)
+    assert np.degrees(np.angle(transfers[16, 0] / transfers[0, 0])) == pytest.approx(90.0, abs=1e-6)
+
+
+def test_phasor_file_in_any_row_order(tmp_path):
+    path = tmp_path / "shuffled.csv"
+    write_phasors(path, GRID, phasors())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    _, transfers = read_phasors(path)
+    assert np.allclose(transfers, phasors(), rtol=1e-8)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: ["frequency,state,re,im"] + lines[1:], "first line"),
+    (lambda lines: lines[:-1], "lacks state"),
+    (lambda lines: lines[:1000], "lacks state"),
+    (lambda lines: lines + [lines[5]], "given twice"),
+    (lambda lines: lines[:5] + ["2300000000,7,0.1"] + lines[6:], "3 fields"),
+    (lambda lines: lines[:5] + ["2300000000,4,0.1,x"] + lines[6:], "is not frequency"),
+    (lambda lines: lines[:5] + ["2300000000,64,0.1,0.1"] + lines[6:], "unknown state 64"),
+    (lambda lines: lines[:5] + ["2300000000,4,nan,0.1"] + lines[6:], "non-finite"),
+    (lambda lines: lines[:1], "no rows"),
+])
+def test_garbled_phasor_file_refused(tmp_path, change, message):
+    path = tmp_path / "model_phasors.csv"
+    write_phasors(path, GRID, phasors())
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(ValueError, match=message):
+        read_phasors(path)
+
+
+def test_missing_phasor_file_refused(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        read_phasors(tmp_path / "model_phasors.csv")
+
+
+def test_phasor_writer_refuses_a_missing_state(tmp_path):
+    with pytest.raises(ValueError, match="shape"):
+        write_phasors(tmp_path / "model_phasors.csv", GRID, phasors()[:63])
+    assert HEADER == "frequency_hz,state,real,imag"
