@@ -255,6 +255,10 @@ def fit_output(parameters, frequency, voltages, tails):
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
     vi2, vq2, vs, vo = (np.asarray(voltages[name], dtype=complex) for name in ("vi2", "vq2", "vs", "vo"))
+    top = parameters["gm_step"] * (TABLE_POINTS - 1)
+    for tail in tails:
+        if not 0 <= tail <= top * 1.001:
+            raise ValueError(f"chain tail current {tail:.4g} A lies outside the Gm table's 0 to {top:.4g} A")
     tail_ia, tail_ib, tail_qa, tail_qb = tails
     current = ((pair_gm(parameters, tail_ia, frequency) - pair_gm(parameters, tail_ib, frequency)) * vi2
                + (pair_gm(parameters, tail_qa, frequency) - pair_gm(parameters, tail_qb, frequency)) * vq2)

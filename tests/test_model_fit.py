@@ -191,7 +191,7 @@ def test_tail_currents_follow_sign_and_magnitude():
 # OUTPUT AND WHOLE MODEL
 
 def whole_model(**changes):
-    _, _, table = synthetic_table()
+    _, _, table = synthetic_table(step=sum(HALVES) * 2 / (fit.TABLE_POINTS - 1))
     parameters = dict(KNOWN, **table, **fit.dac_weights(dac_rows()))
     parameters.update({"r_sum": 270.0, "c_sum": 200e-15, "gain_out": 2.2, "tau_out": 15e-12})
     parameters.update(changes)
@@ -211,6 +211,15 @@ def test_output_fit_recovers_known_load_and_stage():
     assert fitted["c_sum"] == pytest.approx(200e-15, rel=1e-6)
     assert fitted["gain_out"] == pytest.approx(2.2, rel=1e-6)
     assert fitted["tau_out"] == pytest.approx(15e-12, rel=1e-6)
+
+
+def test_output_fit_refuses_tails_beyond_the_table():
+    parameters = whole_model()
+    voltages = chain_voltages(parameters)
+    voltages["vs"] = voltages["vo"] = voltages["vi2"]
+    top = parameters["gm_step"] * (fit.TABLE_POINTS - 1)
+    with pytest.raises(ValueError, match="outside the Gm table"):
+        fit.fit_output(parameters, FREQUENCY, voltages, (top * 1.1, 0.0, top / 2, top / 2))
 
 
 def test_opposite_states_are_opposite_phasors():
