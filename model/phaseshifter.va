@@ -13,63 +13,63 @@ electrical pole_ia, pole_ib, pole_qa, pole_qb;
 electrical sum, out;
 
 // BUFFER
-parameter real gm_buf = 7.7e-3 from (0:inf);    // S, degenerated pair from the pins
-parameter real r_buf = 120 from (0:inf);        // ohm, load
-parameter real c_buf = 285e-15 from [0:inf);    // F, output with the first stage's bases
+parameter real gm_buf = 10.01e-3 from (0:inf);    // S, degenerated pair from the pins
+parameter real r_buf = 121.1 from (0:inf);        // ohm, load
+parameter real c_buf = 273.2e-15 from [0:inf);    // F, output with the first stage's bases
 
 // FILTER, STAGE 1 AND STAGE 2
-parameter real gm_1 = 10.2e-3 from (0:inf);     // S, gm_eff of each transistor
-parameter real r_1 = 147 from (0:inf);          // ohm, load of each output
-parameter real c_1 = 637e-15 from (0:inf);      // F, cross-coupled capacitor
-parameter real cp_1 = 83e-15 from [0:inf);      // F, parasitic capacitance of each output
-parameter real gm_2 = 10.0e-3 from (0:inf);     // S
-parameter real r_2 = 148 from (0:inf);          // ohm
-parameter real c_2 = 637e-15 from (0:inf);      // F
-parameter real cp_2 = 150e-15 from [0:inf);     // F, with the vector cells' inputs
+parameter real gm_1 = 10.24e-3 from (0:inf);      // S, gm_eff of each transistor
+parameter real r_1 = 146.5 from (0:inf);          // ohm, load of each output
+parameter real c_1 = 636.9e-15 from (0:inf);      // F, cross-coupled capacitor
+parameter real cp_1 = 82.86e-15 from [0:inf);     // F, parasitic capacitance of each output
+parameter real gm_2 = 9.978e-3 from (0:inf);      // S
+parameter real r_2 = 147.8 from (0:inf);          // ohm
+parameter real c_2 = 636.9e-15 from (0:inf);      // F
+parameter real cp_2 = 149.4e-15 from [0:inf);     // F, with the vector cells' inputs
 
 // VECTOR CELL GM TABLE
 // Gm of one pair at tail currents 0, gm_step, ..., 12 gm_step, with the pole that carries its phase.
-parameter real gm_step = 129e-6 from (0:inf);   // A
-parameter real gm_00 = 0 from [0:inf);          // S
-parameter real gm_01 = 2.3e-3 from [0:inf);
-parameter real gm_02 = 4.6e-3 from [0:inf);
-parameter real gm_03 = 6.8e-3 from [0:inf);
-parameter real gm_04 = 9.0e-3 from [0:inf);
-parameter real gm_05 = 11.2e-3 from [0:inf);
-parameter real gm_06 = 13.3e-3 from [0:inf);
-parameter real gm_07 = 15.4e-3 from [0:inf);
-parameter real gm_08 = 17.5e-3 from [0:inf);
-parameter real gm_09 = 19.5e-3 from [0:inf);
-parameter real gm_10 = 21.5e-3 from [0:inf);
-parameter real gm_11 = 23.5e-3 from [0:inf);
-parameter real gm_12 = 25.4e-3 from [0:inf);
-parameter real tau_00 = 0;                      // s
-parameter real tau_01 = 0;
-parameter real tau_02 = 0;
-parameter real tau_03 = 0;
-parameter real tau_04 = 0;
-parameter real tau_05 = 0;
-parameter real tau_06 = 0;
-parameter real tau_07 = 0;
-parameter real tau_08 = 0;
-parameter real tau_09 = 0;
-parameter real tau_10 = 0;
-parameter real tau_11 = 0;
-parameter real tau_12 = 0;
+parameter real gm_step = 129e-6 from (0:inf);     // A
+parameter real gm_00 = 0 from [0:inf);            // S
+parameter real gm_01 = 2.312e-3 from [0:inf);
+parameter real gm_02 = 4.568e-3 from [0:inf);
+parameter real gm_03 = 6.77e-3 from [0:inf);
+parameter real gm_04 = 8.921e-3 from [0:inf);
+parameter real gm_05 = 11.02e-3 from [0:inf);
+parameter real gm_06 = 13.08e-3 from [0:inf);
+parameter real gm_07 = 15.08e-3 from [0:inf);
+parameter real gm_08 = 17.05e-3 from [0:inf);
+parameter real gm_09 = 18.97e-3 from [0:inf);
+parameter real gm_10 = 20.85e-3 from [0:inf);
+parameter real gm_11 = 22.69e-3 from [0:inf);
+parameter real gm_12 = 24.49e-3 from [0:inf);
+parameter real tau_00 = 90.53e-15;                // s
+parameter real tau_01 = 90.53e-15;
+parameter real tau_02 = 91.57e-15;
+parameter real tau_03 = 91.49e-15;
+parameter real tau_04 = 90.89e-15;
+parameter real tau_05 = 90e-15;
+parameter real tau_06 = 88.92e-15;
+parameter real tau_07 = 87.69e-15;
+parameter real tau_08 = 86.35e-15;
+parameter real tau_09 = 84.91e-15;
+parameter real tau_10 = 83.39e-15;
+parameter real tau_11 = 81.79e-15;
+parameter real tau_12 = 80.13e-15;
 
 // DAC
-parameter real dac_chosen = 775e-6 from [0:inf);  // A, half 1 of all five bits, always on the chosen pair
-parameter real dac_half_0 = 25e-6 from [0:inf);   // A, half 2 of each bit
-parameter real dac_half_1 = 50e-6 from [0:inf);
-parameter real dac_half_2 = 100e-6 from [0:inf);
-parameter real dac_half_3 = 200e-6 from [0:inf);
-parameter real dac_half_4 = 400e-6 from [0:inf);
+parameter real dac_chosen = 774.2e-6 from [0:inf); // A, half 1 of all five bits, always on the chosen pair
+parameter real dac_half_0 = 24.97e-6 from [0:inf); // A, half 2 of each bit
+parameter real dac_half_1 = 49.93e-6 from [0:inf);
+parameter real dac_half_2 = 99.87e-6 from [0:inf);
+parameter real dac_half_3 = 199.7e-6 from [0:inf);
+parameter real dac_half_4 = 399.5e-6 from [0:inf);
 
 // SUMMING NODE AND OUTPUT STAGE INTO THE COMBINER PAIR
-parameter real r_sum = 270 from (0:inf);        // ohm
-parameter real c_sum = 200e-15 from [0:inf);    // F
-parameter real gain_out = 1.3;                  // output over summing voltage at low frequency
-parameter real tau_out = 20e-12;                // s, pole of the output stage
+parameter real r_sum = 269.2 from (0:inf);        // ohm
+parameter real c_sum = 197.4e-15 from [0:inf);    // F
+parameter real gain_out = 2.168;                  // output over summing voltage at low frequency
+parameter real tau_out = 14.58e-12;               // s, pole of the output stage
 
 // STATE CODE
 (* type="instance" *) parameter integer i_sign = 0 from [0:1];
