@@ -50,7 +50,8 @@ models and netlist (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``), so the filter is
 - ``chain``: the bias block on the PTAT reference, the buffer, the filter, both vector cells on two dac_array at
   state 8, the output stage and the combiner pair, from a 100 ohm source. One AC sweep from 2.0 to 3.0 GHz
   (10 MHz steps) records the differential voltages of every node above and the tail currents, and a cap_cmim of
-  the filter's unit size beside the chain gives the unit capacitance at the corner.
+  the filter's unit size beside the chain gives the unit capacitance at the corner. The tails come from real
+  DACs rather than bench sources, so they always lie within the Gm table, whose top is the DAC's full scale.
 - ``dac``: one dac_array on the bias block, its tails held at the vector emitters' level from the chain, at
   magnitudes 0, 1, 2, 4, 8 and 16 with the sign clear.
 - ``vector``: one vector cell from a 100 ohm source, collectors and bias at the chain's levels, pair A swept over
@@ -78,7 +79,7 @@ schematic):
      - Value at tt
      - Block simulation
    * - gm_buf, r_buf, c_buf
-     - 7.70 mS, 120.5 ohm, 286 fF
+     - 10.01 mS, 121.1 ohm, 273 fF
      - chain, buffer node
    * - gm_1, r_1, c_1, cp_1
      - 10.24 mS, 146.5 ohm, 637 fF, 83 fF
@@ -150,9 +151,9 @@ extracted, other blocks schematic:
      - 0.074, 0.075
      - 0.090, 0.093
    * - Mean gain at 2.45 GHz, model and transistors (dB)
-     - 12.19, 12.16
-     - 11.76, 11.72
-     - 12.29, 12.26
+     - 14.52, 14.49
+     - 14.16, 14.12
+     - 14.54, 14.51
 
 Both sweeps write their phasors in the bench's run folder, ``model_phasors.csv`` and ``transistor_phasors.csv``
 (header ``frequency_hz,state,real,imag``, one row a frequency and state). ``make model`` runs the bench at tt
@@ -164,7 +165,8 @@ Planted fault
 ``tests/faults/dac_msb.patch`` draws the half sources of bit 4 and their cascodes at bit 3's size (8 fingers
 for 16). Applied by hand to a copy of the tree and run at tt, the model's RMS phase error is 5.71 degrees and
 the transistors' 5.70 degrees (agreement 0.008 degrees), so ``model_phase_error`` fails. The dac simulation sees
-dac_half_4 and the sum of the half 1 sources both fall by 200 uA.
+dac_half_4 and the sum of the half 1 sources both fall by 200 uA, and the mean gain falls to 12.01 dB in the
+model and 11.98 dB on transistors.
 
 Records on the model
 --------------------
@@ -194,7 +196,7 @@ Over the band (model, filter extracted):
    * - slow_cold
      - 0.53 at 2.70 GHz
      - 0.44
-     - 0.93
+     - 0.94
      - 0.074
      - 2.00 to 3.00 GHz, the whole sweep
    * - fast_hot
@@ -259,8 +261,8 @@ Run times
 
 On one core, with other simulations running on the machine:
 
-- ``signoff sim signoff/phaseshifter.toml model --corner tt -j 1``: 30 s, of which the transistor sweep takes
-  25 s and the block simulations, fits, compilation and model sweep about 4 s.
+- ``signoff sim signoff/phaseshifter.toml model --corner tt -j 1``: 30 to 33 s, of which the transistor sweep
+  takes about 25 s and the block simulations, fits, compilation and model sweep about 4 s.
 - ``make model-band``: 14 s for the three corners, two at a time.
 - ``make model-temperature``: 38 s for the 22 temperatures, two at a time.
 
