@@ -1,11 +1,11 @@
 `include "disciplines.vams"
 
-// Every internal node holds the differential voltage of a pair of nodes in the macro (P less N), and
-// every equation is the difference of the two KCL equations of that pair. The model is for AC only.
-
 module phaseshifter_model(rfin_p, rfin_n, out_p, out_n);
 inout rfin_p, rfin_n, out_p, out_n;
 electrical rfin_p, rfin_n, out_p, out_n;
+
+// Every internal node holds the differential voltage of a pair of nodes in the macro (P less N), and
+// every equation is the difference of the two KCL equations of that pair. The model is for AC only.
 electrical filter_in;                    // rf_buffer collectors
 electrical i1, q1;                       // first stage outputs
 electrical i2, q2;                       // second stage outputs, vector cell inputs
