@@ -427,14 +427,17 @@ The decoder is written in SystemVerilog and built from sg13g2_stdcell by the kit
 Four-element array
 ------------------
 
-For a uniform four-element array at half a wavelength at 2.45 GHz, steered from -60 to +60 degrees with each
-element set to the nearest state, the 64 phasors of the states bench at tt (run A) move the beam by at most
-0.16 degrees from where an ideal 6-bit shifter points it, at 2.3 GHz and -56.5 degrees. The RMS of that error
-over the angles and the band is 0.052 degrees. The ideal 6-bit shifter itself squints by up to 8.5 degrees at
-the band edges, because a phase shifter holds its phase rather than its delay across the band. Note that the
-array factor alone is used, with no element pattern. ``doc/beam.txt`` gives the worst error and squint at six
-frequencies, and ``python3 -m phaseshifter.beam PHASORS --table FILE --plot FILE`` repeats the calculation on
-any phasor file.
+We take a uniform four-element array at half a wavelength at 2.45 GHz, steered from -60 to +60 degrees in
+0.5 degree steps, with each element set to the state nearest its phase at 2.45 GHz. The beam direction is the
+peak of the array factor, with no element pattern. On the model's 64 phasors at tt (``make beam``), the macro
+moves the beam by at most 0.16 degrees from where an exact 6-bit shifter points it, at 2.3 GHz and
+-56.5 degrees, and by 0.051 degrees RMS over the angles and the band. The transistors' phasors from the same
+model run give 0.164 and 0.052 degrees. The exact 6-bit shifter itself squints by up to 8.5 degrees at the band
+edges, because a phase shifter holds its phase rather than its delay across the band.
+
+``doc/beam.txt`` gives the worst error and squint at six frequencies, and
+``python3 -m phaseshifter.beam PHASORS --table FILE --plot FILE`` repeats the calculation on any phasor file or
+states bench run folder.
 
 .. image:: beam.png
    :width: 70%
@@ -442,12 +445,36 @@ any phasor file.
 Model
 -----
 
-A Verilog-A model of the macro, compiled with OpenVAF, holds the buffer gain, the two filter stages as the
-equations of section 3.2.2.1 of the thesis "Research on microwave control circuit technology for improving
-the performance of active electronically steered array antennas" with their effective transconductance,
-capacitance, load resistance and parasitic capacitance, each vector cell as Gm(IA) - Gm(IB) with Gm(I) and its
-phase tabulated from a sweep of the tail current, the DAC weights and the output stage. The model bench takes
-these parameters from block simulations at the same corner. The model's RMS phase error at tt must agree with
-that of the transistors within 0.3 degrees, and the model bench compares the two.
+A Verilog-A model of the macro (``model/phaseshifter.va``), compiled with OpenVAF, holds the buffer gain, the
+two filter stages as the equations of section 3.2.2.1 of the thesis "Research on microwave control circuit
+technology for improving the performance of active electronically steered array antennas", each vector cell as
+Gm(IA) - Gm(IB) with Gm(I) and its phase tabulated from a sweep of the tail current, the DAC weights and the
+output stage. It is meant for AC analysis only. The model bench takes every parameter from block simulations
+at the corner being judged, with the filter extracted, and fits none of them to the 64-state result of the
+transistors.
 
-``make beam`` runs the array calculation of the previous section on the model's 64 phasors at tt.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - RMS phase error, model (deg)
+     - 0.425
+     - 0.533
+     - 0.705
+   * - RMS phase error, transistors (deg)
+     - 0.429
+     - 0.513
+     - 0.680
+   * - Largest difference of the two RMS phase error curves over the band (deg)
+     - 0.009
+     - 0.020
+     - 0.025
+
+The specification requires agreement within 0.3 degrees at tt. The figures come from
+``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot`` as recorded in
+``doc/model.rst``, and ``make beam`` repeated the tt run with the same result. The model also carries the
+longer records: the beam calculation above, and the RMS errors from 2.0 to 3.0 GHz at the three corners
+(``make model-band``) and from -20 to 85 C at tt (``make model-temperature``), which ``doc/model.rst`` lists.
