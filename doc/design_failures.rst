@@ -147,3 +147,39 @@ At fast and hot with the low supply the DAC cascodes sat 50 mV out of saturation
 only 0.012 units, but the sources had 0.17 V to spare at every corner. The cascode diode in the bias block went
 from 2 to 2.5 um wide, which lowers CAS_GATE by about 0.1 V. The sources now keep at least 0.09 V and the
 cascodes 0.07 V at every corner and crossing (``vector_dac``, ``doc/crossings.rst``).
+
+Noise figure above its stretch row
+----------------------------------
+
+With 65 ohm of emitter degeneration the buffer lost 10 to 11 dB into the filter's input capacitance, and the
+stages behind it set a noise figure of 16.2 to 16.8 dB against the 15 dB stretch row (``noise``). The binding
+gain row came first, so the buffer had been sized for input compression alone. Halving the degeneration to
+33 ohm raised the buffer's gain by about 2.4 dB and cut its own noise resistance from 1.1 kohm to 0.7 kohm. The
+noise figure is now 14.0 to 14.7 dB and the input P1dB -23.8 to -22.3 dBm, so both stretch rows are met, and
+the mismatch rows at fast_hot did not move (0.57 to 0.78 degrees over ten samples).
+
+Model code bits read as zero
+----------------------------
+
+The first Verilog-A model took each code bit as ``mag / 2 % 2``. OpenVAF does not group that expression from
+the left, so every tail current and the whole output came out zero. The model bench's own check, which solves
+the same network in Python, refused the run with a 180 degree difference. The bits are now taken by shift and
+mask.
+
+Model Gm table short of the tail current
+----------------------------------------
+
+The model's chain simulation first fed the vector cells from bench current sources at state 8 (26.5 and
+4.5 units). With the top bit drawn at bit 3's size the DAC's full scale drops to 23 units, so the Gm table,
+which ends at the full scale, no longer reached the 26.5-unit tail, and the clamped lookup put the summing load
+1.4 dB high. The phase agreement was unaffected (0.008 degrees). The chain now runs on two real DAC arrays, and
+the fit refuses a tail outside its table.
+
+Beam taken from the wrong lobe
+------------------------------
+
+The beam calculation first took the array factor's peak nearest the steering angle, which picked a sidelobe
+from a poor start, and a scan over one period around the steering angle missed the beam of a shifter with its
+states reversed. It now takes the highest interior peak over visible space. Peaks at the edge are left out,
+because at 2.7 GHz and -60 degrees the grating lobe entering from endfire comes within 0.07 dB of the main beam
+without peaking.
