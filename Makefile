@@ -8,7 +8,8 @@ GENERATED := benches/states_codes.inc benches/switching_sources.inc benches/swit
 KLAYOUT ?= klayout
 KLAYOUT_TECH := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all states generated layout decoder picture test signoff check pending blocks offsets crossings clean
+.PHONY: all states generated layout picture test signoff check pending blocks offsets crossings clean
+.PHONY: model model-band model-temperature
 
 all: states
 
@@ -71,11 +72,43 @@ CROSSING_BENCHES := rf_chain vector_dac level_shift_switch bias_dc bias_pd bias_
 crossings: generated layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
+# MODEL
+# Verilog-A model against the transistors at tt; the beam calculation reads
+# build/model_tt/spec/model/tt/model_phasors.csv
+model: generated layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/model_tt
+
+# model alone over 2 to 3 GHz at three corners, and over temperature at tt, outside CI
+MODEL_TEMPERATURES := $(shell seq -s, -20 5 85)
+
+model-band: layout
+	$(SIGNOFF) sim $(CONFIG) model_band --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/model_band
+	$(PYTHON) -m phaseshifter.model_records band build/model_band
+
+model-temperature: layout
+	$(SIGNOFF) sim $(CONFIG) model_temperature --corner tt --at temp=$(MODEL_TEMPERATURES) -j $(JOBS) --out build/model_temperature
+	$(PYTHON) -m phaseshifter.model_records temperature build/model_temperature
+
 clean:
 	rm -rf build
 
+# BEAM AND FIGURES
+BEAM_PHASORS ?= build/model_tt/spec/model/tt/model_phasors.csv
+
+.PHONY: beam figures
+
+# pointing error of the four-element array from the model's phasors at tt
+beam: model
+	$(PYTHON) -m phaseshifter.beam $(BEAM_PHASORS) --table doc/beam.txt --plot doc/beam.png
+
+# the datasheet's curves, each from its own run in build/figures_*
+figures: generated layout beam
+	$(PYTHON) -m phaseshifter.figures --jobs $(JOBS)
+
 # DECODER
 # The routed decoder as a SPICE subcircuit of the kit's cells, for the top cell in the switching bench.
+.PHONY: decoder
+
 DECODER_WORK := build/decoder
 DECODER_NETLIST := $(DECODER_WORK)/phase_decoder.sp
 DECODER_SOURCES := rtl/phase_decoder.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl \
