@@ -111,7 +111,7 @@ figures: generated layout beam
 
 DECODER_WORK := build/decoder
 DECODER_NETLIST := $(DECODER_WORK)/phase_decoder.sp
-DECODER_SOURCES := rtl/phase_decoder.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+DECODER_SOURCES := rtl/phase_decoder.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/timing.tcl \
 	phaseshifter/flow.py phaseshifter/netlist.py
 
 decoder: $(DECODER_NETLIST)

@@ -205,8 +205,8 @@ deck then places ``benches/cells/top_code_ports.sp``, the same decoder and core 
 decoder held in reset and its outputs open, and the code ports driven by DC sources. The same deck, corner
 and run are reused, so the reference falls on the same devices.
 
-``signoff sim signoff/phaseshifter.toml switching --corner tt,slow_cold,fast_hot -j 2`` (filter extracted,
-other blocks and the decoder's cells from their schematics):
+``signoff sim signoff/phaseshifter.toml switching`` at each corner (filter extracted, other blocks and the
+decoder's cells from their schematics):
 
 .. list-table::
    :header-rows: 1
@@ -218,21 +218,26 @@ other blocks and the decoder's cells from their schematics):
      - Worst gain against AC (dB)
    * - tt
      - 0
+     - 0.31
      - 0.32
-     - 0.32
-     - 0.040
+     - 0.049
    * - slow_cold
      - 0
      - 0.34
      - 0.34
-     - 0.044
+     - 0.056
    * - fast_hot
      - 0
      - 0.69
-     - 0.29
-     - 0.035
+     - 0.30
+     - 0.043
 
-The bench took 4 min 53 s on one core at tt, against 1 min 6 s for the bench on the code ports in the same
-session. The decoder's 804 transistors cost about twice as much as the whole analog core at each Newton
-iteration, and the 10 ps step over 100 ns sets the number of iterations. KLU saves about a quarter against the
-default solver. The 3 min target of the plan is missed.
+With the magnitude buses joined to the core in reversed bit order (the failing case of design review R9),
+the bench at tt gives 2 state faults, states 7 and 47, with a step error of 32 degrees.
+
+The bench took 4 min 53 s to 5 min 14 s on one core at tt (4 min 44 s at fast_hot), against 1 min 6 s for the
+bench on the code ports in the same session. The decoder's transistors cost two to three times as much as the
+whole analog core at each Newton iteration. In 15 ns pieces of the transient the first netlist (970
+transistors) alone took 12 ms an iteration and the analog core alone 3.7 ms. The 10 ps step over 100 ns sets
+the number of iterations. KLU saves about a quarter against the default solver. The 3 min target of the plan
+is missed.

@@ -1,5 +1,5 @@
-# Times the routed decoder at one corner. The corner's Liberty is the only one read, so no
-# other corner's delays can mix in, and the derate comes from the SDC.
+# ROUTED BLOCK AT ONE CORNER
+# Only this corner's Liberty is read, so no other corner's delays mix in. The derate is in the SDC.
 read_db $::env(RESULTS)/6_final.odb
 read_liberty $::env(LIBERTY)
 read_sdc $::env(SDC)

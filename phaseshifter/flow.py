@@ -97,11 +97,13 @@ def run_flow(work):
     work.mkdir(parents=True, exist_ok=True)
     command = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}", "finish"]
+    # The flow's make must not inherit the flags and job server of a make that runs this script.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(work / "flow.log", "w") as log:
         try:
-            result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+            result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise RuntimeError("make is not installed") from None
     wall = time.monotonic() - start
