@@ -10,7 +10,7 @@ module phase_decoder (
 );
 
     // FIRST QUADRANT
-    // round(31 cos(step x 5.625 deg)) for steps 0 to 16; the sine of a step is the cosine of 16 less it
+    // round(31 cos(step x 5.625 deg)) for steps 0 to 16. The sine of step j is the entry for 16 - j.
     function automatic logic [4:0] magnitude(input logic [4:0] step);
         case (step)
             5'd0:    magnitude = 5'd31;

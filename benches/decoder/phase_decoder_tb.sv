@@ -59,7 +59,7 @@ module phase_decoder_tb;
         end
     endtask
 
-    // One STROBE cycle from its falling edge: STATE is driven only in the window around the rising edge
+    // One STROBE cycle from its falling edge. STATE is driven only in the window around the rising edge
     // and is unknown outside it, so an output that follows STATE between edges shows as a mismatch.
     task automatic load(input int next_state);
         #(PERIOD / 2 - WINDOW);
