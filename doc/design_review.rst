@@ -57,8 +57,8 @@ with the first-cut netlists as its input, and that review gave rows R12 to R14.
      - Bits 3 and 4 exchanged in the DAC (function row), the DAC's top bit drawn at bit 3's size (the model's
        RMS phase error), one layout capacitor from a smaller unit (LVS), and the decoder's Q sign inverted in
        one quadrant (decoder bench).
-     - ``fault_dac_bits`` in ``signoff/phaseshifter.toml`` and ``fault_layout_unit`` in ``signoff/ppf.toml``;
-       the model's and the decoder's faults are listed in ``signoff/pending``
+     - ``fault_dac_bits``, ``fault_dac_msb`` and ``fault_decoder_sign`` in ``signoff/phaseshifter.toml``, and
+       ``fault_layout_unit`` in ``signoff/ppf.toml``
    * - R7
      - Settling a current to 0.2 dB takes about six time constants, so two 40 ns nodes in cascade already
        take 316 ns.
