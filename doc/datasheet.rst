@@ -88,8 +88,9 @@ Pins
      -
      - Ground.
 
-The analog core (phaseshifter_core) has the twelve DAC code bits I_SIGN, I_MAG[4:0], Q_SIGN and Q_MAG[4:0] as
-ports in place of STATE, STROBE and RST_N, and the decoder drives them in the macro.
+The macro is the top cell ``phaseshifter_top``, in which the phase decoder drives the twelve DAC code bits
+I_SIGN, I_MAG[4:0], Q_SIGN and Q_MAG[4:0] of the analog core (``phaseshifter_core``). The core alone has those
+bits as ports in place of STATE, STROBE and RST_N.
 
 Operating conditions
 --------------------
@@ -247,7 +248,7 @@ ten fixed-seed mismatch samples of each corner where the conditions say so.
      - 82.2
      - ns
      - A, E
-   * - Code change to settled output
+   * - STROBE edge to settled output
      - states 0, 7, 47, 0
      -
      -
@@ -283,8 +284,9 @@ ten fixed-seed mismatch samples of each corner where the conditions say so.
      - deg
      - C
 
-The code change row is the switching bench, which drives the code ports of the analog core directly and
-finds every state settled to its phase and to its own AC response within its 25 ns slot at every corner. The
+The STROBE row is the switching bench. It drives STATE, STROBE and RST_N of the top cell, with the routed
+decoder as transistors, and finds every state settled to its phase and to its own AC response within its
+25 ns slot at every corner. The
 active power is specified at tt only. The power-down current is specified at fast_hot, and is highest at tt.
 The output common mode and the filter's I/Q error come from the chain block bench (rf_chain), which sets the
 vector cells' tails by bench sources at state 8. Every row of the specification that is measured on
@@ -298,7 +300,10 @@ Every run was made on the tree after the buffer's emitter degeneration was halve
 - C: ``signoff sim signoff/phaseshifter.toml noise powerdown rf_chain --corner tt,slow_cold,fast_hot --samples 0``.
 - D: ``signoff sim signoff/phaseshifter.toml compression --corner tt,slow_cold,fast_hot --samples 0``.
 - E: ``signoff sim signoff/phaseshifter.toml wakeup --corner slow_cold,fast_hot --at state=0,8 --samples 0``.
-- F: ``signoff sim signoff/phaseshifter.toml switching --corner tt,slow_cold,fast_hot --samples 0``.
+- F: ``signoff sim signoff/phaseshifter.toml switching --corner tt,slow_cold,fast_hot``, through the top cell,
+  and the same bench in the ``signoff run`` of a fresh-clone ``.ci/run`` (0 state faults at every corner in
+  both).
+- G: that ``signoff run`` for the decoder's RTL bench and its flow.
 
 Corners
 ~~~~~~~
@@ -356,6 +361,12 @@ once the output is within 10 dB of its settled gain. The dashed lines are the 0.
 .. image:: wakeup.png
    :width: 70%
 
+The drawn polyphase filter, 19,732 um2 in the signoff run of its own configuration (``signoff/ppf.toml``, DRC
+clean and LVS matched). ``doc/ppf_layout.rst`` describes its floorplan.
+
+.. image:: ppf_layout.png
+   :width: 60%
+
 Timing
 ------
 
@@ -392,9 +403,11 @@ edge. RST_N is asynchronous and clears the register to state 0, which gives the 
 The decoder's flow is timed against the STROBE period and the STATE window above at the slow and fast corners
 with a 5% derate, with the level shifters as its load.
 
-The settling after a state change is counted from the code inputs of the analog core. The DAC codes drive the
-vector cells through level shifters, which flip in 0.6 to 2.1 ns, and the tail currents settle to 1% within
-2.3 ns of the code edge (level_shift_switch block bench, slow_cold).
+The settling after a state change is counted from the rising edge of STROBE. The register's outputs settle
+within 5 ns of the edge at the slow corner, as the decoder's flow constrains them. The DAC codes then drive
+the vector cells through level shifters, which flip in 0.6 to 2.1 ns, and the tail currents settle to 1%
+within 2.3 ns of the code edge (level_shift_switch block bench, slow_cold). RST_N must rise at least 1.5 ns
+before a STROBE edge that is meant to load.
 
 Power-down and wake-up
 ----------------------
@@ -422,7 +435,33 @@ the bit set, both halves go to the vector cell pair chosen by the sign, and with
 pair. Each vector cell therefore carries 31 units in every state, and the load on the filter does not change
 with the state.
 
-The decoder is written in SystemVerilog and built from sg13g2_stdcell by the kit's OpenROAD flow.
+The decoder (``rtl/phase_decoder.sv``) holds the first quadrant of the table and folds it by the quadrant
+bits, and its 12 flip-flops drive the DAC code bits. It is built from sg13g2_stdcell by the kit's stock
+OpenROAD flow, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate, and is joined
+as routed to the analog core. ``doc/decoder.rst`` describes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - RTL bench in Icarus: outputs that differ from the code table, over the 64 states
+     - 0
+     - G
+   * - Output bits unknown after reset
+     - 0
+     - G
+   * - Routing DRC, antenna, slew, capacitance and fanout violations
+     - 0
+     - G
+   * - Worst setup or hold slack, slow and fast corners, 5% derate
+     - 0.78 ns
+     - G
+   * - Cells, area and outline
+     - 112 cells, 1410 um2, 103 um square
+     - G
+
 
 Four-element array
 ------------------

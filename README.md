@@ -12,50 +12,73 @@ A 2.45 GHz receive vector-sum phase shifter hard macro in IHP SG13G2, one per re
  IREF (PTAT) --> bias ----------+----------------------|------|---------------------------------+
  PD  ----------> (power-down)   +--> DAC_GATE, CAS_GATE (one reference for both DACs)
                                              current_dac(I)  current_dac(Q)  <-- 2 x (sign, mag[4:0]) at 1.2 V
+ STATE[5:0], STROBE, RST_N --> phase_decoder (strobe register and table, routed sg13g2_stdcell) --^
 ```
+
+The top cell `phaseshifter_top` joins the routed decoder to the analog core `phaseshifter_core`. The datasheet is
+`doc/datasheet.rst`.
 
 ## Results
 
-The polyphase filter is drawn, and every macro row simulates its extracted layout (capacitance only); every
-other block is simulated from its schematic with estimated wire loads. The rows come from the `signoff run
-signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "Crossings note wording"),
-and the filter's own row from `signoff run signoff/ppf.toml` in the same run. That `.ci/run` took 8 min 51 s on
-8 cores (48 CPU-minutes), both planted faults included, and a second one on the final tree 9 min 40 s
-(59 CPU-minutes).
+The polyphase filter is drawn, and every macro row simulates its extracted layout (capacitance only). Every
+other analog block is simulated from its schematic with estimated wire loads, and the decoder as its routed
+netlist of the kit's standard cells, in transistors. The rows come from the `signoff run
+signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "Decoder comments without
+semicolons"; the commits after it change documents only), and the filter's own row from `signoff run
+signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That `.ci/run` took 23 min 20 s on 8 cores and
+96 CPU-minutes, the four planted faults included.
 
 | Figure | Specification | Value | Status |
 |---|---|---|---|
-| RMS phase error, 64 states, worst frequency 2.3 to 2.7 GHz, 10 fixed-seed mismatch samples a corner | at most 2.5 deg | 0.44 to 0.61 deg tt, 0.52 to 0.80 deg slow_cold, 0.59 to 0.78 deg fast_hot | met |
-| RMS amplitude error, same conditions | at most 0.5 dB | 0.069 to 0.082 dB tt, 0.076 to 0.090 dB slow_cold, 0.085 to 0.106 dB fast_hot | met |
+| RMS phase error, 64 states, worst frequency 2.3 to 2.7 GHz, 10 fixed-seed mismatch samples a corner | at most 2.5 deg | 0.44 to 0.61 deg tt, 0.54 to 0.80 deg slow_cold, 0.57 to 0.78 deg fast_hot | met |
+| RMS amplitude error, same conditions | at most 0.5 dB | 0.069 to 0.082 dB tt, 0.077 to 0.090 dB slow_cold, 0.083 to 0.105 dB fast_hot | met |
 | RMS phase error without mismatch | | 0.43 deg tt, 0.51 deg slow_cold, 0.68 deg fast_hot | |
 | RMS amplitude error without mismatch | | 0.069 dB tt, 0.075 dB slow_cold, 0.093 dB fast_hot | |
-| Mean voltage gain at 2.45 GHz, pins to combiner input | at least 6 dB | 12.2 dB tt, 11.7 dB slow_cold, 12.3 dB fast_hot; 11.3 to 12.5 dB over the mismatch samples | met |
+| Mean voltage gain at 2.45 GHz, pins to combiner input | at least 6 dB | 14.5 dB tt, 14.1 dB slow_cold, 14.5 dB fast_hot; 13.6 to 14.8 dB over the mismatch samples | met |
 | Active power, worst state, tt | at most 30 mW | 22.2 mW | met |
-| Code sequence switched in a transient: states off their phase or their AC response | 0 | 0 at every corner | met |
+| States 0, 7, 47 and 0 loaded through STATE, STROBE and RST_N of the top cell in a transient: states off their phase or their AC response | 0 | 0 at every corner | met |
 | VDDA plus IREF current with PD high, fast_hot | at most 5 uA | 1.84 uA | met |
-| Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | 75 to 82 ns | met |
+| Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | 75.3 to 82.2 ns | met |
+| Noise figure at 2.45 GHz, from .noise, referred to 290 K (stretch) | at most 15 dB | 14.0 to 14.7 dB | met |
+| Input 1 dB compression, state 8 (stretch) | at least -25 dBm | -23.8 to -22.3 dBm | met |
+| Verilog-A model against the transistors, RMS phase error, worst frequency, tt | within 0.3 deg | 0.009 deg (model 0.425 deg, transistors 0.429 deg) | met |
+| The model's own RMS phase error, tt (project row) | at most 2.5 deg | 0.425 deg | met |
+| Decoder RTL bench in Icarus: failures, states checked, unknown outputs after reset | 0, at least 64, 0 | 0, 64, 0 | met |
+| Decoder through the stock OpenROAD flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 0.78 ns | met |
 | Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | 0.12 deg tt, 0.54 deg slow_cold, 0.77 deg fast_hot | met |
-| Noise figure at 2.45 GHz, from .noise, referred to 290 K (stretch) | at most 15 dB | 16.2 to 16.8 dB | missed |
-| Input 1 dB compression, state 8 (stretch) | at least -25 dBm | -21.3 to -19.9 dBm | met |
 
-The quantised code table alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`). The first cut
-missed both mismatch rows, because npn13G2 offsets piled up along its DC-coupled chain. The vector cells and the
-output stage are now AC coupled and the critical transistors are split into separate devices (design review
-R11 to R14, `doc/design_failures.rst`). The offsets bench (`make offsets`) shows what is left of the offsets
-along the chain, and `doc/blocks.rst` gives its spread and the block figures. The drawn filter is described in
-`doc/ppf_layout.rst`, and the crossings of the specification's ranges in `doc/crossings.rst`. Both planted faults
-of this stage are caught: the DAC with bits 3 and 4 exchanged fails the function row at every corner (one of the
-four states of the switching sequence lands 12.5 to 13.0 degrees off, in a hand run on the schematic filter), and a filter capacitor drawn from a smaller unit fails LVS. Everything not
-met or not built yet is listed in `signoff/pending`, which CI prints.
+All four planted faults are caught in that run: the DAC with bits 3 and 4 exchanged fails the function row,
+the DAC's top bit drawn at bit 3's size moves the model's own RMS phase error to 5.71 degrees (a hand run
+with the patch applied, `doc/model.rst`), the decoder with the Q sign inverted in quadrant 1 fails its RTL
+bench with 16 failures, and a filter capacitor drawn from a smaller unit fails LVS. The quantised code table
+alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`).
+
+On the model's phasors at tt (`make beam`), the macro moves the beam of a four-element half-wavelength array,
+steered from -60 to 60 degrees over 2.3 to 2.7 GHz, by at most 0.16 degrees (0.051 degrees RMS) from where an
+exact 6-bit shifter points it. The exact 6-bit shifter itself squints by up to 8.5 degrees at the band edges
+(`doc/beam.txt`). Over 2.0 to 3.0 GHz the model's RMS phase error stays within 2.5 degrees at every corner, and
+from -20 to 85 C at tt it lies between 0.419 and 0.432 degrees (`doc/model.rst`).
+
+The first cut missed both mismatch rows, because npn13G2 offsets piled up along its DC-coupled chain. The vector
+cells and the output stage are now AC coupled and the critical transistors are split into separate devices
+(design review R11 to R14, `doc/design_failures.rst`). The buffer's emitter degeneration was later halved, which
+brought the noise figure under its stretch row. The offsets bench (`make offsets`) shows what is left of the
+offsets along the chain, and `doc/blocks.rst` gives its spread and the block figures. The drawn filter is
+described in `doc/ppf_layout.rst`, the crossings of the specification's ranges in `doc/crossings.rst`, the model
+in `doc/model.rst` and the decoder with its flow and the top cell in `doc/decoder.rst`. Everything not met is
+listed in `signoff/pending`, which CI prints.
 
 Run time of one bench on one core at tt (`signoff sim -j 1 signoff/phaseshifter.toml BENCH --corner tt`, extracted
-filter), with a second simulation running beside it on the shared machine:
+filter), with other simulations running beside it on the shared machine:
 
 | Bench | Target | Measured |
 |---|---|---|
 | states | 60 s | 39 s |
-| switching | 3 min | 1 min 50 s |
+| switching, through the top cell | 3 min | 4 min 53 s to 5 min 14 s (missed, `signoff/pending`) |
 | wakeup, one state | 3 min | 2 min 51 s |
+| model, with the transistors' 64 states | 3 min | 30 to 33 s |
+| flow, with NUM_CORES = 2 | 10 min | 2 min 5 s |
+| decoder | | about 1 s |
 
 The first Newton pass of a macro operating point never converges, because the drawn filter's dummy npn13G2 carry no
 current and the kit's self-heating network gives NaN there. The benches therefore go straight to gmin stepping
@@ -63,7 +86,7 @@ current and the kit's self-heating network gives NaN there. The benches therefor
 takes each state's power from the operating point of its own AC sweep (`keepopinfo`), so it solves 64 operating
 points instead of 128. The wake-up bench lets PD fall at 10 ns, records 510 ns after it (the row's 500 ns and a
 little more), and integrates with the trapezoidal rule at a 35 ps step. Most of the switching bench is its 100 ns
-transient at 10 ps.
+transient at 10 ps, in which the decoder's 804 transistors cost more than the whole analog core.
 
 ## Use
 
@@ -71,13 +94,19 @@ transient at 10 ps.
 make          # the 64-state sweep at tt: RMS phase and amplitude error, mean gain and power
 make layout   # the drawn filter, build/layout/ppf.gds
 make picture  # doc/ppf_layout.png from that GDS
-make check    # pytest, then the layout and signoff run on every configuration in signoff/, then the open items
+make decoder  # the decoder through the stock OpenROAD flow, and its routed netlist as SPICE in build/decoder
+make model    # the Verilog-A model against the transistors at tt; phasors in build/model_tt/spec/model/tt/
+make beam     # beam pointing error from the model's phasors at tt, doc/beam.txt and doc/beam.png
+make figures  # the datasheet's curves (states at three corners, wake-up at tt, the beam), doc/*.png
+make check    # pytest, then the layout, the decoder and signoff run on every configuration in signoff/, then the open items
 ```
 
 `make blocks` runs the block benches (`benches/blocks/`) at the three corners. They are not judged by any row.
 `make offsets` runs the offsets bench over ten fixed-seed mismatch samples at the three corners, and
 `make crossings` runs each block's shortest bench at the four crossings of `benches/crossings.toml`
-(`doc/crossings.rst`). Neither is part of CI. Both run at most `JOBS` simulations at a time (default 2).
+(`doc/crossings.rst`). `make model-band` and `make model-temperature` record the model alone over 2 to 3 GHz at
+the three corners and over -20 to 85 C at tt (`doc/model.rst`). None of these is part of CI. They run at most
+`JOBS` simulations at a time (default 2).
 
 ## Tools
 
@@ -85,21 +114,26 @@ The project needs:
 - `signoff`, the sign-off command installed on the design machine. It runs the benches over the corners and mismatch and holds each figure to the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout with its Python module, which draws the filter from the kit's PCells (`KLAYOUT_PATH` is set by the Makefile). signoff's own DRC and LVS use the kit's KLayout deck, Magic and Netgen.
+- OpenVAF (`openvaf`), which compiles `model/phaseshifter.va` for ngspice.
+- Icarus Verilog (`iverilog`, `vvp`) for the decoder's RTL bench, and Yosys with read_slang and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for its flow.
 - `patch`, with which signoff plants the faults of `tests/faults/` in a copy of the tree.
-- Python 3 with numpy, and pytest for the tests.
+- Python 3 with numpy, and pytest for the tests. `make beam` and `make figures` also need matplotlib, which the tests do not.
 
-`.ci/run` installs make, patch and the Python packages where they are missing, checks that signoff, ngspice and KLayout are there, and runs `make check`. CI fails on `SIGNOFF FAIL` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+`.ci/run` installs make, patch and the Python packages where they are missing, checks that signoff, ngspice, KLayout, OpenVAF, Icarus, Yosys and OpenROAD are there, and runs `make check`. CI fails on `SIGNOFF FAIL` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one subcircuit a file: the leaf cells rf_buffer, ppf, vector_cell, dac_array, level_shift, output_stage and bias, and the parents current_dac and phaseshifter_core |
-| `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression), the filter's quadrature bench, bench cells (PTAT reference, combiner pair), block benches and the crossings configuration |
-| `phaseshifter/` | the code table, the RMS error extraction, the phasor measurements and the post scripts that the benches call |
+| `circuit/` | one subcircuit a file: the leaf cells rf_buffer, ppf, vector_cell, dac_array, level_shift, output_stage and bias, and the parents current_dac, phaseshifter_core and phaseshifter_top |
+| `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression), the filter's quadrature bench, the decoder's RTL testbench and vectors, bench cells (PTAT reference, combiner pair), block benches and the crossings configuration |
+| `rtl/` | the phase-state decoder |
+| `flow/` | the decoder's flow settings, constraints and per-corner timing script |
+| `model/` | the Verilog-A model of the macro |
+| `phaseshifter/` | the code table, the RMS error extraction, the phasor measurements and post scripts, the model bench and its fits, the decoder and flow benches, the routed netlist's conversion to SPICE, the beam calculation and the datasheet's figures |
 | `layout/` | the klayout.db script that draws the polyphase filter, and the script that pictures it |
 | `signoff/` | the macro's configuration and the drawn filter's (`ppf.toml`), the macro's bench and cell lists (also included by `benches/crossings.toml`), the copy of the locked limits, and the pending list |
-| `doc/` | the design review table, the notes on design failures, block results, the filter layout and the crossings |
-| `tests/` | pytest cases of the measurement code, and the planted faults (`tests/faults/`) |
+| `doc/` | the datasheet, the design review table, the notes on design failures, block results, the filter layout, the crossings, the model and the decoder |
+| `tests/` | pytest cases of the product code, and the planted faults (`tests/faults/`) |
 
-`circuit/dac_array.sp` and the `benches/*.inc` files are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. `doc/ppf_layout.png` is drawn from the built GDS by `layout/plot.py` (`make picture`).
+`circuit/dac_array.sp`, the `benches/*.inc` files and `benches/decoder/vectors.hex` are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. `doc/ppf_layout.png` is drawn from the built GDS by `layout/plot.py` (`make picture`). `doc/beam.txt` and `doc/beam.png` are written by `python3 -m phaseshifter.beam` (`make beam`), and the other PNGs in `doc/` by `python3 -m phaseshifter.figures` (`make figures`); neither is checked in CI, because both need simulations.
