@@ -2,7 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
-from phaseshifter.errors import STATES
+from phaseshifter.errors import BAND_HZ, FREQUENCY_TOLERANCE_HZ, STATES
+from phaseshifter.files import complex_vector
 
 HEADER = "frequency_hz,state,real,imag"
 
@@ -23,41 +24,95 @@ def write_phasors(path, frequency, transfers):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def _field(text, path, number, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{path}:{number}: {name} '{text}' is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{path}:{number}: {name} '{text}' is not finite")
+    return value
+
+
 def read_phasors(path):
-    """Frequencies (Hz) and a 64-row array of transfers, one column a frequency."""
+    """Frequency grid and a (frequency, state) array of phasors, restricted to BAND_HZ.
+
+    path is a CSV of frequency_hz,state,real,imag or a states bench run folder.
+    """
     path = Path(path)
+    if path.is_dir():
+        return _read_states_folder(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].strip() != HEADER:
-        raise ValueError(f"{path}: first line is not '{HEADER}'")
+    text = path.read_text()
+    if not text:
+        raise ValueError(f"{path}: empty file")
 
-    table = {}
+    # A writer that stops early leaves a last line without its newline, and a phasor cut inside its
+    # digits would still parse as a number, so such a file is refused as a whole.
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: last line has no newline, the file is truncated")
+
+    lines = text.splitlines()
+    header = tuple(field.strip() for field in lines[0].split(","))
+    if header != tuple(HEADER.split(",")):
+        raise ValueError(f"{path}:1: header is '{lines[0]}', expected '{HEADER}'")
+
+    rows = {}
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
-        fields = line.split(",")
+        fields = [field.strip() for field in line.split(",")]
         if len(fields) != 4:
             raise ValueError(f"{path}:{number}: {len(fields)} fields, expected 4")
+        frequency = _field(fields[0], path, number, "frequency")
         try:
-            frequency, real, imag = float(fields[0]), float(fields[2]), float(fields[3])
             state = int(fields[1])
         except ValueError:
-            raise ValueError(f"{path}:{number}: '{line.strip()}' is not frequency, state, real, imag") from None
-        if not all(np.isfinite((frequency, real, imag))):
-            raise ValueError(f"{path}:{number}: non-finite value")
+            raise ValueError(f"{path}:{number}: state '{fields[1]}' is not an integer") from None
         if not 0 <= state < STATES:
-            raise ValueError(f"{path}:{number}: unknown state {state}")
-        if (frequency, state) in table:
-            raise ValueError(f"{path}:{number}: state {state} at {frequency:g} Hz given twice")
-        table[(frequency, state)] = complex(real, imag)
-    if not table:
-        raise ValueError(f"{path}: no rows")
+            raise ValueError(f"{path}:{number}: state {state} is outside 0..{STATES - 1}")
+        value = complex(_field(fields[2], path, number, "real"), _field(fields[3], path, number, "imag"))
+        rows.setdefault(state, []).append((frequency, value, f"line {number}"))
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    return _grid(rows, path)
 
-    frequencies = sorted({frequency for frequency, _ in table})
-    for frequency in frequencies:
-        missing = [state for state in range(STATES) if (frequency, state) not in table]
-        if missing:
-            raise ValueError(f"{path}: {frequency:g} Hz lacks state(s) {', '.join(map(str, missing))}")
-    transfers = np.array([[table[(frequency, state)] for frequency in frequencies] for state in range(STATES)])
-    return np.array(frequencies), transfers
+
+def _read_states_folder(folder):
+    rows = {}
+    for state in range(STATES):
+        name = f"ac_{state:02d}.txt"
+        frequency, transfer = complex_vector(folder / name, "frequency", "h")
+        rows[state] = [(hz, value, name) for hz, value in zip(frequency, transfer)]
+    return _grid(rows, folder)
+
+
+def _grid(rows, path):
+    missing = sorted(set(range(STATES)) - set(rows))
+    if missing:
+        raise ValueError(f"{path}: no rows for state(s) {', '.join(map(str, missing))}")
+
+    grid = None
+    phasors = []
+    for state in range(STATES):
+        entries = sorted(rows[state], key=lambda entry: entry[0])
+        frequency = np.array([entry[0] for entry in entries])
+        for earlier, later in zip(entries, entries[1:]):
+            if later[0] - earlier[0] <= FREQUENCY_TOLERANCE_HZ:
+                raise ValueError(
+                    f"{path}: state {state} at {later[0] / 1e9:.6g} GHz is given twice "
+                    f"({earlier[2]} and {later[2]})")
+        if grid is None:
+            grid = frequency
+        elif frequency.shape != grid.shape or np.max(np.abs(frequency - grid)) > FREQUENCY_TOLERANCE_HZ:
+            raise ValueError(f"{path}: state {state} has a frequency grid unlike that of state 0")
+        phasors.append([entry[1] for entry in entries])
+
+    low, high = BAND_HZ
+    if grid[0] > low + FREQUENCY_TOLERANCE_HZ or grid[-1] < high - FREQUENCY_TOLERANCE_HZ:
+        raise ValueError(
+            f"{path}: frequencies cover {grid[0] / 1e9:.4g} to {grid[-1] / 1e9:.4g} GHz, "
+            f"short of {low / 1e9:g} to {high / 1e9:g} GHz")
+    inside = (grid >= low - FREQUENCY_TOLERANCE_HZ) & (grid <= high + FREQUENCY_TOLERANCE_HZ)
+    return grid[inside], np.array(phasors).T[inside]

@@ -99,10 +99,10 @@ def test_phasor_file_round_trip(tmp_path):
     assert len(lines) == 1 + 64 * 41
     assert lines[1].startswith("2300000000,0,")
     assert lines[2].startswith("2300000000,1,")
-    frequency, transfers = read_phasors(path)
-    assert np.array_equal(frequency, GRID)
-    assert np.allclose(transfers, phasors(), rtol=1e-8)
-    assert np.degrees(np.angle(transfers[16, 0] / transfers[0, 0])) == pytest.approx(90.0, abs=1e-6)
+    frequency, found = read_phasors(path)
+    assert np.allclose(frequency, GRID, rtol=0, atol=1.0)
+    assert np.allclose(found.T, phasors(), rtol=1e-8)
+    assert np.degrees(np.angle(found[0, 16] / found[0, 0])) == pytest.approx(90.0, abs=1e-6)
 
 
 def test_phasor_file_in_any_row_order(tmp_path):
@@ -110,20 +110,20 @@ def test_phasor_file_in_any_row_order(tmp_path):
     write_phasors(path, GRID, phasors())
     lines = path.read_text().splitlines()
     path.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
-    _, transfers = read_phasors(path)
-    assert np.allclose(transfers, phasors(), rtol=1e-8)
+    _, found = read_phasors(path)
+    assert np.allclose(found.T, phasors(), rtol=1e-8)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: ["frequency,state,re,im"] + lines[1:], "first line"),
-    (lambda lines: lines[:-1], "lacks state"),
-    (lambda lines: lines[:1000], "lacks state"),
+    (lambda lines: ["frequency,state,re,im"] + lines[1:], "header is"),
+    (lambda lines: lines[:-1], "grid unlike"),
+    (lambda lines: lines[:1000], "grid unlike|short of"),
     (lambda lines: lines + [lines[5]], "given twice"),
     (lambda lines: lines[:5] + ["2300000000,7,0.1"] + lines[6:], "3 fields"),
-    (lambda lines: lines[:5] + ["2300000000,4,0.1,x"] + lines[6:], "is not frequency"),
-    (lambda lines: lines[:5] + ["2300000000,64,0.1,0.1"] + lines[6:], "unknown state 64"),
-    (lambda lines: lines[:5] + ["2300000000,4,nan,0.1"] + lines[6:], "non-finite"),
-    (lambda lines: lines[:1], "no rows"),
+    (lambda lines: lines[:5] + ["2300000000,4,0.1,x"] + lines[6:], "is not a number"),
+    (lambda lines: lines[:5] + ["2300000000,64,0.1,0.1"] + lines[6:], "state 64 is outside"),
+    (lambda lines: lines[:5] + ["2300000000,4,nan,0.1"] + lines[6:], "not finite"),
+    (lambda lines: lines[:1], "no data rows"),
 ])
 def test_garbled_phasor_file_refused(tmp_path, change, message):
     path = tmp_path / "model_phasors.csv"
