@@ -15,6 +15,15 @@ DAC_CODES = (0, 1, 2, 4, 8, 16)
 # in a plain Newton pass there, so every deck that holds the filter starts with gmin stepping.
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12 keepopinfo noopiter gminfactor=2.5"
 
+# The bias block on the bench PTAT reference, its power-down lines held off.
+BIAS = """* SUPPLY AND BIAS BLOCK
+Vdda vdda 0 {vdd}
+Vbench vbench 0 {vdd}
+Xref iref vbench 0 ptat_reference
+Vpd_h pd_h 0 0
+Vpd_hb pd_hb 0 {vdd}
+Xbias iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda 0 bias"""
+
 
 def _levels(sign, magnitude):
     """dac_array code nodes after the level shifters: SIGN SIGNB MAG0 MAG0B ... MAG4 MAG4B."""
@@ -40,13 +49,7 @@ def chain_deck(header, netlist, root, unit_size):
 .include {root}/benches/cells/combiner.sp
 {OPTIONS}
 
-* SUPPLY AND BIAS BLOCK
-Vdda vdda 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-Xref iref vbench 0 ptat_reference
-Vpd_h pd_h 0 0
-Vpd_hb pd_hb 0 {{vdd}}
-Xbias iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda 0 bias
+{BIAS}
 
 * RF SOURCE
 Vrf sp sn dc 0 ac 1
@@ -129,13 +132,7 @@ def dac_deck(header, netlist, root, emitter):
 .include {root}/benches/cells/reference.sp
 {OPTIONS}
 
-* SUPPLY AND BIAS BLOCK
-Vdda vdda 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-Xref iref vbench 0 ptat_reference
-Vpd_h pd_h 0 0
-Vpd_hb pd_hb 0 {{vdd}}
-Xbias iref pd_h pd_hb vgt vb_rf dac_gate cas_gate vdda 0 bias
+{BIAS}
 
 * CODE LEVELS AFTER THE LEVEL SHIFTERS, SIGN CLEAR
 Vsign sign 0 0
