@@ -49,7 +49,7 @@ signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That `.ci/run` 
 
 All four planted faults are caught in that run: the DAC with bits 3 and 4 exchanged fails the function row,
 the DAC's top bit drawn at bit 3's size moves the model's own RMS phase error to 5.71 degrees (a hand run
-with the patch applied, `doc/model.rst`), the decoder with the Q sign inverted in quadrant 1 fails its RTL
+with the patch applied, `doc/model.rst`), the decoder with the Q sign inverted in the second quadrant (states 16 to 31) fails its RTL
 bench with 16 failures, and a filter capacitor drawn from a smaller unit fails LVS. The quantised code table
 alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`).
 
