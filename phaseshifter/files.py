@@ -18,13 +18,14 @@ def _is_number(text):
     return True
 
 
-def _number(text, path, line_number):
+def finite_number(text, path, line_number, name=""):
+    label = f"{name} '{text}'" if name else f"'{text}'"
     try:
         value = float(text)
     except ValueError:
-        raise ValueError(f"{path}:{line_number}: '{text}' is not a number") from None
+        raise ValueError(f"{path}:{line_number}: {label} is not a number") from None
     if not np.isfinite(value):
-        raise ValueError(f"{path}:{line_number}: non-finite value '{text}'")
+        raise ValueError(f"{path}:{line_number}: non-finite value {label}")
     return value
 
 
@@ -56,7 +57,7 @@ def read_wrdata(path):
     except ValueError:
         for number, fields in rows[1:]:
             for field in fields:
-                _number(field, path, number)
+                finite_number(field, path, number)
         raise
     if not np.all(np.isfinite(table)):
         index = np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0]
@@ -129,7 +130,7 @@ def read_rows(path, kinds):
                     raise ValueError(
                         f"{path}:{number}: '{field}' is not an integer") from None
             else:
-                row.append(_number(field, path, number))
+                row.append(finite_number(field, path, number))
         rows.append(tuple(row))
     if not rows:
         raise ValueError(f"{path}: no rows")

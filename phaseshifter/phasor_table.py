@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from phaseshifter.errors import BAND_HZ, FREQUENCY_TOLERANCE_HZ, STATES
-from phaseshifter.files import complex_vector
+from phaseshifter.files import complex_vector, finite_number
 
 HEADER = "frequency_hz,state,real,imag"
 
@@ -22,16 +22,6 @@ def write_phasors(path, frequency, transfers):
             phasor = transfers[state, column]
             lines.append(f"{value:.10g},{state},{phasor.real:.9e},{phasor.imag:.9e}")
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def _field(text, path, number, name):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{path}:{number}: {name} '{text}' is not a number") from None
-    if not np.isfinite(value):
-        raise ValueError(f"{path}:{number}: {name} '{text}' is not finite")
-    return value
 
 
 def read_phasors(path):
@@ -65,14 +55,14 @@ def read_phasors(path):
         fields = [field.strip() for field in line.split(",")]
         if len(fields) != 4:
             raise ValueError(f"{path}:{number}: {len(fields)} fields, expected 4")
-        frequency = _field(fields[0], path, number, "frequency")
+        frequency = finite_number(fields[0], path, number, "frequency")
         try:
             state = int(fields[1])
         except ValueError:
             raise ValueError(f"{path}:{number}: state '{fields[1]}' is not an integer") from None
         if not 0 <= state < STATES:
             raise ValueError(f"{path}:{number}: state {state} is outside 0..{STATES - 1}")
-        value = complex(_field(fields[2], path, number, "real"), _field(fields[3], path, number, "imag"))
+        value = complex(finite_number(fields[2], path, number, "real"), finite_number(fields[3], path, number, "imag"))
         rows.setdefault(state, []).append((frequency, value, f"line {number}"))
     if not rows:
         raise ValueError(f"{path}: no data rows")

@@ -149,7 +149,7 @@ def test_row_order_does_not_matter(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("beam_truncated.csv", "no newline, the file is truncated"),
     ("beam_garbled_number.csv", r":4: real '0.9x9' is not a number"),
-    ("beam_garbled_nan.csv", r":3: real 'nan' is not finite"),
+    ("beam_garbled_nan.csv", r":3: non-finite value real 'nan'"),
     ("beam_garbled_header.csv", ":1: header is 'frequency,state,real,imag'"),
     ("beam_garbled_columns.csv", ":3: 3 fields, expected 4"),
     ("beam_garbled_state.csv", ":2: state '0.5' is not an integer"),

@@ -122,7 +122,7 @@ def test_phasor_file_in_any_row_order(tmp_path):
     (lambda lines: lines[:5] + ["2300000000,7,0.1"] + lines[6:], "3 fields"),
     (lambda lines: lines[:5] + ["2300000000,4,0.1,x"] + lines[6:], "is not a number"),
     (lambda lines: lines[:5] + ["2300000000,64,0.1,0.1"] + lines[6:], "state 64 is outside"),
-    (lambda lines: lines[:5] + ["2300000000,4,nan,0.1"] + lines[6:], "not finite"),
+    (lambda lines: lines[:5] + ["2300000000,4,nan,0.1"] + lines[6:], "non-finite"),
     (lambda lines: lines[:1], "no data rows"),
 ])
 def test_garbled_phasor_file_refused(tmp_path, change, message):
