@@ -23,11 +23,11 @@ The top cell `phaseshifter_top` joins the routed decoder to the analog core `pha
 The polyphase filter is drawn, and every macro row simulates its extracted layout (capacitance only). Every
 other analog block is simulated from its schematic with estimated wire loads, and the decoder as its routed
 netlist of the kit's standard cells, in transistors. The rows come from the `signoff run
-signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "README: the decoder fault's
-quadrant by its states"; the commits after it change documents only), and the filter's own row from `signoff run
-signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That `.ci/run` took 22 min 12 s on 8 cores and
-90 CPU-minutes, the four planted faults included. An earlier one, on the tree before the last documentation
-and tidying commits, gave the same figures in 23 min 20 s and 96 CPU-minutes.
+signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "Phasor table reads its
+numbers through files.finite_number, which names the column"; the commits after it change documents only), and
+the filter's own row from `signoff run signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That
+`.ci/run` took 23 min 31 s on 8 cores and 87 CPU-minutes, the four planted faults included. Two earlier ones, on
+the tree before the last tidying commits, gave the same figures in 22 min 12 s and 23 min 20 s.
 
 | Figure | Specification | Value | Status |
 |---|---|---|---|
