@@ -66,11 +66,14 @@ offsets: layout
 	$(SIGNOFF) sim $(CONFIG) offsets --corner tt,slow_cold,fast_hot --samples 10 -j $(JOBS)
 
 # shortest bench of each block at the crossings of benches/crossings.toml, outside CI
-CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives
+CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives,\
+	slow_cold_high_supply_low_logic,fast_devices_slow_passives_low_supply
 CROSSING_BENCHES := rf_chain vector_dac level_shift_switch bias_dc bias_pd bias_wake powerdown states
 
+# the wake-up bench at state 0 adds the npn13G2 stress after PD falls
 crossings: generated layout
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml wakeup --corner $(CROSSINGS) --at state=0 -j $(JOBS) --out build/crossings_wakeup
 
 # MODEL
 # Verilog-A model against the transistors at tt; the beam calculation reads

@@ -29,10 +29,18 @@ Rsn sn rfin_n 50
 .control
 set wr_singlescale
 set wr_vecnames
+* NPN13G2 STRESS
+* Every npn13G2 of the flattened macro, the extracted filter's included, is found in the listing, and
+* its collector current and terminal voltages are saved for the post script.
+listing e > listing.txt
+* ngspice lowercases the lines of save and set, so the script runs from shell and leaves its list in a file.
+shell PYTHONPATH=$ROOT python3 -m phaseshifter.safe_area listing.txt npn_map.txt npn_saves.txt
+save `cat npn_saves.txt`
 save v(out_p) v(out_n) v(rfin_p) v(rfin_n)
 echo "10" > pd_fall_ns.txt
 * the record reaches 510 ns past PD falling, so that any wake-up up to the row's 500 ns can be measured
 tran 12.5p 520n 0 35p
+wrdata npn.txt `cat npn_saves.txt`
 linearize v(out_p) v(out_n) v(rfin_p) v(rfin_n)
 let vout = v(out_p)-v(out_n)
 let vin = v(rfin_p)-v(rfin_n)

@@ -19,15 +19,15 @@ XWDAC DAC_GATE VSS cparasitic c=100f $ runs to both arrays
 XWCAS CAS_GATE VSS cparasitic c=100f
 
 * BUFFER BASE BIAS
-XMVB VB_RF PGATE VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=30 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 300 uA keeps the source impedance near 2.6 kohm
-XRVB VB_RF VBE VSS rppd w=1u l=11u $ 2.9 kohm, 0.87 V at 300 uA, holds the buffer VCE under 1.5 V at slow and cold with the high supply
-XQVB VBE VBE VSS VSS npn13G2 Nx=2 $ current density of the buffer devices
-XCVB VB_RF VSS cap_cmim w=18u l=18u $ 0.5 pF, small against the buffer's coupling caps
+* VB_RF hangs from VDDA, as the buffer's collectors do, so the buffer's VCE stays near 0.45 V plus VBE at
+* any supply. With PD high the sink is off and the bases rise to VDDA with the collectors.
+XRVB VDDA VB_RF VSS rppd w=1u l=11.5u $ 3 kohm, 0.9 V below VDDA at 300 uA
+XMVB VB_RF VGT VSS VSS sg13_hv_nmos w=30u l=1u ng=6 as=9p ad=9p ps=63.6u pd=63.6u $ six tail units, 300 uA
+XCVB VDDA VB_RF cap_cmim w=18u l=18u $ 0.5 pF to VDDA, so supply ripple reaches the bases as common mode
 
 * POWER-DOWN
 XMPUP PGATE PD_HB VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMPDGT VGT PD_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMPDVB VB_RF PD_H VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMPDD DAC_GATE PD_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMPDC CAS_GATE PD_H VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends bias

@@ -1,6 +1,8 @@
 import numpy as np
 
-from phaseshifter import CARRIER_HZ
+import sys
+
+from phaseshifter import CARRIER_HZ, safe_area
 from phaseshifter.files import read_rows, real_vectors
 from phaseshifter.phasor import gain_db, phase_deg, sliding_transfer
 from phaseshifter.post import run
@@ -62,7 +64,9 @@ def measure(folder):
     reference = settled_reference(*real_vectors(folder / "settled.txt", "time", "vout", "vin"))
     time, vout, vin = real_vectors(folder / "wake.txt", "time", "vout", "vin")
     wakeup = wakeup_time(time, vout, vin, pd_fall, reference)
-    return {"wakeup_ns": float(wakeup * 1e9), "wake_settled_gain_db": float(gain_db(reference))}
+    stress, (asleep_device, awake_device) = safe_area.measure(folder / "npn.txt", folder / "npn_map.txt", pd_fall)
+    print(f"highest VCE with PD high: {asleep_device}; while conducting: {awake_device}", file=sys.stderr)
+    return {"wakeup_ns": float(wakeup * 1e9), "wake_settled_gain_db": float(gain_db(reference)), **stress}
 
 
 if __name__ == "__main__":
