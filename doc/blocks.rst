@@ -150,46 +150,48 @@ Bias (``bias_dc``, ``bias_pd``, ``bias_wake``)
      - 41.9
      - 59.5
    * - VB_RF (V)
-     - 1.68
-     - 1.65
-     - 1.72
+     - 1.57
+     - 1.52
+     - 1.62
    * - DAC unit current, full scale over 31 (uA)
      - 49.9
      - 41.6
      - 60.1
    * - Bias block's own VDDA current (uA)
-     - 529
-     - 442
-     - 636
+     - 531
+     - 447
+     - 634
    * - Settling to 1 % after PD falls, tail unit (ns)
-     - 33
      - 35
-     - 31
+     - 38
+     - 34
    * - Settling to 1 % after PD falls, VB_RF (ns)
-     - 73
-     - 88
-     - 60
+     - 61
+     - 72
+     - 52
    * - Settling to 1 % after PD falls, DAC full scale (ns)
-     - 83
-     - 84
-     - 82
+     - 80
+     - 81
+     - 80
    * - Settling to 1 % after PD falls, CAS_GATE (ns)
-     - 91
-     - 100
-     - 86
+     - 88
+     - 97
+     - 84
 
 The bench loads the bias block with every tail unit of the chain, the buffer's bases and both DAC arrays, whose
 tails meet in one meter each at 1.2 V. The DAC figures are therefore each array's full scale, which shares one
-reference diode pair in the bias block. With PD high the bias block and its loads draw 17 nA at fast_hot, most
-of it the two arrays' leakage. The time constants from IREF are 4.6 to 4.7 ns to a tail unit, 14.0 to 17.8 ns to
-VB_RF, 16.6 to 17.1 ns to the DAC full scale and 18.8 to 19.5 ns to CAS_GATE, against the 30 ns budget. These
-figures and the table come from a rerun of ``bias_dc`` and ``bias_wake`` at the three corners after the buffer's
-base bias resistor went to 2.9 kohm and the cascode diode to 2.5 um; the leakage figure predates it.
+reference diode pair in the bias block. VB_RF hangs 0.9 V below VDDA from a 3 kohm rppd, pulled down by six
+tail units on VGT, so the buffer's VCE no longer follows the supply. With PD high the bias block and its loads
+draw 16 nA at fast_hot, most of it the two arrays' leakage. The time constants from IREF are 4.9 to 5.0 ns to a
+tail unit, 12.1 to 15.9 ns to VB_RF, 15.9 to 16.3 ns to the DAC full scale and 18.0 to 18.7 ns to CAS_GATE,
+against the 30 ns budget. These figures and the table come from
+``signoff sim signoff/phaseshifter.toml bias_dc bias_wake bias_pd --corner tt,slow_cold,fast_hot`` after VB_RF
+was referred to VDDA.
 
-The DAC full scale takes 82 to 84 ns to settle to 1 % after PD falls, and CAS_GATE 86 to 100 ns. The one
+The DAC full scale takes 80 to 81 ns to settle to 1 % after PD falls, and CAS_GATE 84 to 97 ns. The one
 reference pair now charges the gate capacitance of both arrays, which the earlier bench, with a bench diode on
 each reference pin, did not load at all. The lines slew while they charge that capacitance, so they settle
-later than the time constants from IREF suggest (16.6 to 19.5 ns in all, inside the 30 ns of design review R7,
+later than the time constants from IREF suggest (15.9 to 18.7 ns in all, inside the 30 ns of design review R7,
 which counts time constants alone). The macro's wake-up is 75 to 82 ns with it, well inside its 500 ns row. The
 DAC unit currents lie within -0.7 and +1.6 % of half the IREF current, and both arrays move together.
 

@@ -139,6 +139,19 @@ At slow and cold with the high supply the buffer's VCE reached 1.57 V, 35 mV und
 its collectors follow VDDA and its emitters do not. The base bias resistor went from 2.5 to 2.9 kohm, which
 brings it to 1.44 V there (``doc/crossings.rst``).
 
+Buffer base bias referred to ground
+-----------------------------------
+
+The buffer's base bias VB_RF came from a PMOS current into an rppd and a diode to ground, while its collectors
+hang from VDDA through a drop that only their own current makes. With PD high every buffer npn13G2 then sat at
+VCE = VDDA, against a vce_max of 1.6 V and a BVCEO near 1.7 V, and after PD falls the tails conducted before
+VB_RF had settled. The old bias gives 2.62 V with PD high and 2.57 V while a device carries more than a tenth
+of its settled current at fast_hot (``signoff sim signoff/phaseshifter.toml wakeup --corner fast_hot --at
+state=0`` on a copy with the old bias block). VB_RF now hangs from VDDA through a 3 kohm rppd, pulled 0.9 V down
+by six tail units on VGT. With PD high the sink is off and the bases rise to VDDA with the collectors. The
+same bench gives 0.24 to 0.45 V with PD high and at most 1.35 V while conducting over the three corners, and
+two project rows hold both figures to 1.5 V.
+
 DAC cascodes out of saturation at a crossing
 --------------------------------------------
 
