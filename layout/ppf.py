@@ -5,7 +5,7 @@ import pya
 
 ROOT = os.environ.get("PPF_ROOT", os.getcwd())
 CIRCUIT = os.path.join(ROOT, "circuit", "ppf.sp")
-OUTPUT = os.path.join(ROOT, "build", "layout", "ppf.gds")
+GDS_FILE = os.environ.get("PPF_GDS", os.path.join(ROOT, "build", "layout", "ppf.gds"))
 KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 
 LAYERS = {
@@ -90,8 +90,8 @@ for prefix in ("Q1IP", "Q1IN", "Q1QP", "Q1QN", "Q2IP", "Q2IN", "Q2QP", "Q2QN"):
     assert len(found) == 4 and all(device["size"].get("nx") == 1 for device in found), prefix
 
 # PHASES
-# Quarter k holds phase k and is quarter 0 turned by k quarter turns. Phase k+2 is the
-# pair partner of phase k, so one arm row carries both and their nets meet in the centre.
+# Phase k runs I1P, Q1P, I1N, Q1N in stage 1. Phases 0 and 2 are the I pair, 1 and 3 the Q pair,
+# and the two halves of the filter are mirror images with phase k on the left facing k + 2.
 
 STAGE1 = ["I1P", "Q1P", "I1N", "Q1N"]
 STAGE2 = ["IN", "QP", "IP", "QN"]
@@ -101,71 +101,103 @@ FIRST_CAPACITOR = ["C1A", "C1C", "C1B", "C1D"]
 SECOND_CAPACITOR = ["C2B", "C2D", "C2A", "C2C"]
 FIRST_LOAD = ["R1A", "R1C", "R1B", "R1D"]
 SECOND_LOAD = ["R2B", "R2D", "R2A", "R2C"]
-FIRST_TAIL = ["M1I", "M1Q", "M1I", "M1Q"]
-SECOND_TAIL = ["M2I", "M2Q", "M2I", "M2Q"]
+FIRST_TAIL = {"I": "M1I", "Q": "M1Q"}
+SECOND_TAIL = {"I": "M2I", "Q": "M2Q"}
 
 
 def nodes(name):
     return DEVICES[name]["nodes"]
 
 
+def pair(phase):
+    return "I" if phase % 2 == 0 else "Q"
+
+
 # the wiring drawn below, checked against the schematic
+npns = [device["nodes"] for device in DEVICES.values() if device["model"].lower() == "npn13g2"]
 for k in range(4):
-    previous = (k + 3) % 4
     assert nodes(FIRST_CAPACITOR[k] + "1")[:2] == [INPUT_TOP[k], STAGE1[k]], FIRST_CAPACITOR[k]
-    assert nodes(SECOND_CAPACITOR[k] + "1")[:2] == [STAGE1[previous], STAGE2[k]], SECOND_CAPACITOR[k]
+    assert nodes(SECOND_CAPACITOR[k] + "1")[:2] == [STAGE1[(k + 3) % 4], STAGE2[k]], SECOND_CAPACITOR[k]
     assert nodes(FIRST_LOAD[k])[:2] == ["CM1", STAGE1[k]], FIRST_LOAD[k]
     assert nodes(SECOND_LOAD[k])[:2] == ["CM2", STAGE2[k]], SECOND_LOAD[k]
-    npns = [device["nodes"] for device in DEVICES.values() if device["model"].lower() == "npn13g2"]
     first = [pins for pins in npns if pins[0] == STAGE1[k]]
     second = [pins for pins in npns if pins[0] == STAGE2[k]]
     assert len(first) == 4 and all(pins[1] == INPUT_BASE[k] for pins in first), STAGE1[k]
     assert len(second) == 4 and all(pins[1] == STAGE1[k] for pins in second), STAGE2[k]
-    assert nodes(FIRST_TAIL[k])[0] == first[0][2] and nodes(SECOND_TAIL[k])[0] == second[0][2], k
+    assert nodes(FIRST_TAIL[pair(k)])[0] == first[0][2], FIRST_TAIL[pair(k)]
+    assert nodes(SECOND_TAIL[pair(k)])[0] == second[0][2], SECOND_TAIL[pair(k)]
 assert nodes("R1CM")[:2] == ["VDDA", "CM1"] and nodes("R2CM")[:2] == ["VDDA", "CM2"]
 
-# GEOMETRY OF QUARTER 0, UM
+# ARRANGEMENT
+# Transistor columns of the left half from the centre outwards. Each group of four holds every
+# phase once, and the right half holds phase k + 2 where the left holds k, so every transistor
+# has its centroid at the centre.
+HALF = [1, 0, 3, 2, 3, 2, 1, 0]
+
+# Capacitor units from the centre outwards, the same on both sides. Every capacitor is centred,
+# each unit has exactly one neighbour of another phase, and every two adjacent phases meet twice
+# while the two halves of a differential pair never touch. Their plates' side coupling then
+# loads all four phases alike.
+CAPACITORS = [0, 3, 3, 2, 2, 1, 1, 0]
+
+# Four tracks carry the four phases of a stage, bottom to top, in four equal lengths. They swap
+# places at the boundaries, so that every two phases run side by side for the same length. I and Q
+# then differ only in that I takes the lowest track twice and Q the highest. To keep that from
+# loading them unequally, every stub crosses its whole group of tracks, and a grounded line lies
+# above the outputs at the gap that the emitter wire leaves below them.
+ORDERS = [(0, 1, 2, 3), (0, 2, 1, 3)]
+ORDERS += [tuple((phase + 2) % 4 for phase in order) for order in reversed(ORDERS)]
+
+# GEOMETRY, UM
 
 NPN_PITCH = 6.7
-NPN_BOTTOM, NPN_TOP = -3.33, 3.78
 ROW1, ROW2 = -3.555, 3.555                      # rows abut, so their substrate rings merge
-CENTRE = 7.6
-ENTRY = CENTRE + 0.1
-ROW_START = CENTRE + 1.0
-COLUMNS = ["dummy", "own", "opposite", "opposite", "own", "dummy"]
-ROW_END = ROW_START + len(COLUMNS) * NPN_PITCH
-ARM_BOTTOM, ARM_TOP = ROW1 + NPN_BOTTOM, ROW2 + NPN_TOP
-FIRST_ACTIVE = ROW_START + 1.5 * NPN_PITCH
-LAST_ACTIVE = ROW_START + (len(COLUMNS) - 1.5) * NPN_PITCH
+ROW_END = (len(HALF) + 1) * NPN_PITCH
+EMITTER = {"I": -0.4, "Q": 0.4}                 # emitter wires, from the row's axis
 
-TRACK = {
-    "a_own": 0.45, "a_opposite": -0.45, "t1": ROW1, "t2": ROW2,
-    "in_own": ROW1 - 1.7, "in_opposite": ROW1 - 2.4, "b_own": ROW2 + 1.7, "b_opposite": ROW2 + 2.4,
-}
+AXIS_TRACKS = [-1.8, -0.6, 0.6, 1.8]
+INPUT_TRACKS = [-6.1, -5.3]
+OUTPUT_TRACKS = [5.3, 6.3, 7.3, 8.3]
 WIRE = 0.3
-EMITTER_WIRE = 0.9
+EMITTER_WIRE = 0.35
 PAD = 0.39
 CUT = 0.19
 
+TAIL_SIZE = tail_size("M1I")
 TAIL_X = ROW_END + 1.2
-LOAD_L = resistor_size("R1A")[1]
-LOAD_Y = ARM_TOP + 1.2
-CM2_Y = LOAD_Y + LOAD_L + 0.9
-CM1_Y = CM2_Y + 0.6
-BLOCK_X = -ARM_BOTTOM + 2.5
-BLOCK_Y = LOAD_Y + LOAD_L + 2.5
-BLOCK_GAP = 2.0
-UNIT_GAP = 1.2
+TAIL_STEP = 10.2
+TAIL_ORDER = ["I", "Q"]                         # from the rows outwards
 
-assert all(resistor_size(name)[1] == LOAD_L for name in FIRST_LOAD + SECOND_LOAD)
+LOAD_W, LOAD_L = resistor_size("R1A")
+LOADS = [(12.0, 0), (24.0, 1)]                  # left half: distance from the centre, phase
+LOAD_Y = 10.8                                   # nearer end of a load body from the axis
+COMMON_Y = LOAD_Y + LOAD_L + 0.28
+
+UNIT_W, UNIT_L = unit_size("C1A")
+CAP_PITCH = 12.0
+TAB = 1.2
+CAP_EDGE = 25.2                                 # bottom plates' edge nearer the axis
+
+assert all(tail_size(name) == TAIL_SIZE for name in list(FIRST_TAIL.values()) + list(SECOND_TAIL.values()))
+assert all(resistor_size(name) == (LOAD_W, LOAD_L) for name in FIRST_LOAD + SECOND_LOAD)
+assert all(unit_size(name) == (UNIT_W, UNIT_L) for name in FIRST_CAPACITOR + SECOND_CAPACITOR)
+
+CAP_END = (len(CAPACITORS) - 0.5) * CAP_PITCH + TAB
+TRACK_END = CAP_END + 0.6
+BOUNDARIES = [-TRACK_END / 2, 0.0, TRACK_END / 2]
+SHIELD = OUTPUT_TRACKS[-1] + (OUTPUT_TRACKS[0] - ROW2 - EMITTER["Q"])   # above the outputs as the emitter wire is below
+VGT_X = TRACK_END + 1.8
+RING_X = (len(CAPACITORS) - 0.5) * CAP_PITCH + UNIT_W / 2 + 0.6 + 1.3
+RING_Y = CAP_EDGE + UNIT_L + 1.2 + 1.15
+assert VGT_X < RING_X - 1.0 and TAIL_X + 2 * TAIL_STEP < VGT_X
 
 
-def block_width(capacitor):
-    return 2 * max(unit_size(capacitor)) + UNIT_GAP + 1.2
+def segment(x):
+    return sum(x > boundary for boundary in BOUNDARIES)
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
+def clear_of_swaps(x, margin):
+    assert min(abs(x - boundary) for boundary in BOUNDARIES) > margin, "track landing at %.2f on a swap" % x
 
 
 # DRAWING
@@ -195,349 +227,356 @@ def um(value):
     return "%gu" % value
 
 
-class Quarter:
-    def __init__(self, turn):
-        self.turn = turn
-        self.trans = pya.DTrans(turn, False, 0, 0)
-
-    def box(self, name, x0, y0, x1, y1):
-        box = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        top.shapes(layer[name]).insert(box.transformed(self.trans))
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def wire(self, name, x0, y0, x1, y1, width=WIRE):
-        half = width / 2
-        self.box(name, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-
-    def place(self, cell, x, y, mirror=False):
-        top.insert(pya.DCellInstArray(cell.cell_index(), self.trans * pya.DTrans(0, mirror, x, y)))
-
-    def via(self, lower, x, y):
-        self.square(VIAS[METALS.index(lower)], x, y, CUT)
-        self.square(lower, x, y, PAD)
-        self.square(METALS[METALS.index(lower) + 1], x, y, PAD)
-
-    def stack(self, lower, upper, x, y):
-        for metal in METALS[METALS.index(lower):METALS.index(upper)]:
-            self.via(metal, x, y)
-
-    def label(self, name, metal, x0, y0, x1, y1):
-        number = LAYERS[metal][0]
-        box = pya.DBox(x0, y0, x1, y1).transformed(self.trans)
-        top.shapes(layer[metal]).insert(box)
-        top.shapes(layout.layer(number, 2)).insert(box)
-        top.shapes(layout.layer(number, 25)).insert(pya.DText(name, box.center().x, box.center().y))
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
-# DEVICES
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-def npn_cell(quarter, x, y):
-    quarter.place(npn, x, y)
+
+def wire(name, x0, y0, x1, y1, width=WIRE):
+    half = width / 2
+    box(name, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def place(cell, x, y):
+    # every device is placed unrotated and unmirrored, whatever side of the filter it is on
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def via(lower, x, y):
+    square(VIAS[METALS.index(lower)], x, y, CUT)
+    square(lower, x, y, PAD)
+    square(METALS[METALS.index(lower) + 1], x, y, PAD)
+
+
+def stack(lower, upper, x, y):
+    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+        via(metal, x, y)
+
+
+def label(name, metal, x0, y0, x1, y1):
+    number = LAYERS[metal][0]
+    shape = pya.DBox(x0, y0, x1, y1)
+    top.shapes(layer[metal]).insert(shape)
+    top.shapes(layout.layer(number, 2)).insert(shape)
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, shape.center().x, shape.center().y))
+
+
+# TRACKS
+
+class Tracks:
+    def __init__(self, heights, nets):
+        self.heights = heights
+        self.nets = nets                        # one bottom-to-top list for each segment
+
+    def y(self, net, x):
+        return self.heights[self.nets[segment(x)].index(net)]
+
+    def draw(self, start, end):
+        for index, nets in enumerate(self.nets):
+            for slot, net in enumerate(nets):
+                left = self.end(index - 1, index, slot, net, -1) if index > 0 else start
+                right = self.end(index, index + 1, slot, net, 1) if index < len(self.nets) - 1 else end
+                wire("Metal3", left, self.heights[slot], right, self.heights[slot])
+        for index, boundary in enumerate(BOUNDARIES):
+            before, after = self.nets[index], self.nets[index + 1]
+            for slot in range(len(before) - 1):
+                if before[slot] == after[slot + 1] and before[slot + 1] == after[slot]:
+                    self.swap(boundary, self.heights[slot], self.heights[slot + 1])
+                else:
+                    assert before[slot] in after[max(slot - 1, 0):slot + 2], "tracks move by one slot at most"
+
+    def end(self, before, after, slot, net, side):
+        # a net climbing at a swap jogs on Metal3 at the boundary, one falling bridges it on Metal4
+        boundary = BOUNDARIES[before]
+        other = self.nets[before if side < 0 else after]
+        if other[slot] == net:
+            return boundary
+        higher = slot + 1 < len(other) and other[slot + 1] == net
+        if side > 0:
+            return boundary if higher else boundary - 0.6
+        return boundary + 0.6 if higher else boundary
+
+    def swap(self, x, low, high):
+        wire("Metal3", x, low, x, high)
+        via("Metal3", x - 0.6, high)
+        wire("Metal4", x - 0.6, high, x - 0.6, low)
+        wire("Metal4", x - 0.6, low, x + 0.6, low)
+        via("Metal3", x + 0.6, low)
+
+
+AXIS = Tracks(AXIS_TRACKS, [[STAGE1[phase] for phase in order] for order in ORDERS])
+OUTPUT = Tracks(OUTPUT_TRACKS, [[STAGE2[phase] for phase in order] for order in ORDERS])
+INPUT = Tracks(INPUT_TRACKS, [["INN", "INP"], ["INN", "INP"], ["INP", "INN"], ["INP", "INN"]])
+
+
+def riser(x, start, tracks, net):
+    # Metal4 from a device terminal to its net's track, landing on Metal3
+    y = tracks.y(net, x)
+    clear_of_swaps(x, 1.2)
+    wire("Metal4", x, start, x, y)
+    square("Via3", x, y, CUT)
+    square("Metal4", x, y, PAD)
+
+
+# TRANSISTORS
+
+def npn_cell(x, y):
+    place(npn, x, y)
 
     # substrate ring contacts, which also join the rows' VSS mesh
     for index in range(14):
-        quarter.square("Cont", x - 2.6 + index * 0.4, y - 2.88, 0.16)
-        quarter.square("Cont", x - 2.6 + index * 0.4, y + 3.33, 0.16)
-        quarter.square("Cont", x - 2.9, y - 2.5 + index * 0.42, 0.16)
-        quarter.square("Cont", x + 2.9, y - 2.5 + index * 0.42, 0.16)
-    quarter.box("Metal1", x - 3.35, y - 3.1, x + 3.35, y - 2.66)
-    quarter.box("Metal1", x - 3.35, y + 3.11, x + 3.35, y + 3.55)
-    quarter.box("Metal1", x - 3.12, y - 3.1, x - 2.68, y + 3.55)
-    quarter.box("Metal1", x + 2.68, y - 3.1, x + 3.12, y + 3.55)
+        square("Cont", x - 2.6 + index * 0.4, y - 2.88, 0.16)
+        square("Cont", x - 2.6 + index * 0.4, y + 3.33, 0.16)
+        square("Cont", x - 2.9, y - 2.5 + index * 0.42, 0.16)
+        square("Cont", x + 2.9, y - 2.5 + index * 0.42, 0.16)
+    box("Metal1", x - 3.35, y - 3.1, x + 3.35, y - 2.66)
+    box("Metal1", x - 3.35, y + 3.11, x + 3.35, y + 3.55)
+    box("Metal1", x - 3.12, y - 3.1, x - 2.68, y + 3.55)
+    box("Metal1", x + 2.68, y - 3.1, x + 3.12, y + 3.55)
 
 
-def npn_dummy(quarter, x, y, ring):
+def npn_dummy(x, y, ring):
     # collector, base and emitter shorted on Metal2 and tied to the substrate ring
-    quarter.box("Metal2", x - 0.925, y - 1.26, x + 0.925, y + 1.25)
-    quarter.square("Via1", x, y + 1.13, CUT)
-    quarter.square("Via1", x, y - 1.14, CUT)
-    quarter.wire("Metal2", x, y, x, y + ring, 0.4)
-    quarter.square("Via1", x, y + ring, CUT)
+    box("Metal2", x - 0.925, y - 1.26, x + 0.925, y + 1.25)
+    square("Via1", x, y + 1.13, CUT)
+    square("Via1", x, y - 1.14, CUT)
+    wire("Metal2", x, y, x, y + ring, 0.4)
+    square("Via1", x, y + ring, CUT)
 
 
-def collector(quarter, x, y, track):
-    quarter.square("Via1", x, y + 1.13, CUT)
-    quarter.box("Metal2", x - 0.15, y + 1.025, x + 0.15, track + 0.15)
-    quarter.square("Via2", x, track, CUT)
+def collector(x, y, tracks, net):
+    square("Via1", x, y + 1.13, CUT)
+    box("Metal2", x - 0.15, y + 1.025, x + 0.15, tracks.heights[-1] + 0.15)
+    clear_of_swaps(x, 1.0)
+    square("Via2", x, tracks.y(net, x), CUT)
 
 
-def base(quarter, x, y, track):
-    quarter.square("Via1", x, y - 1.14, CUT)
-    quarter.box("Metal2", x - 0.15, track - 0.15, x + 0.15, y - 1.035)
-    quarter.square("Via2", x, track, CUT)
+def base(x, y, tracks, net):
+    square("Via1", x, y - 1.14, CUT)
+    box("Metal2", x - 0.15, tracks.heights[0] - 0.15, x + 0.15, y - 1.035)
+    clear_of_swaps(x, 1.0)
+    square("Via2", x, tracks.y(net, x), CUT)
 
 
-def emitter(quarter, x, y):
-    for offset in (-0.5, 0.0, 0.5):
-        quarter.square("Via2", x + offset, y, CUT)
+def emitter(x, y, phase):
+    for offset in (-0.45, 0.0, 0.45):
+        square("Via2", x + offset, y + EMITTER[pair(phase)], CUT)
 
 
-def tail(quarter, name, row, mirror):
+def column(x, phase):
+    for row in (ROW1, ROW2):
+        npn_cell(x, row)
+    if phase is None:
+        npn_dummy(x, ROW1, -2.88)
+        npn_dummy(x, ROW2, 3.33)
+        return
+    collector(x - 0.5, ROW1, AXIS, STAGE1[phase])
+    base(x + 0.5, ROW1, INPUT, INPUT_BASE[phase])
+    emitter(x, ROW1, phase)
+    collector(x - 0.5, ROW2, OUTPUT, STAGE2[phase])
+    base(x + 0.5, ROW2, AXIS, STAGE1[phase])
+    emitter(x, ROW2, phase)
+
+
+def tail(name, kind, left, row):
     width, length, fingers = tail_size(name)
     cell = pcell("nmosHV", w=um(width), l=um(length), ng=str(fingers))
     finger = width / fingers
     pitch = length + 0.38
-    sign = -1 if mirror else 1
-    origin = row - sign * finger / 2
-    quarter.place(cell, TAIL_X, origin, mirror)
-
-    def y(local):
-        return origin + sign * local
-
-    strips = [TAIL_X + 0.15 + index * pitch for index in range(fingers + 1)]
+    bottom = row - finger / 2
+    place(cell, left, bottom)
+    strips = [left + 0.15 + index * pitch for index in range(fingers + 1)]
     right = strips[-1] + 0.08
 
-    # gate strap beyond the fingers, on the arm axis side
-    quarter.box("GatPoly", TAIL_X + 0.34, y(finger + 0.18), right - 0.34, y(finger + 0.58))
+    # gate strap beyond the fingers, under the gate line
+    box("GatPoly", left + 0.34, bottom + finger + 0.18, right - 0.34, bottom + finger + 0.58)
     for index in range(fingers):
-        quarter.square("Cont", TAIL_X + 0.34 + length / 2 + index * pitch, y(finger + 0.38), 0.16)
-    quarter.box("Metal1", TAIL_X + 0.34, y(finger + 0.25), right - 0.34, y(finger + 0.51))
-    quarter.box("ThickGateOx", TAIL_X - 0.27, y(-0.52), right + 0.27, 0.0)
+        square("Cont", left + 0.34 + length / 2 + index * pitch, bottom + finger + 0.38, 0.16)
 
-    # sources to the row's VSS mesh and the VSS ring, drains to the emitter track
+    # sources down to the row's VSS bar, drains to the pair's emitter wire
+    drain = row + EMITTER[kind]
     for index, x in enumerate(strips):
         if index % 2 == 0:
-            quarter.box("Metal1", x - 0.08, y(0.0), x + 0.08, y(-0.6))
+            box("Metal1", x - 0.08, bottom, x + 0.08, bottom - 0.6)
         else:
-            quarter.box("Metal1", x - 0.145, row - 0.195, x + 0.145, row + 0.195)
-            quarter.square("Via1", x, row, CUT)
-            quarter.square("Via2", x, row, CUT)
-    quarter.box("Metal1", ROW_END - 1.0, y(-0.3), RING["VSS"], y(-0.7 if mirror else -0.655))
-    quarter.box("Metal2", strips[1] - 0.2, row - 0.2, strips[-2] + 0.2, row + 0.2)
-    return right
+            box("Metal1", x - 0.145, drain - 0.195, x + 0.145, drain + 0.195)
+            square("Via1", x, drain, CUT)
+            square("Via2", x, drain, CUT)
+    box("Metal2", strips[1] - 0.2, drain - 0.2, strips[-2] + 0.2, drain + 0.2)
+    return max(abs(strips[1]), abs(strips[-2]))
 
 
-def load(quarter, x, name):
+def tails(side):
+    # the left end mirrors the right in position only, its devices stay unturned
+    width, length, fingers = TAIL_SIZE
+    finger = width / fingers
+    span = 2 * pcell("nmosHV", w=um(width), l=um(length), ng=str(fingers)).dbbox().center().x
+    ends, gates = {}, []
+    for row, names in ((ROW1, FIRST_TAIL), (ROW2, SECOND_TAIL)):
+        for index, kind in enumerate(TAIL_ORDER):
+            left = TAIL_X + index * TAIL_STEP
+            ends[(row, kind)] = tail(names[kind], kind, left if side > 0 else -left - span, row)
+
+        # gate line out to VGT, source bar across the tails to the row's mesh and the ring
+        bottom = row - finger / 2
+        gate = bottom + finger + 0.38
+        gates.append(gate)
+        box("Metal1", side * (TAIL_X + 0.34), gate - 0.13, side * (VGT_X + 0.2), gate + 0.13)
+        square("Via1", side * VGT_X, gate, CUT)
+        square("Metal2", side * VGT_X, gate, PAD)
+        box("Metal1", side * (ROW_END - 1.0), bottom - 0.3, side * RING_X, bottom - 0.655)
+    box("ThickGateOx", side * (TAIL_X - 0.27), ROW1 - finger / 2 - 0.52,
+        side * (TAIL_X + TAIL_STEP + span + 0.57), gates[1] + 0.7)
+
+    # VGT up to the TopMetal1 line along the axis
+    wire("Metal2", side * VGT_X, gates[0], side * VGT_X, gates[1])
+    stack("Metal2", "Metal5", side * VGT_X, 0.0)
+    square("Metal5", side * VGT_X, 0.0, 1.0)
+    square("TopVia1", side * VGT_X, 0.0, 0.42)
+    return ends
+
+
+# LOADS
+
+def load(name, x, phase, stage):
     w, l = resistor_size(name)
-    quarter.place(pcell("rppd", w=um(w), l=um(l)), x - w / 2, LOAD_Y)
-    return LOAD_Y - 0.28, LOAD_Y + l + 0.28
+    if stage == 1:
+        place(pcell("rppd", w=um(w), l=um(l)), x - w / 2, -LOAD_Y - l)
+        stack("Metal1", "Metal4", x, -LOAD_Y + 0.28)
+        riser(x, -LOAD_Y + 0.28, AXIS, STAGE1[phase])
+    else:
+        place(pcell("rppd", w=um(w), l=um(l)), x - w / 2, LOAD_Y)
+        stack("Metal1", "Metal4", x, LOAD_Y - 0.28)
+        riser(x, LOAD_Y - 0.28, OUTPUT, STAGE2[phase])
 
 
-def capacitor_block(quarter, name, x0, y0):
-    w, l = unit_size(name)
-    cell = pcell("cmim", w=um(w), l=um(l))
-    pitch = max(w, l) + UNIT_GAP
-    for i in range(2):
-        for j in range(2):
-            quarter.place(cell, x0 + 0.6 + i * pitch, y0 + 0.6 + j * pitch)
-
-    # one bottom plate and one top plate for the four units
-    size = block_width(name)
-    quarter.box("Metal5", x0, y0, x0 + size, y0 + size)
-    quarter.box("TopMetal1", x0 + 0.56, y0 + 0.56, x0 + size - 0.56, y0 + size - 0.56)
-    return size
+def common_mode(name, sign):
+    # The common drop sits on the centre line with its CM end on the loads' far ends. Its VDDA end
+    # goes up to Metal5, which crosses the filter to the other drop.
+    w, l = resistor_size(name)
+    bottom = -COMMON_Y - 0.28 - l if sign < 0 else COMMON_Y + 0.28
+    place(pcell("rppd", w=um(w), l=um(l)), -w / 2, bottom)
+    wire("Metal1", -(LOADS[-1][0] + LOAD_W / 2 - 0.02), sign * COMMON_Y,
+         LOADS[-1][0] + LOAD_W / 2 - 0.02, sign * COMMON_Y)
+    supply = bottom - 0.28 if sign < 0 else bottom + l + 0.28
+    stack("Metal1", "Metal5", 0.0, supply)
+    return supply
 
 
-def top_plate_tap(quarter, edge, y, outward):
-    # TopMetal1 tab beyond the block over a Metal5 island, so that the top plate is reached from Metal4
+# CAPACITORS
+
+def top_plate_tap(x, edge, outward):
+    # TopMetal1 tab beyond the unit over a Metal5 island, so that the top plate is reached from Metal4
     centre = edge + outward * 1.2
-    quarter.box("TopMetal1", edge - outward * 1.0, y - 1.0, edge + outward * 1.9, y + 1.0)
-    quarter.square("Metal5", centre, y, 1.0)
-    quarter.square("TopVia1", centre, y, 0.42)
-    quarter.square("Via4", centre, y, CUT)
-    quarter.square("Metal4", centre, y, 0.5)
+    box("TopMetal1", x - 1.0, edge - outward * 1.0, x + 1.0, edge + outward * 1.9)
+    square("Metal5", x, centre, 1.0)
+    square("TopVia1", x, centre, 0.42)
+    square("Via4", x, centre, CUT)
+    square("Metal4", x, centre, 0.5)
     return centre
 
 
-def spur(quarter, y, node, start=None):
-    quarter.wire("Metal4", SWITCH if start is None else start, y, RING[node], y)
-    quarter.via("Metal3", RING[node], y)
+def bottom_plate_tap(x, edge, outward):
+    centre = edge + outward * 1.2
+    box("Metal5", x - 0.5, edge - outward * 0.3, x + 0.5, edge + outward * 1.6)
+    square("Via4", x, centre, CUT)
+    square("Metal4", x, centre, 0.5)
+    return centre
 
 
-# ARM
-
-def arm(quarter):
-    k = quarter.turn
-    for index, kind in enumerate(COLUMNS):
-        x = ROW_START + NPN_PITCH / 2 + index * NPN_PITCH
-        for row in (ROW1, ROW2):
-            npn_cell(quarter, x, row)
-        if kind == "dummy":
-            npn_dummy(quarter, x, ROW1, -2.88)
-            npn_dummy(quarter, x, ROW2, 3.33)
-            continue
-        collector(quarter, x - 0.5, ROW1, TRACK["a_" + kind])
-        base(quarter, x + 0.5, ROW1, TRACK["in_" + kind])
-        emitter(quarter, x, ROW1)
-        collector(quarter, x - 0.5, ROW2, TRACK["b_" + kind])
-        base(quarter, x + 0.5, ROW2, TRACK["a_" + kind])
-        emitter(quarter, x, ROW2)
-
-    # tails, their gates joined across the arm axis
-    tail_end = tail(quarter, FIRST_TAIL[k], ROW1, False)
-    tail(quarter, SECOND_TAIL[k], ROW2, True)
-    gate = tail_end - 0.6
-    quarter.box("Metal1", gate - 0.25, -0.9, gate + 0.25, 0.9)
-    quarter.stack("Metal1", "Metal3", gate, 0.0)
-    quarter.wire("Metal3", gate, 0.0, RING["VGT"], 0.0, 0.6)
-
-    second = block_width(SECOND_CAPACITOR[k])
-    jog_a = BLOCK_X + second + BLOCK_GAP + block_width(FIRST_CAPACITOR[k]) / 2
-    jog_b = BLOCK_X + second / 2
-    jog_south = BLOCK_Y + block_width(SECOND_CAPACITOR[(k + 3) % 4]) / 2
-
-    # tracks along the arm
-    quarter.wire("Metal3", ENTRY - 0.05, TRACK["a_own"], jog_a, TRACK["a_own"])
-    quarter.wire("Metal3", ENTRY - 0.05, TRACK["a_opposite"], max(jog_south, LAST_ACTIVE + 0.5), TRACK["a_opposite"])
-    quarter.wire("Metal3", ENTRY - 0.05, TRACK["b_opposite"], LAST_ACTIVE, TRACK["b_opposite"])
-    quarter.wire("Metal3", ENTRY - 0.05, TRACK["b_own"], SWITCH, TRACK["b_own"])
-    quarter.wire("Metal3", ENTRY - 0.05, ROW1, tail_end - 1.4, ROW1, EMITTER_WIRE)
-    quarter.wire("Metal3", ENTRY - 0.05, ROW2, tail_end - 1.4, ROW2, EMITTER_WIRE)
-    for side in ("own", "opposite"):
-        quarter.wire("Metal3", FIRST_ACTIVE, TRACK["in_" + side], SWITCH, TRACK["in_" + side])
-
-    # stage 1 output of the previous phase to its second capacitor's top plate
-    quarter.via("Metal3", jog_south, TRACK["a_opposite"])
-    quarter.wire("Metal4", jog_south, TRACK["a_opposite"], jog_south, -(BLOCK_X - 1.2), 0.4)
-
-    # own outputs up through their loads to the bottom plates
-    for x, track, loads in ((jog_a, "a_own", FIRST_LOAD), (jog_b, "b_own", SECOND_LOAD)):
-        quarter.via("Metal3", x, TRACK[track])
-        low, high = load(quarter, x, loads[k])
-        quarter.stack("Metal1", "Metal4", x, low)
-        quarter.wire("Metal4", x, TRACK[track], x, BLOCK_Y + 0.3, 0.4)
-        quarter.box("Metal4", x - 0.45, BLOCK_Y + 0.1, x + 0.45, BLOCK_Y + 0.5)
-        quarter.square("Via4", x - 0.25, BLOCK_Y + 0.3, CUT)
-        quarter.square("Via4", x + 0.25, BLOCK_Y + 0.3, CUT)
-        quarter.via("Metal1", x, high)
-        if track == "b_own":
-            quarter.wire("Metal2", x, high, x, CM2_Y)
-            quarter.wire("Metal2", x, CM2_Y, SWITCH, CM2_Y)
-        else:
-            quarter.via("Metal2", x, high)
-            quarter.wire("Metal3", x, high, x, CM1_Y)
-            quarter.wire("Metal3", x, CM1_Y, SWITCH, CM1_Y)
-
-    # out to the rings and the output pin
-    quarter.stack("Metal2", "Metal4", SWITCH, CM2_Y)
-    quarter.via("Metal3", SWITCH, CM1_Y)
-    spur(quarter, CM2_Y, "CM2")
-    spur(quarter, CM1_Y, "CM1")
-    for side, node in (("own", INPUT_BASE[k]), ("opposite", INPUT_BASE[(k + 2) % 4])):
-        quarter.via("Metal3", SWITCH, TRACK["in_" + side])
-        spur(quarter, TRACK["in_" + side], node)
-    quarter.via("Metal3", SWITCH, TRACK["b_own"])
-    quarter.wire("Metal4", SWITCH, TRACK["b_own"], PIN, TRACK["b_own"])
-    quarter.label(STAGE2[k], "Metal4", PIN - 0.6, TRACK["b_own"] - 0.15, PIN + 0.15, TRACK["b_own"] + 0.15)
-
-    # inner ends, to the layers of the crossing
-    entry = "Metal3" if k % 2 == 0 else "Metal2"
-    for track in ("a_own", "a_opposite", "b_own", "b_opposite", "t1", "t2"):
-        quarter.via(entry, ENTRY, TRACK[track])
+def capacitor_unit(x, side, stage, phase):
+    # The two rows tap the plate that goes to the axis tracks on opposite sides of the unit, so
+    # that risers reaching the axis from above and from below never share a column.
+    cell = pcell("cmim", w=um(UNIT_W), l=um(UNIT_L))
+    if stage == 1:
+        edge = -CAP_EDGE
+        place(cell, x - UNIT_W / 2, edge - 0.6 - UNIT_L)
+        start = bottom_plate_tap(x - side * TAB, edge, 1)
+        riser(x - side * TAB, start, AXIS, STAGE1[phase])
+        start = top_plate_tap(x + side * TAB, edge, 1)
+        riser(x + side * TAB, start, INPUT, INPUT_TOP[phase])
+    else:
+        edge = CAP_EDGE
+        place(cell, x - UNIT_W / 2, edge + 0.6)
+        start = top_plate_tap(x + side * TAB, edge, -1)
+        riser(x + side * TAB, start, AXIS, STAGE1[(phase + 3) % 4])
+        start = bottom_plate_tap(x - side * TAB, edge, -1)
+        riser(x - side * TAB, start, OUTPUT, STAGE2[phase])
 
 
-# CORNER
+# RING
 
-def corner(quarter):
-    k = quarter.turn
-    second = capacitor_block(quarter, SECOND_CAPACITOR[k], BLOCK_X, BLOCK_Y)
-    top_plate_tap(quarter, BLOCK_X, BLOCK_Y + second / 2, -1)
-    x = BLOCK_X + second + BLOCK_GAP
-    first = capacitor_block(quarter, FIRST_CAPACITOR[k], x, BLOCK_Y)
-    tap = top_plate_tap(quarter, x + first, BLOCK_Y + first / 2, 1)
-    spur(quarter, BLOCK_Y + first / 2, INPUT_TOP[k], tap)
-
-
-# CENTRE
-# The I nets cross on Metal4 and Metal5 and the Q nets on the same pattern a quarter turn on,
-# on Metal2 and Metal3. The T and B nets change height on the way, as the far arm is turned.
-
-def crossing(quarter, along, across):
-    a, t = TRACK["a_own"], ROW2
-    b_inner, b_outer = TRACK["b_own"], TRACK["b_opposite"]
-    e = ENTRY
-    paths = [
-        [(e, a), (-e, a)],
-        [(e, -a), (-e, -a)],
-        [(e, -t), (1.0, -t), (1.0, t), (-e, t)],
-        [(e, t), (2.5, t), (2.5, -2.0), (-2.5, -2.0), (-2.5, -t), (-e, -t)],
-        [(e, b_inner), (-4.0, b_inner), (-4.0, -b_outer), (-e, -b_outer)],
-        [(e, b_outer), (4.0, b_outer), (4.0, -b_inner), (-e, -b_inner)],
-    ]
-    for path in paths:
-        for (x0, y0), (x1, y1) in zip(path, path[1:]):
-            quarter.wire(along if y0 == y1 else across, x0, y0, x1, y1)
-        for x, y in path[1:-1]:
-            quarter.via(along, x, y)
-
-
-# RINGS
-
-def square_ring(quarter, size, name, width):
-    for x0, y0, x1, y1 in ((-size, -size, size, -size), (size, -size, size, size),
-                           (size, size, -size, size), (-size, size, -size, -size)):
-        quarter.wire(name, x0, y0, x1, y1, width)
-
-
-def rings():
-    whole = Quarter(0)
-
-    # VSS: substrate guard ring on Metal1 and Metal2
-    size = RING["VSS"]
-    square_ring(whole, size, "Activ", 0.5)
-    square_ring(whole, size, "pSD", 0.9)
-    square_ring(whole, size, "Metal1", 0.44)
-    square_ring(whole, size, "Metal2", 0.44)
-    for turn in range(4):
-        side = Quarter(turn)
-        for index in range(int((2 * size - 1.2) / 0.5)):
-            y = -size + 0.6 + index * 0.5
-            side.square("Cont", size, y, 0.16)
+def guard_ring():
+    for name, width in (("Activ", 0.5), ("pSD", 0.9), ("Metal1", 0.44), ("Metal2", 0.44)):
+        wire(name, -RING_X, -RING_Y, RING_X, -RING_Y, width)
+        wire(name, -RING_X, RING_Y, RING_X, RING_Y, width)
+        wire(name, -RING_X, -RING_Y, -RING_X, RING_Y, width)
+        wire(name, RING_X, -RING_Y, RING_X, RING_Y, width)
+    for index in range(int((2 * RING_X - 1.2) / 0.5)):
+        x = -RING_X + 0.6 + index * 0.5
+        for y in (-RING_Y, RING_Y):
+            square("Cont", x, y, 0.16)
             if index % 4 == 0:
-                side.square("Via1", size, y, CUT)
+                square("Via1", x, y, CUT)
+    for index in range(int((2 * RING_Y - 1.2) / 0.5)):
+        y = -RING_Y + 0.6 + index * 0.5
+        for x in (-RING_X, RING_X):
+            square("Cont", x, y, 0.16)
+            if index % 4 == 0:
+                square("Via1", x, y, CUT)
 
-    for node in ("VGT", "INN", "CM1", "INP", "CM2"):
-        square_ring(whole, RING[node], "Metal3", 0.6)
-
-
-def common_mode_loads():
-    # both common drops sit in quarter 0's free corner, their VDDA ends joined
-    quarter = Quarter(0)
-    x = BLOCK_X + block_width(SECOND_CAPACITOR[0]) + BLOCK_GAP
-    y = BLOCK_Y + block_width(FIRST_CAPACITOR[0]) + 3.0
-    ends = []
-    for index, (name, node) in enumerate((("R1CM", "CM1"), ("R2CM", "CM2"))):
-        w, l = resistor_size(name)
-        x0 = x + index * (w + 3.0)
-        y0 = y + index * 2.0
-        quarter.place(pcell("rppd", w=um(w), l=um(l)), x0, y0)
-        quarter.stack("Metal1", "Metal4", x0 + w / 2, y0 - 0.28)
-        spur(quarter, y0 - 0.28, node, x0 + w / 2)
-        quarter.via("Metal1", x0 + w / 2, y0 + l + 0.28)
-        ends.append((x0 + w / 2, y0 + l + 0.28))
-    (xa, ya), (xb, yb) = ends
-    quarter.wire("Metal2", xa, ya, xa, yb)
-    quarter.wire("Metal2", xa, yb, xb, yb)
-    quarter.label("VDDA", "Metal2", xa - 0.15, yb - 0.15, xb + 0.15, yb + 0.15)
-
-
-# RING POSITIONS, FROM THE WIDEST QUARTER
-
-EXTENT = max([TAIL_X + 8.85 + 0.3] + [
-    BLOCK_X + block_width(SECOND_CAPACITOR[k]) + BLOCK_GAP + block_width(FIRST_CAPACITOR[k]) + 2.2 for k in range(4)])
-SWITCH = snap(EXTENT + 0.5)
-RING = {"VSS": snap(EXTENT + 1.7)}
-for index, node in enumerate(("VGT", "INN", "CM1", "INP", "CM2")):
-    RING[node] = snap(RING["VSS"] + 1.5 * (index + 1))
-PIN = snap(max(RING.values()) + 1.5)
 
 # DRAW
 
-for turn in range(4):
-    arm(Quarter(turn))
-    corner(Quarter(turn))
-crossing(Quarter(0), "Metal4", "Metal5")
-crossing(Quarter(1), "Metal2", "Metal3")
-rings()
-common_mode_loads()
+for side in (-1, 1):
+    column(side * (ROW_END - NPN_PITCH / 2), None)
+    for position, phase in enumerate(HALF):
+        column(side * (position + 0.5) * NPN_PITCH, phase if side < 0 else (phase + 2) % 4)
 
-whole = Quarter(0)
-for node in ("INP", "INN", "VGT", "CM2"):
-    whole.label(node, "Metal3", RING[node] - 0.3, -RING["VSS"] + 2.0, RING[node] + 0.3, -RING["VSS"] + 3.0)
-whole.label("VSS", "Metal2", RING["VSS"] - 0.22, -RING["VSS"] + 2.0, RING["VSS"] + 0.22, -RING["VSS"] + 3.0)
+for position, phase in enumerate(CAPACITORS, 1):
+    offset = (position - 0.5) * CAP_PITCH
+    for side in (-1, 1):
+        for stage in (1, 2):
+            capacitor_unit(side * offset, side, stage, phase)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-print("wrote %s, %.1f um square" % (OUTPUT, 2 * PIN))
+for x, phase in LOADS:
+    for side in (-1, 1):
+        k = phase if side < 0 else (phase + 2) % 4
+        load(FIRST_LOAD[k], side * x, k, 1)
+        load(SECOND_LOAD[k], side * x, k, 2)
+supply = [common_mode("R1CM", -1), common_mode("R2CM", 1)]
+wire("Metal5", 0.0, supply[0], 0.0, supply[1], 0.4)
+
+ends = [tails(side) for side in (-1, 1)]
+for (row, kind), end in ends[1].items():
+    assert abs(ends[0][(row, kind)] - end) < 0.001, "tails not mirrored"
+    wire("Metal3", -end - 0.2, row + EMITTER[kind], end + 0.2, row + EMITTER[kind], EMITTER_WIRE)
+box("TopMetal1", -VGT_X - 1.0, -1.0, VGT_X + 1.0, 1.0)
+
+for tracks in (AXIS, OUTPUT, INPUT):
+    tracks.draw(-TRACK_END, TRACK_END)
+wire("Metal3", -RING_X, SHIELD, RING_X, SHIELD, EMITTER_WIRE)
+for side in (-1, 1):
+    square("Via2", side * RING_X, SHIELD, CUT)
+guard_ring()
+
+# PORTS
+
+for net, side in (("INP", -1), ("INN", 1), ("IN", -1), ("QP", -1), ("IP", 1), ("QN", 1)):
+    tracks = INPUT if net in ("INP", "INN") else OUTPUT
+    y = tracks.y(net, side * TRACK_END)
+    x0, x1 = sorted((side * (TRACK_END - 1.0), side * TRACK_END))
+    label(net, "Metal3", x0, y - 0.15, x1, y + 0.15)
+via("Metal1", LOADS[-1][0] + LOAD_W / 2 - 0.5, COMMON_Y)
+label("CM2", "Metal2", LOADS[-1][0] + LOAD_W / 2 - 0.8, COMMON_Y - 0.15, LOADS[-1][0] + LOAD_W / 2 - 0.2, COMMON_Y + 0.15)
+label("VDDA", "Metal2", -0.3, supply[0] - 0.15, 0.3, supply[0] + 0.15)
+label("VGT", "Metal2", -VGT_X - 0.2, 2.0, -VGT_X + 0.2, 3.0)
+label("VSS", "Metal2", RING_X - 0.22, -2.0, RING_X + 0.22, -1.0)
+
+os.makedirs(os.path.dirname(os.path.abspath(GDS_FILE)), exist_ok=True)
+layout.write(GDS_FILE)
+size = top.dbbox()
+print("wrote %s, %.1f by %.1f um" % (GDS_FILE, size.width(), size.height()))
