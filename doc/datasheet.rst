@@ -361,7 +361,7 @@ once the output is within 10 dB of its settled gain. The dashed lines are the 0.
 .. image:: wakeup.png
    :width: 70%
 
-The drawn polyphase filter, 19,732 um2 in the signoff run of its own configuration (``signoff/ppf.toml``, DRC
+The drawn polyphase filter, 14,914 um2 in the signoff run of its own configuration (``signoff/ppf.toml``, DRC
 clean and LVS matched). ``doc/ppf_layout.rst`` describes its floorplan.
 
 .. image:: ppf_layout.png

@@ -55,8 +55,8 @@ with the first-cut netlists as its input, and that review gave rows R12 to R14.
      - Two planned faults failed no row (DAC bits 0 and 1 exchanged, a first-stage capacitor at half value).
      - Faults check
      - Bits 3 and 4 exchanged in the DAC (function row), the DAC's top bit drawn at bit 3's size (the model's
-       RMS phase error), one layout capacitor from a smaller unit (LVS), and the decoder's Q sign inverted in
-       one quadrant (decoder bench).
+       RMS phase error), an index slip that merges eight filter capacitor units (LVS), and the decoder's Q
+       sign inverted in one quadrant (decoder bench).
      - ``fault_dac_bits``, ``fault_dac_msb`` and ``fault_decoder_sign`` in ``signoff/phaseshifter.toml``, and
        ``fault_layout_unit`` in ``signoff/ppf.toml``
    * - R7

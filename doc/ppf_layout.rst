@@ -3,46 +3,91 @@ Polyphase filter layout
 
 The polyphase filter is the one drawn block of the macro. ``layout/ppf.py`` draws it with klayout.db from the
 kit's PCells (cap_cmim, rppd and the sg13_hv_nmos tails) and the kit's fixed npn13G2 cell from sg13g2_pr.gds,
-and writes ``build/layout/ppf.gds`` (``make layout``, about 4 s). The script reads the device sizes and the
-wiring from ``circuit/ppf.sp``, which is also the LVS reference, and stops if the netlist no longer matches the
-wiring it draws. ``make picture`` writes ``doc/ppf_layout.png`` from the GDS.
+and writes ``build/layout/ppf.gds`` (``make layout``, about 5 s), or the path in ``PPF_GDS`` when that is set.
+The script reads the device sizes and the wiring from ``circuit/ppf.sp``, which is also the LVS reference, and
+stops if the netlist no longer matches the wiring it draws. ``make picture`` draws ``doc/ppf_layout.png`` from
+the built GDS.
 
 .. image:: ppf_layout.png
-   :width: 60%
+   :width: 90%
 
 Floorplan
 ---------
 
-- Four quarters, each the first turned by 90 degrees, so that every phase sees the same wiring. Quarter k holds
-  phase k and its partner phase k + 2 shares the arm rows, so each pair's nets meet in the centre.
-- Each arm holds two abutted npn13G2 rows, one a stage, in the order dummy, A, B, B, A, dummy. Each transistor
-  has two of its four devices in one arm and two in the opposite arm, so every pair is interleaved with its
-  partner and has its centroid at the centre of the filter. Dummies have every terminal on VSS and are dropped
-  by LVS.
-- Each capacitor's four units sit in a 2 by 2 block around the block's centre, and the two capacitors of one
-  differential path (C1A and C1B for I, C1C and C1D for Q, and likewise in the second stage) sit in opposite
-  quarters. A linear gradient across the filter then moves the two halves of each path by equal and opposite
-  amounts, which cancels to first order in the differential response, and leaves the I and Q paths the same
-  mean value. The units are not interleaved with those of other capacitors, so a gradient does convert a
-  little of the differential signal to common mode.
-- Each tail is drawn as two halves (ng = 6 each), one in each arm of its pair.
-- A VSS guard ring, then rings for VGT, INN, CM1, INP and CM2. CM1 runs between the two input rings to keep
-  their coupling down. The outputs IP, IN, QP and QN are labelled at the edges on Metal4. In the centre the I
-  nets cross on Metal4 and Metal5 and the Q nets on Metal2 and Metal3, the only asymmetry of the plan.
+The filter is one band of transistors between two rows of capacitor units, stage 2 above the band and stage 1
+below it. We number the phases of stage 1 as I1P, Q1P, I1N and Q1N (0 to 3), and phases 0 and 2 form the I
+pair. The left and right halves of the band are mirror images, with phase k + 2 on the right where phase k is on
+the left. Every kit device is symmetric about its own vertical axis, so the halves mirror in position while every
+device is placed unturned.
 
-The cell is 139.7 um square (19,732 um2).
+- Two abutted npn13G2 rows, stage 1 below the axis and stage 2 above, each hold 16 devices with a dummy at
+  either end. A column holds one phase in both rows, so a stage-1 collector and the stage-2 base that it drives
+  share a column. Each group of four columns holds every phase once, so all four transistors of a stage, I and Q
+  alike, have their centroid at the centre of the band. Dummies have every terminal on VSS and are dropped by
+  LVS.
+- Each tail is drawn as two halves (ng = 6 each), one at each end of its row. The I and Q emitters run along the
+  row on two Metal3 wires.
+- Each stage's 16 capacitor units form one row, in the order 0 1 1 2 2 3 3 0 0 3 3 2 2 1 1 0 by phase from left
+  to right. Every capacitor is symmetric about the centre line, so the units of each differential pair (C1A and
+  C1B, for example) and those of the I and Q capacitors share one centroid. Each unit has exactly one neighbour
+  of another phase, every two adjacent phases meet twice, and the two halves of a differential pair never touch,
+  so the side coupling between plates loads the four phases alike.
+- Each unit is tapped on the side that faces the band, the bottom plate on Metal5 and the top plate through a
+  TopMetal1 tab, and a Metal4 riser takes each tap to the track of its net.
+- The four phase nets of a stage run on four Metal3 tracks along the band, in four equal lengths, and the tracks
+  change order at each boundary (a jog on Metal3 and a bridge on Metal4). Every two phases then run side by side
+  for the same length. I takes the lowest track twice and Q the highest. To load them alike, every device stub
+  crosses its whole group of tracks, and a grounded line lies above the outputs at the gap that the emitter wire
+  leaves below them.
+- The loads lie between the band and the capacitor rows, 12 and 24 um from the centre line, and the common drops
+  R1CM and R2CM lie on the centre line. VDDA crosses the band on Metal5 from one drop to the other, and VGT runs
+  along the axis on TopMetal1 between the tails at the two ends.
+- A VSS guard ring closes the cell. INP, INN and the four outputs are labelled on Metal3 at the ends of their
+  tracks, INP, IN and QP on the left and INN, IP and QN on the right.
+
+The cell is 195.0 by 76.5 um (14,914 um2).
+
+Orientation
+-----------
+
+Every device is placed unturned and unmirrored: the 36 npn13G2 cells, the eight tail halves, the ten resistors
+and the 32 capacitor units. I/Q balance therefore does not rest on effects that no model in the kit holds, such
+as the direction of the 0.07 um emitter stripe or the tilt and stress of a MOS. ``tests/test_ppf_layout.py``
+builds the GDS in a temporary folder and fails unless all instances of each kind share one rotation and mirror,
+and it shows that one turned or mirrored instance of any kind is caught.
 
 Checks and extraction
 ---------------------
 
-``signoff run signoff/ppf.toml`` gives zero DRC errors in the kit's KLayout deck, an LVS match of 78 devices
-and 10 ports after parallel devices are merged and dummies dropped, and 597 fF of wiring capacitance (C only).
-Extraction puts 30 to 36 fF on each filter output, balanced between phases within 0.4 fF, about 105 fF on each
-input and 20.6 fF between the two inputs.
+``signoff run signoff/ppf.toml`` (31 s) gives zero DRC errors in the kit's KLayout deck, an LVS match of 78
+devices and 10 ports after parallel devices are merged and dummies dropped, and 617.7 fF of wiring capacitance
+(C only). The load of each phase net in that extraction, in all and to quiet nets only (VSS, VGT, VDDA, the
+common-mode nodes, the emitters and the resistor bodies):
 
-The filter's own row holds its I/Q phase error, driven by the buffer and loaded by both vector cells. With the
-capacitor units at 10.25 um and the bias block on the PTAT reference, ``signoff sim signoff/ppf.toml
-quadrature`` (extracted) gives:
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Load (fF)
+     - To quiet nets (fF)
+   * - I1P, Q1P, I1N, Q1N
+     - 73.3, 72.9, 73.1, 73.0
+     - 35.1, 34.2, 34.4, 34.2
+   * - IN, QP, IP, QN
+     - 51.2, 49.8, 50.6, 49.6
+     - 21.3, 19.9, 20.3, 19.8
+   * - INP, INN
+     - 60.9, 60.3
+     - 26.8, 26.3
+
+Each pair of adjacent phases is coupled by 9.0 to 9.3 fF in stage 1 and by 8.2 fF at the outputs. Phase 0
+holds the capacitor units at the centre line and at both ends of each row, next to the common drops, the VGT
+taps and the guard ring, which puts I1P and IN up to 0.9 and 1.5 fF above the other phases. Magic puts each
+rppd body on a floating net of its own, which keeps the body's capacitance to VSS (about 0.9 fF for a load and
+8 fF for a common drop) away from the resistor's terminals.
+
+The filter's own row holds its I/Q phase error, driven by the buffer and loaded by both vector cells. The same
+signoff run (extracted) gives:
 
 .. list-table::
    :header-rows: 1
@@ -51,18 +96,24 @@ quadrature`` (extracted) gives:
      - I/Q phase error (deg)
      - I/Q gain error (dB)
    * - tt
-     - 0.12
-     - 0.03
+     - 0.15
+     - 0.04
    * - slow_cold
-     - 0.54
-     - 0.02
+     - 0.59
+     - 0.03
    * - fast_hot
-     - 0.77
+     - 0.80
      - 0.14
 
-The row is at most 1.6 degrees. A sweep of the unit from 9 to 11 um in a copy of the tree, made while the bench
-still had a stand-in PTAT bias in place of the bias block, put the best centring between 10.25 and 10.5 um (0.77
-and 0.84 degrees at the worst corner) and left DRC and LVS clean at every size.
+The row is at most 1.6 degrees. The capacitor unit of 10.25 um was centred on the earlier layout, whose phase
+nets carried about half this load (36 fF in stage 1 and 30 fF at the outputs). That layout turned every device
+with its quarter and gave 0.12, 0.54 and 0.77 degrees. We kept the unit, because the figures moved by no more
+than 0.05 degrees.
 
-The planted fault ``fault_layout_unit`` (``tests/faults/layout_unit.patch``) draws the four units of one
-second-stage capacitor at 0.9 of their width and length. LVS catches it on size.
+The macro runs on this extraction. ``signoff sim signoff/phaseshifter.toml states --corner tt --samples 0`` gives
+an RMS phase error of 0.433 degrees, an RMS amplitude error of 0.069 dB and a mean gain of 14.66 dB.
+
+The planted fault ``fault_layout_unit`` (``tests/faults/layout_unit.patch``) counts the capacitor units from 0
+instead of 1 in the loop that places them. Every unit moves one pitch towards the centre line, and in each row
+the innermost unit of either side lands on the unit across the line, so eight units merge in four pairs. LVS
+catches it on the ports that the merged plates and taps short (INP with IN and QN in the run above).

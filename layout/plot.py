@@ -6,7 +6,7 @@ ROOT = os.environ.get("PPF_ROOT", os.getcwd())
 LAYOUT = os.path.join(ROOT, "build", "layout", "ppf.gds")
 PICTURE = os.path.join(ROOT, "doc", "ppf_layout.png")
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-SIZE = 900
+WIDTH = 900
 SHOWN = {"Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1", "PolyRes", "GatPoly", "EmWind"}
 
 view = pya.LayoutView()
@@ -26,5 +26,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image_with_options(PICTURE, SIZE, SIZE, 0, 0, 0, pya.DBox(), False)
+outline = view.active_cellview().layout().top_cell().dbbox()
+height = round(WIDTH * outline.height() / outline.width())
+view.save_image_with_options(PICTURE, WIDTH, height, 0, 0, 0, pya.DBox(), False)
 print("wrote", PICTURE)
