@@ -20,8 +20,9 @@ With s = jw, V_in the input, V_B the buffer output and V_I1, V_Q1, V_I2, V_Q2 th
 - Buffer: (1/r_buf + s c_buf) V_B + s c_1 (2 V_B - V_I1 + V_Q1) = gm_buf V_in.
 - First stage: (1/r_1 + s cp_1) V_I1 + s c_1 (V_I1 - V_B) + s c_2 (V_I1 - V_Q2) = gm_1 V_B, and
   (1/r_1 + s cp_1) V_Q1 + s c_1 (V_Q1 + V_B) + s c_2 (V_Q1 - V_I2) = gm_1 V_B.
-- Second stage: (1/r_2 + s cp_2) V_I2 + s c_2 (V_I2 - V_Q1) = gm_2 V_I1, and
-  (1/r_2 + s cp_2) V_Q2 + s c_2 (V_Q2 - V_I1) = -gm_2 V_Q1.
+- Second stage: (1/r_2 + s cp_2 + Y_in(m_I)) V_I2 + s c_2 (V_I2 - V_Q1) = gm_2 V_I1, and
+  (1/r_2 + s cp_2 + Y_in(m_Q)) V_Q2 + s c_2 (V_Q2 - V_I1) = -gm_2 V_Q1, where m_I and m_Q are the state's I and Q
+  magnitudes and Y_in(m) = g_in(m) + s c_in(m) is the input of a vector cell at magnitude m.
 - Vector cells: (1/r_sum + s c_sum) V_S = [Gm(I_IA) - Gm(I_IB)] V_I2 + [Gm(I_QA) - Gm(I_QB)] V_Q2, with
   Gm(I) = g(I) / (1 + s tau(I)).
 - DAC: the chosen pair carries dac_chosen plus dac_half_b for every set magnitude bit b, the other pair carries
@@ -38,6 +39,15 @@ apart at gm_n / c_n and equal in amplitude, as in equations 3-9 and 3-13.
 g(I) and tau(I) are tables of 13 points at tail currents 0, gm_step, ..., 12 gm_step, where 12 gm_step is the
 DAC's full scale (every half source on one pair), and are interpolated linearly. The pole tau carries the phase
 of Gm at 2.45 GHz, and g is the magnitude there times sqrt(1 + (w tau)^2).
+
+g_in and c_in are tables of the 32 magnitudes, taken at 2.45 GHz. A cell's input depends on its state mainly
+through the idle pair at full scale. At magnitude 31 every half source sits on the chosen pair, the other pair
+carries no current, and its emitter floats to about 0.3 V below the base, where its base-emitter junctions hold
+much less charge than those of a pair that carries even 25 uA. The cell's input then drops from 107.3 fF at
+magnitude 30 to 105.3 fF at magnitude 31 (108.4 fF at magnitude 0). Each filter output sees the load of its own
+cell, so a state with one cell at full scale and the other near zero loads I and Q unequally. A hand run at tt of
+a copy of the states deck that also saved the filter outputs showed the ratio of the Q and I outputs moving by up
+to 0.19 degrees and 0.05 dB between states, which the model would otherwise miss.
 
 Note that OpenVAF does not group ``a / b % c`` from the left, so the model takes the code bits by shift and mask.
 
@@ -56,13 +66,19 @@ models and netlist (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``), so the filter is
   magnitudes 0, 1, 2, 4, 8 and 16 with the sign clear.
 - ``vector``: one vector cell from a 100 ohm source, collectors and bias at the chain's levels, pair A swept over
   the 13 table currents and pair B off, with an AC point at 2.45 GHz for each.
+- ``load``: one vector cell on a dac_array and the bias block, from a 100 ohm source with collectors and bias at
+  the chain's levels, at each of the 32 magnitudes with the sign clear, with an AC point at 2.45 GHz for each. Its
+  input admittance is the current from the source over the voltage at the cell's pins. The DAC sets both tails,
+  because the idle pair's emitter level, and so its junction capacitance, depends on what holds that node. In a
+  hand run at tt, a bench current source of zero gave 104.5 fF at full scale, and the DAC gives 105.3 fF.
 
 The fits are linear least squares over the chain's 101 frequencies:
 
 - c_1 and c_2 are the number of units in each cross branch of the filter netlist times the unit capacitance. The
   bench stops if the eight branches differ in count or unit size.
 - With c_n known, the node equations of each stage give gm_n, r_n and cp_n, and the buffer's node equation gives
-  gm_buf, r_buf and c_buf.
+  gm_buf, r_buf and c_buf. The chain runs at state 8, magnitude 22 in both cells, so the cells' inputs at that
+  magnitude are taken off the second stage's node equations first, and r_2 and cp_2 are the filter's own.
 - The summing node's load is the measured V_S over the cells' current, which the Gm table gives from the metered
   tail currents and the measured V_I2 and V_Q2. The output stage is V_out over V_S.
 - Half 1 of every DAC bit always sits on the chosen pair, so only their sum (dac_chosen) can be seen at the
@@ -85,8 +101,8 @@ schematic):
      - 10.24 mS, 146.5 ohm, 637 fF, 83 fF
      - chain, first-stage nodes, with c_1 from the unit capacitor
    * - gm_2, r_2, c_2, cp_2
-     - 9.98 mS, 147.8 ohm, 637 fF, 149 fF
-     - chain, second-stage nodes, where cp_2 holds the vector cells' inputs
+     - 9.98 mS, 152.9 ohm, 637 fF, 41.5 fF
+     - chain, second-stage nodes, with the vector cells' inputs taken off
    * - gm_step
      - 129.0 uA
      - dac, full scale over 12
@@ -96,6 +112,12 @@ schematic):
    * - tau_01 to tau_12
      - 90.5 to 80.1 fs
      - vector, phase of Gm at 2.45 GHz
+   * - c_in_00, c_in_22, c_in_30, c_in_31
+     - 108.4, 108.0, 107.3, 105.3 fF
+     - load
+   * - g_in_00 to g_in_31
+     - 226.4 to 225.0 uS
+     - load
    * - dac_chosen
      - 774.2 uA
      - dac, magnitude 0
@@ -124,7 +146,19 @@ largest absolute difference of the two RMS phase error curves over the band. The
 (at most 0.3 degrees) is judged at tt. The project row ``model_phase_error`` holds the model's own RMS phase
 error at tt to the specification's 2.5 degrees.
 
-Results of ``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot``, no mismatch, filter
+The two RMS curves are dominated by the code table's own 0.42 degrees, so agreement there says little about the
+circuit. The bench therefore compares the sweeps state by state as well. At each frequency the phase step of a
+state is its phase against state 0, and its amplitude step is its gain against the mean over the 64 states.
+``state_difference_deg`` and ``state_difference_db`` are the largest differences between the model's and the
+transistors' steps over the 64 states and 2.3 to 2.7 GHz. ``table_state_difference_deg`` and
+``table_state_difference_db`` are the same figures for the bare code table (the quantised I and Q weights of
+``phaseshifter.codes``, with no circuit at all) against the transistors. The project row
+``model_state_difference`` holds the model's phase figure at tt to 0.12 degrees, about half of the table's, so
+that a model without the circuit's own state-to-state effects fails it. The previous revision of the model, whose
+cp_2 held the cells' inputs at state 8 for every state, gives 0.151 degrees at tt on the same measure, close to the
+table's 0.224.
+
+Results of ``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 2``, no mismatch, filter
 extracted, other blocks schematic:
 
 .. list-table::
@@ -135,25 +169,41 @@ extracted, other blocks schematic:
      - slow_cold
      - fast_hot
    * - RMS phase error, model (deg)
-     - 0.425
-     - 0.533
-     - 0.705
+     - 0.424
+     - 0.514
+     - 0.681
    * - RMS phase error, transistors (deg)
      - 0.429
      - 0.513
      - 0.680
    * - Agreement (deg)
-     - 0.009 at 2.52 GHz
-     - 0.020 at 2.70 GHz
-     - 0.025 at 2.30 GHz
+     - 0.004 at 2.30 GHz
+     - 0.001 at 2.30 GHz
+     - 0.002 at 2.61 GHz
+   * - Largest phase step difference, model (deg)
+     - 0.061, state 54 at 2.30 GHz
+     - 0.119, state 55 at 2.70 GHz
+     - 0.135, state 54 at 2.30 GHz
+   * - Largest phase step difference, code table (deg)
+     - 0.224
+     - 0.684
+     - 0.979
+   * - Largest amplitude step difference, model and code table (dB)
+     - 0.016, 0.047
+     - 0.024, 0.064
+     - 0.022, 0.103
    * - RMS amplitude error, model and transistors (dB)
-     - 0.067, 0.069
-     - 0.074, 0.075
+     - 0.068, 0.069
+     - 0.075, 0.075
      - 0.090, 0.093
    * - Mean gain at 2.45 GHz, model and transistors (dB)
-     - 14.52, 14.49
+     - 14.53, 14.49
      - 14.16, 14.12
-     - 14.54, 14.51
+     - 14.55, 14.51
+
+The row ``model_state_difference`` names tt only, and this run with three corners judges it at each of them, so
+it reports the row missed at fast_hot (0.135 degrees). At slow_cold and fast_hot the model's per-state difference
+is largest at the band edge where the filter is furthest from its centre, and it stays below a fifth of the table's.
 
 Both sweeps write their phasors in the bench's run folder, ``model_phasors.csv`` and ``transistor_phasors.csv``
 (header ``frequency_hz,state,real,imag``, one row a frequency and state). ``make model`` runs the bench at tt
@@ -163,10 +213,11 @@ Planted fault
 -------------
 
 ``tests/faults/dac_msb.patch`` draws the half sources of bit 4 and their cascodes at bit 3's size (8 fingers
-for 16). Applied by hand to a copy of the tree and run at tt, the model's RMS phase error is 5.71 degrees and
-the transistors' 5.70 degrees (agreement 0.008 degrees), so ``model_phase_error`` fails. The dac simulation sees
-dac_half_4 and the sum of the half 1 sources both fall by 200 uA, and the mean gain falls to 12.01 dB in the
-model and 11.98 dB on transistors.
+for 16). Applied by hand to a copy of the tree and run at tt, the model's RMS phase error is 5.70 degrees and
+the transistors' 5.70 degrees (agreement 0.003 degrees), so ``model_phase_error`` fails. The dac simulation sees
+dac_half_4 and the sum of the half 1 sources both fall by 200 uA, and the mean gain falls to 12.02 dB in the
+model and 11.99 dB on transistors. The model follows the fault state by state (0.059 degrees), while the bare
+code table now differs from the transistors by 9.35 degrees.
 
 Records on the model
 --------------------
@@ -189,19 +240,19 @@ Over the band (model, filter extracted):
      - Band within 2.5 deg
    * - tt
      - 0.42 at 2.30 GHz
-     - 0.75
-     - 0.52
-     - 0.067
+     - 0.72
+     - 0.50
+     - 0.068
      - 2.00 to 3.00 GHz, the whole sweep
    * - slow_cold
-     - 0.53 at 2.70 GHz
-     - 0.44
-     - 0.94
-     - 0.074
+     - 0.51 at 2.70 GHz
+     - 0.43
+     - 0.90
+     - 0.075
      - 2.00 to 3.00 GHz, the whole sweep
    * - fast_hot
-     - 0.71 at 2.30 GHz
-     - 1.68
+     - 0.68 at 2.30 GHz
+     - 1.65
      - 0.42
      - 0.090
      - 2.00 to 3.00 GHz, the whole sweep
@@ -220,51 +271,53 @@ Over temperature at tt and 2.5 V (model, filter extracted):
      - Worst frequency (GHz)
      - RMS amplitude error, worst (dB)
    * - -20
-     - 0.432
+     - 0.429
      - 2.30
      - 0.068
    * - -5
-     - 0.429
-     - 2.30
-     - 0.067
-   * - 10
      - 0.427
      - 2.30
-     - 0.067
+     - 0.068
+   * - 10
+     - 0.426
+     - 2.30
+     - 0.068
    * - 25
      - 0.425
      - 2.30
-     - 0.067
+     - 0.068
    * - 40
-     - 0.423
-     - 2.30
+     - 0.424
+     - 2.53
      - 0.067
    * - 55
-     - 0.421
-     - 2.30
+     - 0.425
+     - 2.52
      - 0.067
    * - 70
-     - 0.420
-     - 2.30
+     - 0.425
+     - 2.50
      - 0.067
    * - 85
-     - 0.419
-     - 2.70
+     - 0.426
+     - 2.49
      - 0.067
 
-The table shows every third of the 22 runs. Over all of them the RMS phase error moves between 0.419 and
-0.432 degrees and the RMS amplitude error between 0.067 and 0.068 dB, so the PTAT tail current holds the filter
-in place over temperature as intended.
+The table shows every third of the 22 runs. Over all of them the RMS phase error moves between 0.424 and
+0.429 degrees and the RMS amplitude error between 0.067 and 0.068 dB, so the PTAT tail current holds the filter
+in place over temperature as intended. The RMS curve is nearly flat over the band, so its worst point moves from
+2.3 GHz to mid-band from 35 C while its value changes by less than 0.001 degrees.
 
 Run times
 ---------
 
 On one core, with other simulations running on the machine:
 
-- ``signoff sim signoff/phaseshifter.toml model --corner tt -j 1``: 30 to 33 s, of which the transistor sweep
-  takes about 25 s and the block simulations, fits, compilation and model sweep about 4 s.
-- ``make model-band``: 14 s for the three corners, two at a time.
-- ``make model-temperature``: 38 s for the 22 temperatures, two at a time.
+- ``signoff sim signoff/phaseshifter.toml model --corner tt -j 1``: 57 to 70 s, of which the transistor sweep
+  takes 48 to 60 s and the block simulations, fits, compilation and model sweep about 9 s (the load deck 4 s).
+  With the machine idle, the transistor sweep took about 25 s.
+- ``make model-band``: 37 s for the three corners, two at a time.
+- ``make model-temperature``: 113 s for the 22 temperatures, two at a time.
 
 Limits of the model
 -------------------
@@ -273,5 +326,7 @@ Limits of the model
   stand for both I and Q, and each filter stage is fitted as one symmetric stage.
 - Only the sum of the half 1 DAC sources is measured. A slip in one half 1 source alone moves the model only
   through that sum.
-- The Gm table is taken with pair B off, so the base loading of the idle pair is not in it. The agreement at
-  the three corners, within 0.025 degrees, bounds what this costs.
+- The Gm table is taken with pair B off, so the second pair's share of the base node is not in it. The
+  per-state difference above includes what this costs.
+- The input table is taken at 2.45 GHz as a conductance and a capacitance, and the filter's second stage is fitted
+  as one symmetric stage with the cells' loads taken off at state 8.

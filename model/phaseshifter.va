@@ -23,9 +23,9 @@ parameter real r_1 = 146.5 from (0:inf);          // ohm, load of each output
 parameter real c_1 = 636.9e-15 from (0:inf);      // F, cross-coupled capacitor
 parameter real cp_1 = 82.86e-15 from [0:inf);     // F, parasitic capacitance of each output
 parameter real gm_2 = 9.978e-3 from (0:inf);      // S
-parameter real r_2 = 147.8 from (0:inf);          // ohm
+parameter real r_2 = 152.9 from (0:inf);          // ohm
 parameter real c_2 = 636.9e-15 from (0:inf);      // F
-parameter real cp_2 = 149.4e-15 from [0:inf);     // F, with the vector cells' inputs
+parameter real cp_2 = 41.47e-15 from [0:inf);     // F, without the vector cells' inputs
 
 // VECTOR CELL GM TABLE
 // Gm of one pair at tail currents 0, gm_step, ..., 12 gm_step, with the pole that carries its phase.
@@ -57,6 +57,73 @@ parameter real tau_10 = 83.39e-15;
 parameter real tau_11 = 81.79e-15;
 parameter real tau_12 = 80.13e-15;
 
+// VECTOR CELL INPUT
+// Conductance and capacitance of a cell's input at each DAC magnitude, both tails on the DAC.
+parameter real g_in_00 = 226.4e-6 from [0:inf);  // S
+parameter real g_in_01 = 226.4e-6 from [0:inf);
+parameter real g_in_02 = 226.4e-6 from [0:inf);
+parameter real g_in_03 = 226.4e-6 from [0:inf);
+parameter real g_in_04 = 226.4e-6 from [0:inf);
+parameter real g_in_05 = 226.4e-6 from [0:inf);
+parameter real g_in_06 = 226.4e-6 from [0:inf);
+parameter real g_in_07 = 226.4e-6 from [0:inf);
+parameter real g_in_08 = 226.3e-6 from [0:inf);
+parameter real g_in_09 = 226.3e-6 from [0:inf);
+parameter real g_in_10 = 226.3e-6 from [0:inf);
+parameter real g_in_11 = 226.3e-6 from [0:inf);
+parameter real g_in_12 = 226.2e-6 from [0:inf);
+parameter real g_in_13 = 226.2e-6 from [0:inf);
+parameter real g_in_14 = 226.2e-6 from [0:inf);
+parameter real g_in_15 = 226.1e-6 from [0:inf);
+parameter real g_in_16 = 226.1e-6 from [0:inf);
+parameter real g_in_17 = 226e-6 from [0:inf);
+parameter real g_in_18 = 226e-6 from [0:inf);
+parameter real g_in_19 = 225.9e-6 from [0:inf);
+parameter real g_in_20 = 225.9e-6 from [0:inf);
+parameter real g_in_21 = 225.8e-6 from [0:inf);
+parameter real g_in_22 = 225.7e-6 from [0:inf);
+parameter real g_in_23 = 225.7e-6 from [0:inf);
+parameter real g_in_24 = 225.6e-6 from [0:inf);
+parameter real g_in_25 = 225.5e-6 from [0:inf);
+parameter real g_in_26 = 225.4e-6 from [0:inf);
+parameter real g_in_27 = 225.4e-6 from [0:inf);
+parameter real g_in_28 = 225.3e-6 from [0:inf);
+parameter real g_in_29 = 225.2e-6 from [0:inf);
+parameter real g_in_30 = 225e-6 from [0:inf);
+parameter real g_in_31 = 225.1e-6 from [0:inf);
+parameter real c_in_00 = 108.39e-15 from [0:inf);  // F
+parameter real c_in_01 = 108.39e-15 from [0:inf);
+parameter real c_in_02 = 108.39e-15 from [0:inf);
+parameter real c_in_03 = 108.38e-15 from [0:inf);
+parameter real c_in_04 = 108.38e-15 from [0:inf);
+parameter real c_in_05 = 108.37e-15 from [0:inf);
+parameter real c_in_06 = 108.36e-15 from [0:inf);
+parameter real c_in_07 = 108.35e-15 from [0:inf);
+parameter real c_in_08 = 108.34e-15 from [0:inf);
+parameter real c_in_09 = 108.33e-15 from [0:inf);
+parameter real c_in_10 = 108.32e-15 from [0:inf);
+parameter real c_in_11 = 108.3e-15 from [0:inf);
+parameter real c_in_12 = 108.28e-15 from [0:inf);
+parameter real c_in_13 = 108.26e-15 from [0:inf);
+parameter real c_in_14 = 108.24e-15 from [0:inf);
+parameter real c_in_15 = 108.22e-15 from [0:inf);
+parameter real c_in_16 = 108.19e-15 from [0:inf);
+parameter real c_in_17 = 108.17e-15 from [0:inf);
+parameter real c_in_18 = 108.14e-15 from [0:inf);
+parameter real c_in_19 = 108.1e-15 from [0:inf);
+parameter real c_in_20 = 108.07e-15 from [0:inf);
+parameter real c_in_21 = 108.03e-15 from [0:inf);
+parameter real c_in_22 = 107.98e-15 from [0:inf);
+parameter real c_in_23 = 107.93e-15 from [0:inf);
+parameter real c_in_24 = 107.88e-15 from [0:inf);
+parameter real c_in_25 = 107.82e-15 from [0:inf);
+parameter real c_in_26 = 107.75e-15 from [0:inf);
+parameter real c_in_27 = 107.67e-15 from [0:inf);
+parameter real c_in_28 = 107.57e-15 from [0:inf);
+parameter real c_in_29 = 107.45e-15 from [0:inf);
+parameter real c_in_30 = 107.26e-15 from [0:inf);
+parameter real c_in_31 = 105.26e-15 from [0:inf);
+
 // DAC
 parameter real dac_chosen = 774.2e-6 from [0:inf); // A, half 1 of all five bits, always on the chosen pair
 parameter real dac_half_0 = 24.97e-6 from [0:inf); // A, half 2 of each bit
@@ -79,6 +146,7 @@ parameter real tau_out = 14.58e-12;               // s, pole of the output stage
 
 real chosen, other, tail_ia, tail_ib, tail_qa, tail_qb;
 real gm_ia, gm_ib, gm_qa, gm_qb, tau_ia, tau_ib, tau_qa, tau_qb;
+real g_in_i, c_in_i, g_in_q, c_in_q;
 
 analog function real hat;
   input x;
@@ -100,8 +168,63 @@ analog function real lookup;
   end
 endfunction
 
+// Entry of a 32-point table at a magnitude.
+analog function real entry;
+  input magnitude, y00, y01, y02, y03, y04, y05, y06, y07,
+    y08, y09, y10, y11, y12, y13, y14, y15,
+    y16, y17, y18, y19, y20, y21, y22, y23,
+    y24, y25, y26, y27, y28, y29, y30, y31;
+  integer magnitude;
+  real y00, y01, y02, y03, y04, y05, y06, y07,
+    y08, y09, y10, y11, y12, y13, y14, y15,
+    y16, y17, y18, y19, y20, y21, y22, y23,
+    y24, y25, y26, y27, y28, y29, y30, y31;
+  case (magnitude)
+    0: entry = y00;
+    1: entry = y01;
+    2: entry = y02;
+    3: entry = y03;
+    4: entry = y04;
+    5: entry = y05;
+    6: entry = y06;
+    7: entry = y07;
+    8: entry = y08;
+    9: entry = y09;
+    10: entry = y10;
+    11: entry = y11;
+    12: entry = y12;
+    13: entry = y13;
+    14: entry = y14;
+    15: entry = y15;
+    16: entry = y16;
+    17: entry = y17;
+    18: entry = y18;
+    19: entry = y19;
+    20: entry = y20;
+    21: entry = y21;
+    22: entry = y22;
+    23: entry = y23;
+    24: entry = y24;
+    25: entry = y25;
+    26: entry = y26;
+    27: entry = y27;
+    28: entry = y28;
+    29: entry = y29;
+    30: entry = y30;
+    default: entry = y31;
+  endcase
+endfunction
+
 `define GM(current) lookup(current, gm_step, gm_00, gm_01, gm_02, gm_03, gm_04, gm_05, gm_06, gm_07, gm_08, gm_09, gm_10, gm_11, gm_12)
 `define TAU(current) lookup(current, gm_step, tau_00, tau_01, tau_02, tau_03, tau_04, tau_05, tau_06, tau_07, tau_08, tau_09, tau_10, tau_11, tau_12)
+`define G_IN(mag) entry(mag, g_in_00, g_in_01, g_in_02, g_in_03, g_in_04, g_in_05, g_in_06, g_in_07, \
+    g_in_08, g_in_09, g_in_10, g_in_11, g_in_12, g_in_13, g_in_14, g_in_15, \
+    g_in_16, g_in_17, g_in_18, g_in_19, g_in_20, g_in_21, g_in_22, g_in_23, \
+    g_in_24, g_in_25, g_in_26, g_in_27, g_in_28, g_in_29, g_in_30, g_in_31)
+`define C_IN(mag) entry(mag, c_in_00, c_in_01, c_in_02, c_in_03, c_in_04, c_in_05, c_in_06, c_in_07, \
+    c_in_08, c_in_09, c_in_10, c_in_11, c_in_12, c_in_13, c_in_14, c_in_15, \
+    c_in_16, c_in_17, c_in_18, c_in_19, c_in_20, c_in_21, c_in_22, c_in_23, \
+    c_in_24, c_in_25, c_in_26, c_in_27, c_in_28, c_in_29, c_in_30, c_in_31)
 
 // Half 2 of bit b joins the chosen pair while the bit is set and feeds the other pair while it is clear.
 // The bits are taken by shift and mask, because OpenVAF does not group a / b % c from the left.
@@ -130,6 +253,10 @@ analog begin
   tau_ib = `TAU(tail_ib);
   tau_qa = `TAU(tail_qa);
   tau_qb = `TAU(tail_qb);
+  g_in_i = `G_IN(i_mag);
+  c_in_i = `C_IN(i_mag);
+  g_in_q = `G_IN(q_mag);
+  c_in_q = `C_IN(q_mag);
 
   // BUFFER
   I(filter_in) <+ -gm_buf * V(rfin_p, rfin_n) + V(filter_in) / r_buf + c_buf * ddt(V(filter_in));
@@ -147,6 +274,10 @@ analog begin
   I(q1) <+ c_2 * ddt(V(q1) - V(i2));
   I(i2) <+ -gm_2 * V(i1) + V(i2) / r_2 + cp_2 * ddt(V(i2)) + c_2 * ddt(V(i2) - V(q1));
   I(q2) <+ gm_2 * V(q1) + V(q2) / r_2 + cp_2 * ddt(V(q2)) + c_2 * ddt(V(q2) - V(i1));
+
+  // VECTOR CELL INPUTS ON THE SECOND STAGE
+  I(i2) <+ g_in_i * V(i2) + c_in_i * ddt(V(i2));
+  I(q2) <+ g_in_q * V(q2) + c_in_q * ddt(V(q2));
 
   // VECTOR CELLS, GM(IA) - GM(IB)
   I(pole_ia) <+ V(pole_ia) + tau_ia * ddt(V(pole_ia)) - V(i2);

@@ -10,7 +10,8 @@ import numpy as np
 from phaseshifter import CARRIER_HZ
 from phaseshifter import model_decks as decks
 from phaseshifter import model_fit as fit
-from phaseshifter.errors import BAND_HZ, FREQUENCY_TOLERANCE_HZ, STATES, extract
+from phaseshifter.codes import code, ideal_vector
+from phaseshifter.errors import BAND_HZ, FREQUENCY_TOLERANCE_HZ, STATES, extract, state_errors, wrap_deg
 from phaseshifter.files import complex_vector, read_rows, read_wrdata
 from phaseshifter.phasor_table import write_phasors
 
@@ -81,17 +82,25 @@ def block_parameters(folder, header, netlist):
             raise ValueError(f"{folder / 'chain_ac.txt'}: no vector '{name}'")
     bias = _single_row(folder / "chain_op.txt", ("current_ia", "current_ib", "current_qa", "current_qb", "emitter", "collector", "base"))
     capacitance = units * fit.unit_capacitance(frequency, chain["iunit"])
-    parameters = fit.fit_chain(frequency, chain, capacitance)
-    quadrature_fit = fit.quadrature_error(parameters, frequency, chain)
 
     simulate(folder, "dac", decks.dac_deck(header, netlist, ROOT, bias["emitter"]))
-    parameters.update(fit.dac_weights(read_rows(folder / "dac_currents.txt", (int, float, float))))
+    parameters = fit.dac_weights(read_rows(folder / "dac_currents.txt", (int, float, float)))
 
     full_scale = parameters["dac_chosen"] + sum(parameters[f"dac_half_{bit}"] for bit in range(fit.BITS))
     step = full_scale / (fit.TABLE_POINTS - 1)
     simulate(folder, "vector", decks.vector_deck(header, netlist, step, bias["base"], bias["collector"]))
     sweeps = [complex_vector(folder / f"gm_{point:02d}.txt", "frequency", "gm") for point in range(fit.TABLE_POINTS)]
     parameters.update(fit.gm_table(step, sweeps[0][0], [gm for _, gm in sweeps]))
+
+    simulate(folder, "load", decks.load_deck(header, netlist, ROOT, bias["base"], bias["collector"]))
+    sweeps = [complex_vector(folder / f"load_{magnitude:02d}.txt", "frequency", "y") for magnitude in range(fit.MAGNITUDES)]
+    parameters.update(fit.input_table(sweeps[0][0], [admittance for _, admittance in sweeps]))
+
+    # The chain's cells run at one state, so their inputs come off the second stage before it is fitted.
+    _, i_mag, _, q_mag = code(decks.CHAIN_STATE)
+    loads = (fit.cell_load(parameters, i_mag, frequency), fit.cell_load(parameters, q_mag, frequency))
+    parameters.update(fit.fit_chain(frequency, chain, capacitance, loads))
+    quadrature_fit = fit.quadrature_error(parameters, frequency, chain, decks.CHAIN_STATE)
 
     tails = tuple(bias[name] for name in ("current_ia", "current_ib", "current_qa", "current_qb"))
     parameters.update(fit.fit_output(parameters, frequency, chain, tails))
@@ -140,19 +149,57 @@ def transfers(sweep):
 
 # FIGURES
 
-def agreement(frequency, model_rms, transistor_rms, other_frequency):
-    """Worst in-band absolute difference of two RMS phase error curves on one grid, and where it lies."""
+def _band_columns(frequency, other_frequency):
+    """Indices of the in-band points of two sweeps that must share one frequency grid."""
     frequency = np.asarray(frequency, dtype=float)
     other_frequency = np.asarray(other_frequency, dtype=float)
     if frequency.shape != other_frequency.shape or np.max(np.abs(frequency - other_frequency)) > FREQUENCY_TOLERANCE_HZ:
         raise ValueError("model and transistor sweeps are on different frequency grids")
-    difference = np.abs(np.asarray(model_rms, dtype=float) - np.asarray(transistor_rms, dtype=float))
     low, high = BAND_HZ
     inside = np.flatnonzero((frequency >= low - FREQUENCY_TOLERANCE_HZ) & (frequency <= high + FREQUENCY_TOLERANCE_HZ))
     if inside.size == 0:
         raise ValueError("no frequency inside the band")
+    return inside
+
+
+def agreement(frequency, model_rms, transistor_rms, other_frequency):
+    """Worst in-band absolute difference of two RMS phase error curves on one grid, and where it lies."""
+    inside = _band_columns(frequency, other_frequency)
+    difference = np.abs(np.asarray(model_rms, dtype=float) - np.asarray(transistor_rms, dtype=float))
     worst = inside[np.argmax(difference[inside])]
-    return float(difference[worst]), float(frequency[worst])
+    return float(difference[worst]), float(np.asarray(frequency, dtype=float)[worst])
+
+
+def code_table(frequency):
+    """The quantised I and Q weights of every state as phasors, the same at each frequency."""
+    vectors = np.array([ideal_vector(state) for state in range(STATES)])
+    return np.tile(vectors[:, np.newaxis], (1, np.size(frequency)))
+
+
+def state_difference(frequency, transfers, reference, reference_frequency):
+    """Largest in-band difference between two 64-state sweeps, state by state.
+
+    transfers and reference are (state, frequency) arrays. The phase step of a state is its phase against
+    state 0 and its amplitude step is its gain against the mean over the states, both at each frequency.
+    Returns the largest phase step difference (deg) with its state and frequency, then the largest amplitude
+    step difference (dB) with its state and frequency.
+    """
+    inside = _band_columns(frequency, reference_frequency)
+    frequency = np.asarray(frequency, dtype=float)
+    arrays = [np.asarray(values, dtype=complex) for values in (transfers, reference)]
+    for values in arrays:
+        if values.shape != (STATES, frequency.size):
+            raise ValueError(f"sweep has shape {values.shape}, expected ({STATES}, {frequency.size})")
+        if not np.all(np.isfinite(values)) or np.any(values == 0):
+            raise ValueError("sweep holds a non-finite or zero transfer")
+    phase, amplitude = state_errors(arrays[0])
+    reference_phase, reference_amplitude = state_errors(arrays[1])
+    figures = []
+    for difference in (np.abs(wrap_deg(phase - reference_phase)), np.abs(amplitude - reference_amplitude)):
+        part = difference[:, inside]
+        state, column = np.unravel_index(np.argmax(part), part.shape)
+        figures += [float(part[state, column]), int(state), float(frequency[inside[column]])]
+    return tuple(figures)
 
 
 def band_within(frequency, rms_phase, limit=PHASE_LIMIT_DEG):
@@ -220,6 +267,8 @@ def measure(folder, header, netlist, record):
     write_phasors(folder / "transistor_phasors.csv", transistor[0][0], transfers(transistor))
     measured = extract(transistor)
     difference, where = agreement(frequency, model["rms_phase_deg"], measured["rms_phase_deg"], measured["frequency_hz"])
+    steps = state_difference(frequency, transfers(sweep), transfers(transistor), measured["frequency_hz"])
+    table = state_difference(frequency, code_table(frequency), transfers(transistor), measured["frequency_hz"])
     figures.update({
         "agreement_deg": difference,
         "agreement_worst_freq_ghz": where / 1e9,
@@ -227,6 +276,14 @@ def measure(folder, header, netlist, record):
         "transistor_rms_phase_worst_freq_ghz": measured["rms_phase_worst_freq_ghz"],
         "transistor_rms_amplitude_error_db": measured["rms_amplitude_error_db"],
         "transistor_mean_gain_db": measured["mean_gain_db"],
+        "state_difference_deg": steps[0],
+        "state_difference_worst_state": steps[1],
+        "state_difference_worst_freq_ghz": steps[2] / 1e9,
+        "state_difference_db": steps[3],
+        "state_difference_db_worst_state": steps[4],
+        "table_state_difference_deg": table[0],
+        "table_state_difference_worst_state": table[1],
+        "table_state_difference_db": table[3],
     })
     return figures
 

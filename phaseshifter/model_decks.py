@@ -1,6 +1,6 @@
 from phaseshifter import CARRIER_HZ
 from phaseshifter.codes import STATES, code
-from phaseshifter.model_fit import TABLE_POINTS
+from phaseshifter.model_fit import MAGNITUDES, TABLE_POINTS
 
 BAND_POINTS = 41
 BAND_START_HZ, BAND_STOP_HZ = 2.3e9, 2.7e9
@@ -35,6 +35,24 @@ def _levels(sign, magnitude):
 
 def _sweep(points, start, stop):
     return f"ac lin {points} {start:g} {stop:g}"
+
+
+def _magnitude_sources():
+    lines = []
+    for bit in range(5):
+        lines.append(f"Vmag{bit} mag{bit} 0 0")
+        lines.append(f"Vmag{bit}b mag{bit}b 0 {{vdd}}")
+    return "\n".join(lines)
+
+
+def _set_magnitude(value):
+    """alter lines that put a magnitude on the code sources, with $vdda holding the supply."""
+    lines = []
+    for bit in range(5):
+        level = (value >> bit) & 1
+        lines.append(f"alter vmag{bit} dc = {'$vdda' if level else '0'}")
+        lines.append(f"alter vmag{bit}b dc = {'0' if level else '$vdda'}")
+    return lines
 
 
 def chain_deck(header, netlist, root, unit_size):
@@ -109,23 +127,16 @@ wrdata chain_op.txt current_ia current_ib current_qa current_qb emitter collecto
 
 def dac_deck(header, netlist, root, emitter):
     """One dac_array on the bias block, its tails held at the vector cells' emitter level."""
-    sources = []
-    for bit in range(5):
-        sources.append(f"Vmag{bit} mag{bit} 0 0")
-        sources.append(f"Vmag{bit}b mag{bit}b 0 {{vdd}}")
     steps = []
     for value in DAC_CODES:
-        for bit in range(5):
-            level = (value >> bit) & 1
-            steps.append(f"alter vmag{bit} dc = {'$vdda' if level else '0'}")
-            steps.append(f"alter vmag{bit}b dc = {'0' if level else '$vdda'}")
+        steps += _set_magnitude(value)
         steps += ["op",
                   "let current_a = -i(vtaila)",
                   "let current_b = -i(vtailb)",
                   f'echo "{value} $&current_a $&current_b" >> dac_currents.txt',
                   "destroy all"]
     body = "\n".join(steps)
-    levels = "\n".join(sources)
+    levels = _magnitude_sources()
     return f"""model bench: dac_array half-source currents
 .include {header}
 .include {netlist}
@@ -184,6 +195,56 @@ Xcell inp inn outp outn taila tailb base 0 vector_cell
 set wr_singlescale
 set wr_vecnames
 shell rm -f gm_*.txt
+{body}
+.endc
+.end
+"""
+
+
+def load_deck(header, netlist, root, base, collector):
+    """One vector cell on a dac_array, its input admittance at 2.45 GHz for every magnitude with the sign clear.
+
+    The DAC sets both tails, so the idle pair's emitter sits where it does in the macro.
+    """
+    sweep = _sweep(1, CARRIER_HZ, CARRIER_HZ)
+    steps = []
+    for magnitude in range(MAGNITUDES):
+        steps += _set_magnitude(magnitude)
+        steps += [sweep,
+                  "let y = ((v(rf_p) - v(inp)) - (v(rf_n) - v(inn)))/50/(v(inp) - v(inn))",
+                  f"wrdata load_{magnitude:02d}.txt y",
+                  "destroy all"]
+    body = "\n".join(steps)
+    return f"""model bench: vector cell input admittance against the DAC magnitude
+.include {header}
+.include {netlist}
+.include {root}/benches/cells/reference.sp
+{OPTIONS}
+
+{BIAS}
+
+* CODE LEVELS AFTER THE LEVEL SHIFTERS, SIGN CLEAR
+Vsign sign 0 0
+Vsignb signb 0 {{vdd}}
+{_magnitude_sources()}
+Xarray sign signb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b taila tailb dac_gate cas_gate 0 dac_array
+
+* CELL FROM TWO 50 OHM HALVES, COLLECTORS AND BIAS AT THE CHAIN'S LEVELS
+Vbase base 0 {base:.6g}
+Vrf_p rf_p base dc 0 ac 0.5
+Vrf_n rf_n base dc 0 ac -0.5
+Rsource_p rf_p inp 50
+Rsource_n rf_n inn 50
+Vcollector_p outp 0 {collector:.6g}
+Vcollector_n outn 0 {collector:.6g}
+Xcell inp inn outp outn taila tailb base 0 vector_cell
+
+.control
+let supply = @vdda[dc]
+set vdda = $&supply
+set wr_singlescale
+set wr_vecnames
+shell rm -f load_*.txt
 {body}
 .endc
 .end

@@ -5,15 +5,18 @@ from phaseshifter.codes import code
 
 BITS = 5
 TABLE_POINTS = 13
+MAGNITUDES = 32
 
 # Parameter names of the Verilog-A model, in the order of its declarations.
 BUFFER = ("gm_buf", "r_buf", "c_buf")
 STAGES = ("gm_1", "r_1", "c_1", "cp_1", "gm_2", "r_2", "c_2", "cp_2")
 TABLE = (("gm_step",) + tuple(f"gm_{point:02d}" for point in range(TABLE_POINTS))
          + tuple(f"tau_{point:02d}" for point in range(TABLE_POINTS)))
+INPUT = (tuple(f"g_in_{magnitude:02d}" for magnitude in range(MAGNITUDES))
+         + tuple(f"c_in_{magnitude:02d}" for magnitude in range(MAGNITUDES)))
 DAC = ("dac_chosen",) + tuple(f"dac_half_{bit}" for bit in range(BITS))
 OUTPUT = ("r_sum", "c_sum", "gain_out", "tau_out")
-PARAMETERS = BUFFER + STAGES + TABLE + DAC + OUTPUT
+PARAMETERS = BUFFER + STAGES + TABLE + INPUT + DAC + OUTPUT
 
 
 def _least_squares(columns, target):
@@ -101,15 +104,18 @@ def _micrometres(text):
 
 # BUFFER AND FILTER
 
-def fit_chain(frequency, voltages, capacitance):
+def fit_chain(frequency, voltages, capacitance, loads=(0.0, 0.0)):
     """Buffer and both filter stages from the chain's node voltages, given each stage's cross capacitor.
 
     voltages holds the differential voltages vin, vb, vi1, vq1, vi2, vq2. Each node obeys the stage
-    equations of the gm-C filter with a load R and a parasitic capacitance on every output.
+    equations of the gm-C filter with a load R and a parasitic capacitance on every output. loads are the
+    admittances of the I and Q vector cells' inputs during the chain run, which are taken off the second
+    stage so that r_2 and cp_2 are the filter's own.
     """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     vin, vb, vi1, vq1, vi2, vq2 = (np.asarray(voltages[name], dtype=complex)
                                    for name in ("vin", "vb", "vi1", "vq1", "vi2", "vq2"))
+    load_i, load_q = (np.asarray(load, dtype=complex) for load in loads)
     c1 = c2 = capacitance
 
     conductance, parasitic, gm = _least_squares(
@@ -120,7 +126,7 @@ def fit_chain(frequency, voltages, capacitance):
 
     conductance, parasitic, gm = _least_squares(
         [np.concatenate([vi2, vq2]), np.concatenate([s * vi2, s * vq2]), np.concatenate([-vi1, vq1])],
-        np.concatenate([-s * c2 * (vi2 - vq1), -s * c2 * (vq2 - vi1)]))
+        np.concatenate([-s * c2 * (vi2 - vq1) - load_i * vi2, -s * c2 * (vq2 - vi1) - load_q * vq2]))
     stage_two = {"gm_2": gm, "r_2": 1 / conductance, "c_2": c2, "cp_2": parasitic}
 
     gm, conductance, output = _least_squares([-vin, vb, s * vb], -s * c1 * (2 * vb - vi1 + vq1))
@@ -130,11 +136,20 @@ def fit_chain(frequency, voltages, capacitance):
     return _positive(parameters, BUFFER + STAGES)
 
 
-def filter_response(parameters, frequency):
-    """Differential voltages vb, vi1, vq1, vi2, vq2 of the model's buffer and filter for 1 V at the pins."""
+def filter_response(parameters, frequency, state=None):
+    """Differential voltages vb, vi1, vq1, vi2, vq2 of the model's buffer and filter for 1 V at the pins.
+
+    With a state, the vector cells' inputs at that state load the second stage; without one, the
+    filter runs unloaded.
+    """
     p = parameters
+    frequency = np.asarray(frequency, dtype=float)
+    load_i = load_q = np.zeros(frequency.size, dtype=complex)
+    if state is not None:
+        _, i_mag, _, q_mag = code(state)
+        load_i, load_q = cell_load(p, i_mag, frequency), cell_load(p, q_mag, frequency)
     result = []
-    for value in np.asarray(frequency, dtype=float):
+    for value, extra_i, extra_q in zip(frequency, load_i, load_q):
         s = 2j * np.pi * value
         g1, g2 = 1 / p["r_1"], 1 / p["r_2"]
         c1, c2 = p["c_1"], p["c_2"]
@@ -142,16 +157,19 @@ def filter_response(parameters, frequency):
             [1 / p["r_buf"] + s * (p["c_buf"] + 2 * c1), -s * c1, s * c1, 0, 0],
             [-s * c1 - p["gm_1"], g1 + s * (p["cp_1"] + c1 + c2), 0, 0, -s * c2],
             [s * c1 - p["gm_1"], 0, g1 + s * (p["cp_1"] + c1 + c2), -s * c2, 0],
-            [0, -p["gm_2"], -s * c2, g2 + s * (p["cp_2"] + c2), 0],
-            [0, -s * c2, p["gm_2"], 0, g2 + s * (p["cp_2"] + c2)],
+            [0, -p["gm_2"], -s * c2, g2 + s * (p["cp_2"] + c2) + extra_i, 0],
+            [0, -s * c2, p["gm_2"], 0, g2 + s * (p["cp_2"] + c2) + extra_q],
         ])
         result.append(np.linalg.solve(matrix, np.array([p["gm_buf"], 0, 0, 0, 0], dtype=complex)))
     return np.array(result)
 
 
-def quadrature_error(parameters, frequency, voltages):
-    """Largest I/Q phase (deg) and gain (dB) difference between the fitted filter and the measured one."""
-    model = filter_response(parameters, frequency)
+def quadrature_error(parameters, frequency, voltages, state=None):
+    """Largest I/Q phase (deg) and gain (dB) difference between the fitted filter and the measured one.
+
+    state is the one the chain ran at, whose vector cell loads the model then applies.
+    """
+    model = filter_response(parameters, frequency, state)
     measured = np.asarray(voltages["vq2"]) / np.asarray(voltages["vi2"])
     fitted = model[:, 4] / model[:, 3]
     ratio = fitted / measured
@@ -198,6 +216,36 @@ def pair_gm(parameters, current, frequency):
     gm = interpolate([parameters[f"gm_{point:02d}"] for point in range(TABLE_POINTS)], parameters["gm_step"], current)
     tau = interpolate([parameters[f"tau_{point:02d}"] for point in range(TABLE_POINTS)], parameters["gm_step"], current)
     return gm / (1 + 2j * np.pi * np.asarray(frequency, dtype=float) * tau)
+
+
+# VECTOR CELL INPUT
+
+def input_table(frequency, admittances):
+    """Conductance and capacitance of a vector cell's input at each magnitude, from its admittance at the carrier.
+
+    admittances holds one complex sweep a magnitude, 0 to 31, taken with both tails on the DAC.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    index = int(np.argmin(np.abs(frequency - CARRIER_HZ)))
+    if abs(frequency[index] - CARRIER_HZ) > 1e3:
+        raise ValueError("input admittance sweep has no point at the carrier")
+    if len(admittances) != MAGNITUDES:
+        raise ValueError(f"input admittance table has {len(admittances)} magnitudes, expected {MAGNITUDES}")
+    at_carrier = np.array([np.asarray(sweep, dtype=complex)[index] for sweep in admittances])
+    if not np.all(np.isfinite(at_carrier)):
+        raise ValueError("non-finite input admittance")
+    capacitance = at_carrier.imag / (2 * np.pi * CARRIER_HZ)
+    if np.any(capacitance <= 0) or np.any(at_carrier.real < 0):
+        raise ValueError("vector cell input is not a capacitance with a positive conductance")
+    parameters = {f"g_in_{magnitude:02d}": float(value) for magnitude, value in enumerate(at_carrier.real)}
+    parameters.update({f"c_in_{magnitude:02d}": float(value) for magnitude, value in enumerate(capacitance)})
+    return parameters
+
+
+def cell_load(parameters, magnitude, frequency):
+    """Admittance of one vector cell's input at a magnitude, as the model applies it."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return parameters[f"g_in_{magnitude:02d}"] + s * parameters[f"c_in_{magnitude:02d}"]
 
 
 # DAC
@@ -272,7 +320,7 @@ def model_response(parameters, frequency, state):
     """The model's transfer of one state, solved in Python as the Verilog-A model defines it."""
     frequency = np.asarray(frequency, dtype=float)
     p = parameters
-    nodes = filter_response(p, frequency)
+    nodes = filter_response(p, frequency, state)
     i_sign, i_mag, q_sign, q_mag = code(state)
     current = (cell_weight(p, i_sign, i_mag, frequency) * nodes[:, 3]
                + cell_weight(p, q_sign, q_mag, frequency) * nodes[:, 4])

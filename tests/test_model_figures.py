@@ -49,6 +49,106 @@ def test_agreement_refuses_different_grids():
         model.agreement(GRID, np.zeros(41), np.zeros(40), GRID[:-1])
 
 
+# STATE BY STATE
+
+def shifter(frequency=GRID):
+    states = np.arange(64)[:, np.newaxis]
+    return 3.9 * np.exp(1j * np.radians(states * 5.625 - frequency[np.newaxis, :] * 1e-9 * 40))
+
+
+def test_state_difference_known_answer():
+    reference = shifter()
+    transfers = reference.copy()
+    transfers[21, 7] *= np.exp(1j * np.radians(0.15))
+    transfers[40, 30] *= 10 ** (0.02 / 20)
+    phase, state, where, amplitude, amplitude_state, amplitude_where = model.state_difference(
+        GRID, transfers, reference, GRID)
+    assert phase == pytest.approx(0.15, abs=1e-9)
+    assert (state, where) == (21, GRID[7])
+    # a gain step moves the mean over 64 states by a 64th of itself
+    assert amplitude == pytest.approx(0.02 * 63 / 64, abs=1e-9)
+    assert (amplitude_state, amplitude_where) == (40, GRID[30])
+
+
+def test_state_difference_of_state_zero_moves_every_step():
+    reference = shifter()
+    transfers = reference.copy()
+    transfers[0] *= np.exp(1j * np.radians(-0.2))
+    phase, state, _, amplitude, _, _ = model.state_difference(GRID, transfers, reference, GRID)
+    assert phase == pytest.approx(0.2, abs=1e-9)
+    assert state > 0
+    assert amplitude < 1e-9
+
+
+def test_common_phase_and_gain_make_no_difference():
+    reference = shifter()
+    transfers = 2.5 * np.exp(1j * np.radians(33.0)) * reference
+    figures = model.state_difference(GRID, transfers, reference, GRID)
+    assert figures[0] < 1e-9 and figures[3] < 1e-9
+
+
+@pytest.mark.parametrize("first, second", [((5, 3, 0.3), (50, 38, 0.1)), ((5, 3, 0.1), (50, 38, 0.3))])
+def test_state_difference_worst_in_both_orders(first, second):
+    reference = shifter()
+    transfers = reference.copy()
+    for state, column, degrees in (first, second):
+        transfers[state, column] *= np.exp(1j * np.radians(degrees))
+    worst = max((first, second), key=lambda entry: entry[2])
+    for one, other in ((transfers, reference), (reference, transfers)):
+        phase, state, where, *_ = model.state_difference(GRID, one, other, GRID)
+        assert phase == pytest.approx(0.3, abs=1e-9)
+        assert (state, where) == (worst[0], GRID[worst[1]])
+
+
+def test_state_difference_wraps_across_half_a_turn():
+    reference = shifter()
+    reference[16] = -3.9 * np.exp(-1j * np.radians(GRID * 1e-9 * 40))
+    transfers = reference.copy()
+    transfers[16] *= np.exp(1j * np.radians(0.1))
+    assert model.state_difference(GRID, transfers, reference, GRID)[0] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_state_difference_ignores_points_outside_the_band():
+    grid = np.round(np.linspace(2.0e9, 3.0e9, 101))
+    reference = shifter(grid)
+    transfers = reference.copy()
+    transfers[9, 0] *= np.exp(1j * np.radians(5.0))
+    transfers[9, 50] *= np.exp(1j * np.radians(0.05))
+    phase, state, where, *_ = model.state_difference(grid, transfers, reference, grid)
+    assert phase == pytest.approx(0.05, abs=1e-9)
+    assert where == grid[50]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda values: values[:63], "shape"),
+    (lambda values: values[:, :40], "shape"),
+    (lambda values: np.where(np.arange(41) == 3, np.nan, values), "non-finite"),
+    (lambda values: np.where(np.arange(64)[:, np.newaxis] == 12, 0, values), "zero"),
+])
+def test_state_difference_refuses_missing_or_garbled_sweeps(change, message):
+    reference = shifter()
+    with pytest.raises(ValueError, match=message):
+        model.state_difference(GRID, change(reference.copy()), reference, GRID)
+    with pytest.raises(ValueError, match=message):
+        model.state_difference(GRID, reference, change(reference.copy()), GRID)
+
+
+def test_state_difference_refuses_different_grids():
+    with pytest.raises(ValueError, match="different frequency grids"):
+        model.state_difference(GRID, shifter(), shifter(), GRID + 10e6)
+
+
+def test_code_table_against_an_exact_shifter():
+    # the quantised table's own phase and amplitude steps, with state 0 and the mean as references
+    table = model.code_table(GRID)
+    assert table.shape == (64, 41)
+    assert table[0, 0] == 31 and table[16, 5] == 31j and table[8, 40] == 22 + 22j
+    phase, state, _, amplitude, _, _ = model.state_difference(GRID, table, shifter(), GRID)
+    angles = np.degrees(np.angle(table[:, 0])) - 5.625 * np.arange(64)
+    assert phase == pytest.approx(np.max(np.abs((angles + 180) % 360 - 180)), abs=1e-9)
+    assert 0.5 < phase < 1.5 and 0.05 < amplitude < 0.2
+
+
 # BAND
 
 def band_curve():

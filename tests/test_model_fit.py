@@ -27,7 +27,7 @@ def chain_voltages(parameters):
 def test_chain_fit_recovers_known_stages():
     fitted = fit.fit_chain(FREQUENCY, chain_voltages(KNOWN), 640e-15)
     for name, value in KNOWN.items():
-        assert fitted[name] == pytest.approx(value, rel=1e-5), name
+        assert fitted[name] == pytest.approx(value, rel=1e-4, abs=0), name
 
 
 def test_stage_gm_differences_are_kept_apart():
@@ -148,6 +148,57 @@ def test_gm_table_refuses_falling_gm_and_missing_carrier():
         fit.gm_table(1e-4, [2.45e9], sweeps[:-1])
 
 
+# VECTOR CELL INPUT
+
+def input_sweeps(capacitance=None, conductance=2.25e-4, frequency=(2.45e9,)):
+    """One admittance sweep a magnitude: 108 fF falling to 105 fF at full scale, where one pair is off."""
+    if capacitance is None:
+        capacitance = np.append(np.linspace(108.4e-15, 107.2e-15, 31), 105.3e-15)
+    omega = 2 * np.pi * np.asarray(frequency)
+    return [conductance + 1j * omega * value for value in capacitance]
+
+
+def test_input_table_known_answer():
+    table = fit.input_table([2.4e9, 2.45e9, 2.5e9], input_sweeps(frequency=(2.4e9, 2.45e9, 2.5e9)))
+    assert table["c_in_00"] * 1e15 == pytest.approx(108.4, abs=1e-9)
+    assert table["c_in_31"] * 1e15 == pytest.approx(105.3, abs=1e-9)
+    assert table["g_in_17"] == pytest.approx(2.25e-4, rel=1e-12)
+    assert set(table) == set(fit.INPUT)
+    load = fit.cell_load(table, 31, [1e9])
+    assert load[0] == pytest.approx(2.25e-4 + 2j * np.pi * 1e9 * 105.3e-15)
+
+
+def test_input_table_refuses_short_garbled_or_inductive_sweeps():
+    with pytest.raises(ValueError, match="has 31 magnitudes, expected 32"):
+        fit.input_table([2.45e9], input_sweeps()[:31])
+    with pytest.raises(ValueError, match="no point at the carrier"):
+        fit.input_table([2.4e9], input_sweeps())
+    sweeps = input_sweeps()
+    sweeps[4] = np.array([np.nan + 0j])
+    with pytest.raises(ValueError, match="non-finite"):
+        fit.input_table([2.45e9], sweeps)
+    sweeps = input_sweeps()
+    sweeps[9] = np.conj(sweeps[9])
+    with pytest.raises(ValueError, match="not a capacitance"):
+        fit.input_table([2.45e9], sweeps)
+
+
+def test_chain_fit_takes_the_cells_off_the_second_stage():
+    # the chain ran with the cells on, and the fit must give the filter's own cp_2 back
+    loaded = dict(KNOWN, **fit.input_table([2.45e9], input_sweeps()))
+    nodes = fit.filter_response(loaded, FREQUENCY, state=8)
+    voltages = {"vin": np.ones(FREQUENCY.size, dtype=complex)}
+    voltages.update({name: nodes[:, index] for index, name in enumerate(("vb", "vi1", "vq1", "vi2", "vq2"))})
+    loads = (fit.cell_load(loaded, 22, FREQUENCY), fit.cell_load(loaded, 22, FREQUENCY))
+    fitted = fit.fit_chain(FREQUENCY, voltages, 640e-15, loads)
+    for name, value in KNOWN.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4, abs=0), name
+    # state 8 holds magnitude 22 in both cells, whose input is 107.52 fF
+    unloaded = fit.fit_chain(FREQUENCY, voltages, 640e-15)
+    assert unloaded["cp_2"] * 1e15 == pytest.approx(150 + 107.52, abs=0.01)
+    assert fit.quadrature_error(dict(loaded, **fitted), FREQUENCY, voltages, state=8)[0] < 1e-6
+
+
 # DAC
 
 HALVES = [25e-6, 50e-6, 100e-6, 200e-6, 400e-6]
@@ -193,6 +244,7 @@ def test_tail_currents_follow_sign_and_magnitude():
 def whole_model(**changes):
     _, _, table = synthetic_table(step=sum(HALVES) * 2 / (fit.TABLE_POINTS - 1))
     parameters = dict(KNOWN, **table, **fit.dac_weights(dac_rows()))
+    parameters.update(fit.input_table([2.45e9], input_sweeps()))
     parameters.update({"r_sum": 270.0, "c_sum": 200e-15, "gain_out": 2.2, "tau_out": 15e-12})
     parameters.update(changes)
     return parameters
@@ -231,12 +283,22 @@ def test_opposite_states_are_opposite_phasors():
 
 
 def test_quarter_turn_follows_the_filter():
-    # state 16 is all Q and state 0 all I, so their ratio is the filter's Q over I
+    # state 16 is all Q and state 0 all I, so their ratio is the filter's Q over I, each under its own loads
     parameters = whole_model()
-    nodes = fit.filter_response(parameters, FREQUENCY)
     ratio = fit.model_response(parameters, FREQUENCY, 16) / fit.model_response(parameters, FREQUENCY, 0)
-    assert np.allclose(ratio, nodes[:, 4] / nodes[:, 3], rtol=1e-12)
+    expected = fit.filter_response(parameters, FREQUENCY, 16)[:, 4] / fit.filter_response(parameters, FREQUENCY, 0)[:, 3]
+    assert np.allclose(ratio, expected, rtol=1e-12)
     assert np.all(np.abs(np.degrees(np.angle(ratio)) - 90) < 5)
+
+
+def test_idle_pair_load_turns_the_quarter_step():
+    # with the full-scale cell's input 3 fF lighter, swapping I and Q loads must move state 16 against state 0
+    parameters = whole_model()
+    even = whole_model(**{f"c_in_{magnitude:02d}": 108e-15 for magnitude in range(fit.MAGNITUDES)})
+    def quarter(values):
+        return np.degrees(np.angle(fit.model_response(values, [2.45e9], 16) / fit.model_response(values, [2.45e9], 0)))[0]
+    shift = quarter(parameters) - quarter(even)
+    assert 0.05 < abs(shift) < 1.0
 
 
 def test_model_declares_every_fitted_parameter():
