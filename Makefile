@@ -73,8 +73,7 @@ crossings: generated layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # MODEL
-# Verilog-A model against the transistors at tt; the beam calculation reads
-# build/model_tt/spec/model/tt/model_phasors.csv
+# Verilog-A model against the transistors at tt
 model: generated layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/model_tt
 
@@ -93,13 +92,24 @@ clean:
 	rm -rf build
 
 # BEAM AND FIGURES
-BEAM_PHASORS ?= build/model_tt/spec/model/tt/model_phasors.csv
+# The beam calculation takes the model's phasors at every corner, and four mismatch samples of the
+# transistors' 64 states as the four channels. Outside CI, about 15 min on two cores.
+BEAM_WORK := build/beam
+BEAM_CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: beam figures
+.PHONY: beam beam-model beam-states figures
 
-# pointing error of the four-element array from the model's phasors at tt
-beam: model
-	$(PYTHON) -m phaseshifter.beam $(BEAM_PHASORS) --table doc/beam.txt --plot doc/beam.png
+beam: beam-model beam-states
+	$(PYTHON) -m phaseshifter.beam_records --model $(BEAM_WORK)/model --states $(BEAM_WORK)/states \
+	  --corners $(BEAM_CORNERS) --table doc/beam.txt --plot doc/beam.png
+
+# the model alone, which no row judges at these corners
+beam-model: layout
+	$(SIGNOFF) sim $(CONFIG) model_band --corner $(BEAM_CORNERS) -j $(JOBS) --out $(BEAM_WORK)/model
+
+# four samples, one a channel of the array, and the run without mismatch
+beam-states: generated layout
+	$(SIGNOFF) sim $(CONFIG) states --corner $(BEAM_CORNERS) --samples 4 -j $(JOBS) --out $(BEAM_WORK)/states
 
 # the datasheet's curves, each from its own run in build/figures_*
 figures: generated layout beam

@@ -468,15 +468,51 @@ Four-element array
 
 We take a uniform four-element array at half a wavelength at 2.45 GHz, steered from -60 to +60 degrees in
 0.5 degree steps, with each element set to the state nearest its phase at 2.45 GHz. The beam direction is the
-peak of the array factor, with no element pattern. On the model's 64 phasors at tt (``make beam``), the macro
-moves the beam by at most 0.16 degrees from where an exact 6-bit shifter points it, at 2.3 GHz and
--56.5 degrees, and by 0.051 degrees RMS over the angles and the band. The transistors' phasors from the same
-model run give 0.164 and 0.052 degrees. The exact 6-bit shifter itself squints by up to 8.5 degrees at the band
-edges, because a phase shifter holds its phase rather than its delay across the band.
+peak of the array factor, with no element pattern. The pointing error is the distance from where an exact 6-bit
+shifter in every channel points the beam, worst over 2.3 to 2.7 GHz and the steering angles.
 
-``doc/beam.txt`` gives the worst error and squint at six frequencies, and
-``python3 -m phaseshifter.beam PHASORS --table FILE --plot FILE`` repeats the calculation on any phasor file or
-states bench run folder.
+``make beam`` runs the model alone at each corner (``model_band``) and the states bench with four mismatch
+samples at each corner (``--samples 4``, the same seeds at every corner), with the filter extracted and the other
+blocks schematic, and ``python3 -m phaseshifter.beam_records`` makes every case from them. With four samples,
+each sample feeds one element, and the table gives the worst of the 24 ways to place them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Worst pointing error (deg)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Model, one phasor set in all four channels
+     - 0.17
+     - 0.16
+     - 0.35
+   * - Transistors without mismatch, one set in all four channels
+     - 0.16
+     - 0.17
+     - 0.34
+   * - Four mismatch samples on transistors, as simulated
+     - 0.65
+     - 0.69
+     - 0.75
+   * - The same four samples, each channel calibrated once at 2.45 GHz
+     - 0.24
+     - 0.24
+     - 0.39
+
+The worst case is 0.75 degrees, at fast_hot, 2.3 GHz and -56.5 degrees, with the four mismatch samples as the
+four channels and no calibration. Most of it comes from the channels' own offsets, which shift every state of a
+channel alike: at 2.45 GHz the phases of the four samples' state 0 spread over 1.7 to 2.0 degrees, depending on
+the corner, and their mean gains over about 0.4 dB. With each channel divided by one complex number at 2.45 GHz (its state 0 phase and its mean gain), which
+is the calibration an array makes of its channels, the worst falls to 0.39 degrees, and what remains is each
+channel's own spread over the states and its drift over the band. The model holds no I/Q imbalance, so the
+mismatched channels come from the transistors' own sweeps and never from the model. The exact 6-bit shifter
+itself squints by up to 8.5 degrees at the band edges, because a phase shifter holds its phase rather than its
+delay across the band.
+
+``doc/beam.txt`` lists every case with the frequency, the angle and the order of the samples where it is worst,
+and ``python3 -m phaseshifter.beam PHASORS --table FILE --plot FILE`` repeats the single-set calculation on any
+phasor file or states bench run folder.
 
 .. image:: beam.png
    :width: 70%

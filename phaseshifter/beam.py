@@ -95,10 +95,49 @@ def beam_direction(weights, frequency):
     return np.degrees(np.arcsin(sine))
 
 
+def channels_of(phasors):
+    """ELEMENTS (frequency, state) arrays from one array shared by every element or from one an element."""
+    if isinstance(phasors, np.ndarray) and phasors.ndim == 2:
+        return [phasors] * ELEMENTS
+    channels = [np.asarray(channel) for channel in phasors]
+    if len(channels) != ELEMENTS:
+        raise ValueError(f"{len(channels)} channels given, the array has {ELEMENTS} elements")
+    if any(channel.ndim != 2 or channel.shape[1] != STATES for channel in channels):
+        raise ValueError(f"every channel must be a (frequency, {STATES}) array of phasors")
+    if any(channel.shape != channels[0].shape for channel in channels):
+        raise ValueError("channels hold different frequency grids")
+    return channels
+
+
 def pointing(phasors, frequency, steer_deg):
-    """(frequency, angle) beam direction with each element set from the phasors of its state."""
+    """(frequency, angle) beam direction with each element set from the phasors of its state.
+
+    phasors is one (frequency, state) array for every element, or one such array an element.
+    """
+    channels = channels_of(phasors)
     states = element_states(steer_deg)
-    return np.array([beam_direction(row[states], hz) for row, hz in zip(phasors, frequency)])
+    element = np.arange(ELEMENTS)
+    rows = []
+    for row, hz in enumerate(frequency):
+        table = np.stack([channel[row] for channel in channels])
+        rows.append(beam_direction(table[element, states], hz))
+    return np.array(rows)
+
+
+def calibrated(channels, frequency, at_hz=CARRIER_HZ):
+    """Each channel divided by one complex number, the phase of its state 0 and its mean gain over the states at at_hz.
+
+    This is the channel calibration an array makes once at the carrier, and it leaves each channel's
+    spread over the states and its drift over the band as they are.
+    """
+    row = row_at(np.asarray(frequency, dtype=float), at_hz)
+    result = []
+    for channel in channels_of(channels):
+        reference = channel[row, 0] / np.abs(channel[row, 0]) * np.mean(np.abs(channel[row]))
+        if not np.isfinite(reference) or reference == 0:
+            raise ValueError(f"channel has no usable state 0 at {at_hz / 1e9:g} GHz")
+        result.append(channel / reference)
+    return result
 
 
 # RESULTS
@@ -110,9 +149,15 @@ def worst_of(values, frequency, steer_deg):
     return float(values[row, column]), float(frequency[row]), float(steer_deg[column])
 
 
-def analyse(frequency, phasors):
+def analyse(frequency, phasors, ideal=None):
+    """Pointing error and squint over the band and the steering angles.
+
+    phasors is one (frequency, state) array for every element or one an element. ideal, the pointing of an
+    exact shifter on the same grid, can be passed in to save its calculation.
+    """
     steer = steering_angles()
-    ideal = pointing(ideal_phasors(frequency), frequency, steer)
+    if ideal is None:
+        ideal = pointing(ideal_phasors(frequency), frequency, steer)
     actual = pointing(phasors, frequency, steer)
     error = actual - ideal
     squint = ideal - steer
@@ -136,7 +181,7 @@ def analyse(frequency, phasors):
     }
 
 
-def _row_at(frequency, hz):
+def row_at(frequency, hz):
     distance = np.abs(frequency - hz)
     if np.min(distance) > FREQUENCY_TOLERANCE_HZ:
         raise ValueError(f"phasors have no point at {hz / 1e9:g} GHz")
@@ -153,7 +198,7 @@ def table_text(result, first_line):
         "frequency_ghz  pointing_error_deg  at_steer_deg  squint_deg  at_steer_deg",
     ]
     for hz in TABLE_HZ:
-        row = _row_at(frequency, hz)
+        row = row_at(frequency, hz)
         error_column = int(np.argmax(np.abs(result["error_deg"][row])))
         squint_column = int(np.argmax(np.abs(result["squint_deg"][row])))
         lines.append(
@@ -172,7 +217,7 @@ def draw(result, path, title):
     frequency, steer = result["frequency_hz"], result["steer_deg"]
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
     for hz in PLOT_HZ:
-        row = _row_at(frequency, hz)
+        row = row_at(frequency, hz)
         top.plot(steer, result["error_deg"][row], linewidth=1, label=f"{hz / 1e9:g} GHz")
         bottom.plot(steer, result["squint_deg"][row], linewidth=1, label=f"{hz / 1e9:g} GHz")
     top.set_ylabel("error from shifter (deg)")

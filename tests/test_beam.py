@@ -260,3 +260,57 @@ def test_command_fails_on_truncated_file():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "beam: " in result.stderr and "beam_truncated.csv" in result.stderr
+
+
+# FOUR CHANNELS
+
+def test_one_set_in_every_channel_is_the_single_case():
+    phasors = with_phase_error(2.0 * ODD)
+    single = beam.analyse(GRID, phasors)
+    shared = beam.analyse(GRID, [phasors] * 4)
+    assert np.array_equal(single["error_deg"], shared["error_deg"])
+
+
+@pytest.mark.parametrize("offset_deg", [2.0, -2.0])
+def test_progressive_channel_offsets_move_the_beam_by_known_angle(offset_deg):
+    # an extra phase of n delta on element n shifts psi by -delta, so sin(theta) moves by delta / (pi f / f0)
+    channels = [beam.ideal_phasors(GRID) * np.exp(1j * np.radians(offset_deg * element)) for element in range(4)]
+    result = beam.analyse(GRID, channels)
+    ideal = result["steer_deg"] + result["squint_deg"]
+    shift = (offset_deg / 180.0) * (2.45e9 / GRID)[:, np.newaxis]
+    expected = np.degrees(np.arcsin(np.sin(np.radians(ideal)) - shift)) - ideal
+    assert np.allclose(result["error_deg"], expected, atol=1e-7)
+    at_zero = int(np.argmin(np.abs(result["steer_deg"])))
+    assert result["error_deg"][CARRIER_ROW, at_zero] == pytest.approx(-math.degrees(math.asin(offset_deg / 180)), abs=1e-7)
+
+
+def test_calibration_removes_each_channel_offset_and_keeps_its_spread():
+    offsets = [(1.0, 0.0), (1.3, 4.0), (0.8, -7.0), (1.1, 11.0)]
+    channels = [gain * np.exp(1j * np.radians(phase)) * beam.ideal_phasors(GRID) for gain, phase in offsets]
+    assert beam.analyse(GRID, channels)["figures"]["worst_pointing_error_deg"] > 1.0
+    calibrated = beam.calibrated(channels, GRID)
+    assert beam.analyse(GRID, calibrated)["figures"]["worst_pointing_error_deg"] < 1e-9
+    assert np.allclose(calibrated[2], beam.ideal_phasors(GRID), atol=1e-12)
+
+    # element 0 always sits in state 0, so the spread goes on element 1
+    spread = channels[:1] + [with_phase_error(2.0 * ODD) * 1.7 * np.exp(1j * 0.3)] + channels[2:]
+    figures = beam.analyse(GRID, beam.calibrated(spread, GRID))["figures"]
+    assert figures["worst_pointing_error_deg"] > 0.1
+
+
+def test_calibration_is_made_at_the_carrier_only():
+    # a channel whose phase drifts over the band keeps the drift after calibration
+    drift = np.exp(1j * np.radians(np.linspace(-1.0, 1.0, GRID.size)))[:, np.newaxis]
+    calibrated = beam.calibrated([beam.ideal_phasors(GRID) * drift] * 4, GRID)
+    assert np.degrees(np.angle(calibrated[0][0, 0])) == pytest.approx(-1.0 - np.degrees(np.angle(drift[CARRIER_ROW, 0])))
+    assert np.degrees(np.angle(calibrated[0][CARRIER_ROW, 0])) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_wrong_channels_refused():
+    phasors = beam.ideal_phasors(GRID)
+    with pytest.raises(ValueError, match="3 channels given"):
+        beam.analyse(GRID, [phasors] * 3)
+    with pytest.raises(ValueError, match="different frequency grids"):
+        beam.analyse(GRID, [phasors] * 3 + [phasors[:-1]])
+    with pytest.raises(ValueError, match=r"\(frequency, 64\)"):
+        beam.analyse(GRID, [phasors] * 3 + [phasors[:, :32]])

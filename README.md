@@ -54,11 +54,14 @@ with the patch applied, `doc/model.rst`), the decoder with the Q sign inverted i
 bench with 16 failures, and a filter capacitor drawn from a smaller unit fails LVS. The quantised code table
 alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`).
 
-On the model's phasors at tt (`make beam`), the macro moves the beam of a four-element half-wavelength array,
-steered from -60 to 60 degrees over 2.3 to 2.7 GHz, by at most 0.16 degrees (0.051 degrees RMS) from where an
-exact 6-bit shifter points it. The exact 6-bit shifter itself squints by up to 8.5 degrees at the band edges
-(`doc/beam.txt`). Over 2.0 to 3.0 GHz the model's RMS phase error stays within 2.5 degrees at every corner, and
-from -20 to 85 C at tt it lies between 0.419 and 0.432 degrees (`doc/model.rst`).
+`make beam` gives the beam pointing error of a four-element half-wavelength array, steered from -60 to 60 degrees
+over 2.3 to 2.7 GHz, against an exact 6-bit shifter in every channel. The worst case is 0.75 degrees, at fast_hot,
+with four mismatch samples of the transistors' own 64-state sweeps as the four channels and no channel
+calibration. Calibrated once at 2.45 GHz, the same channels give 0.39 degrees, and one set of phasors in all four
+channels gives 0.35 degrees from the model and 0.34 degrees from the transistors at fast_hot, and 0.17 and
+0.16 degrees at tt (`doc/beam.txt`). The exact 6-bit shifter itself squints by up to 8.5 degrees at the band
+edges. Over 2.0 to 3.0 GHz the model's RMS phase error stays within 2.5 degrees at every corner, and from -20 to
+85 C at tt it lies between 0.424 and 0.429 degrees (`doc/model.rst`).
 
 The first cut missed both mismatch rows, because npn13G2 offsets piled up along its DC-coupled chain. The vector
 cells and the output stage are now AC coupled and the critical transistors are split into separate devices
@@ -97,7 +100,7 @@ make layout   # the drawn filter, build/layout/ppf.gds
 make picture  # doc/ppf_layout.png from that GDS
 make decoder  # the decoder through the stock OpenROAD flow, and its routed netlist as SPICE in build/decoder
 make model    # the Verilog-A model against the transistors at tt; phasors in build/model_tt/spec/model/tt/
-make beam     # beam pointing error from the model's phasors at tt, doc/beam.txt and doc/beam.png
+make beam     # beam pointing error at every corner, model and four mismatch samples, doc/beam.txt and doc/beam.png
 make figures  # the datasheet's curves (states at three corners, wake-up at tt, the beam), doc/*.png
 make check    # pytest, then the layout, the decoder and signoff run on every configuration in signoff/, then the open items
 ```
@@ -137,4 +140,4 @@ The project needs:
 | `doc/` | the datasheet, the design review table, the notes on design failures, block results, the filter layout, the crossings, the model and the decoder |
 | `tests/` | pytest cases of the product code, and the planted faults (`tests/faults/`) |
 
-`circuit/dac_array.sp`, the `benches/*.inc` files and `benches/decoder/vectors.hex` are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. `doc/ppf_layout.png` is drawn from the built GDS by `layout/plot.py` (`make picture`). `doc/beam.txt` and `doc/beam.png` are written by `python3 -m phaseshifter.beam` (`make beam`), and the other PNGs in `doc/` by `python3 -m phaseshifter.figures` (`make figures`); neither is checked in CI, because both need simulations.
+`circuit/dac_array.sp`, the `benches/*.inc` files and `benches/decoder/vectors.hex` are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. `doc/ppf_layout.png` is drawn from the built GDS by `layout/plot.py` (`make picture`). `doc/beam.txt` and `doc/beam.png` are written by `python3 -m phaseshifter.beam_records` (`make beam`), and the other PNGs in `doc/` by `python3 -m phaseshifter.figures` (`make figures`); neither is checked in CI, because both need simulations.
