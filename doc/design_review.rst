@@ -6,7 +6,9 @@ Each finding below came with a failing case worked by hand or with a short scrip
 its severity, the fix taken into the plan, and the bench or run that covers it now. Rows R9 and R10 come from
 a second reading of the plan against the specification. Row R11 was found by the first mismatch runs of the
 transistor-level macro. Its fix changed the architecture, so the revised plan went through the same review,
-with the first-cut netlists as its input, and that review gave rows R12 to R14.
+with the first-cut netlists as its input, and that review gave rows R12 to R14. Rows R15 to R26 come from a
+review of the built macro (netlists, benches and run folders, layout, model, beam and logic), and rows R27 and
+R28 from the review of the plan for drawing the signal path.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +131,109 @@ with the first-cut netlists as its input, and that review gave rows R12 to R14.
      - Built: each vector transistor is four Nx = 2 devices, which halves the offset and quarters its
        gm loss.
      - ``states`` with samples; ``offsets`` prints the vector inputs' offsets
+   * - R15
+     - The buffer's base bias VB_RF was referred to ground while its collectors hang from VDDA, so with PD
+       high every buffer npn13G2 sat at VCE = VDDA, past vce_max (1.6 V) and BVCEO (about 1.7 V), and after
+       PD falls the tails conducted before VB_RF had settled.
+     - Reliability at every wake-up; no row failed
+     - Built: VB_RF hangs 0.9 V below VDDA from a 3 kohm rppd with a sink of six tail units on VGT, and the
+       old pull-down in power-down is gone. The old bias gives 2.62 V with PD high and 2.57 V while
+       conducting at fast_hot, the new one 0.24 to 0.46 V and at most 1.46 V over the corners and crossings.
+     - ``wakeup`` prints the highest VCE of any npn13G2 while it carries more than a tenth of its settled
+       current and with PD high, held to 1.5 V by the project rows npn_vce_waking and npn_vce_powered_down;
+       ``make crossings``
+   * - R16
+     - The model agreement row compares two RMS figures that the code table's 0.42 degrees dominates. The
+       bare table, with no circuit at all, agrees with the transistors within 0.007 degrees at tt.
+     - The model was only weakly shown to be right
+     - Built: the model bench prints the largest per-state difference of the phase and amplitude steps
+       between the model and the transistors, and the bare table's figures beside them. A per-state
+       difference in the filter's Q/I ratio led to the vector cells' input load being tabulated by DAC
+       magnitude.
+     - ``model`` (project row model_state_difference at tt, 0.12 degrees, against the bare table's 0.22)
+   * - R17
+     - The beam pointing error was quoted at tt with one set of phasors in all four channels (0.16
+       degrees); fast_hot and mismatched channels give more.
+     - Headline figure optimistic
+     - Built: ``make beam`` runs at every corner from the model and with four mismatch samples of the
+       transistors as the channels, and the datasheet quotes the worst case.
+     - ``make beam`` records (``doc/beam.txt``)
+   * - R18
+     - The filter's four-fold rotation turned every device with its quarter, so I/Q balance rested on
+       orientation effects that no kit model holds, and the capacitor units of a differential pair sat about
+       90 um apart.
+     - Silicon I/Q balance; invisible to simulation
+     - Built: every device of the filter is placed unturned and unmirrored, the I and Q pairs share rows,
+       and each stage's capacitor units form one common-centroid row.
+     - ``tests/test_ppf_layout.py`` reads the built GDS and checks one orientation for every matched
+       device; LVS and the quadrature row in ``signoff/ppf.toml``
+   * - R19
+     - The routed decoder was checked against the code table in three states only, and its reset was never
+       exercised in transistors.
+     - Coverage
+     - Built: the RTL testbench also runs on the routed gate netlist in Icarus, and the switching transient
+       resets the decoder while state 47 is held (R26).
+     - ``flow`` (project rows on the gate-level failures, states checked and unknown outputs);
+       ``switching`` (function rows)
+   * - R20
+     - The planted layout fault scaled one capacitor by 0.9 in an explicit line, which no designer would
+       write.
+     - The fault tested nothing real
+     - Built: the capacitor placement loop counts its units from 0 instead of 1, so eight units merge in four
+       pairs.
+     - ``fault_layout_unit`` in ``signoff/ppf.toml`` (LVS)
+   * - R21
+     - The bench's PTAT reference mirror drew mismatch in the sampled rows (IREF 99.73 to 100.38 uA over four
+       samples at tt).
+     - Bench error, small
+     - Built: mm_ok=0 on the reference's MOS devices. IREF is now 99.942 to 99.945 uA over three samples
+       (``signoff sim signoff/phaseshifter.toml bias_dc --corner tt --samples 3``).
+     - ``states`` with samples
+   * - R22
+     - No crossing paired the highest VDDA with the lowest VDDL, and the datasheet's minimum and maximum
+       columns were contradicted by crossings that its operating conditions allow.
+     - Datasheet wrong at allowed conditions
+     - Built: that crossing and the buffer's lowest-tail crossing are added, every crossing was rerun after
+       the changes, and the datasheet's limits cover the crossings.
+     - ``make crossings``, ``doc/crossings.rst``
+   * - R23
+     - The nets from the routed decoder to the core carried no estimated wire load.
+     - Coverage, small
+     - Built: estimated loads on the twelve code nets, STROBE and RST_N in the top cell.
+     - ``switching``
+   * - R24
+     - A gate-level run with the kit's specify blocks merely stripped leaves every flip-flop output unknown,
+       because only the specify block drives the delayed_X nets that feed each cell's primitive.
+     - Breaks the gate-level check
+     - Built: the flow bench strips the specify blocks and replaces each delayed_X net by its pin X.
+     - ``flow`` (gate-level rows, which pass on the routed decoder)
+   * - R25
+     - A beam with four mismatch samples taken from the model shows no mismatch, because the model holds one
+       parameter set for I and Q.
+     - A deliverable figure understated
+     - Built: the mismatched channels are the transistors' own 64-state sweeps of four samples.
+     - ``make beam`` records
+   * - R26
+     - A reset pulsed while state 47 is held and followed by a strobe to state 0 ends in state 0 whether or
+       not the reset reaches a flip-flop.
+     - A check that cannot fail
+     - Built: the reset replaces the last strobe. RST_N is asserted with state 47 held and STROBE low, and the
+       state after it must be state 0.
+     - ``switching`` (function rows)
+   * - R27
+     - The drawn buffer's and output stage's gain rows at -10 dB and 5 dB needed 20 times the cells' own
+       wire estimates to fail.
+     - Locked rows that catch nothing
+     - Locked at -9.5 dB and 5.5 dB. Not built yet: the buffer, vector cells and output stage are still
+       schematics, and their configurations are listed in ``signoff/pending``.
+     - The drawn blocks' own configurations, once drawn
+   * - R28
+     - Moving route loads from the leaves into the core would drop them from every deck that builds the
+       chain from leaves.
+     - Model and block figures would stop describing the macro
+     - One include of route loads, used by the core and by every deck built from leaves. Not built yet: it
+       comes with the drawn signal path, and until then the leaves keep their own estimates.
+     - The model bench, the chain bench and the drawn blocks' benches, once drawn
 
 Found sound in the first review: the quantised code table (0.42 degrees, 0.07 dB), the constant-current DAC
 steering, the phase error sensitivities, the power budget, DAC headroom at slow_cold, VCB near zero through the
@@ -139,3 +244,13 @@ mismatch draws stay separate after extraction), passive mismatch, base-current d
 (0.4 degrees of high-pass lead common to every state, about 0.25 dB of loading), the switching bench with a
 summing-node step, wake-up with both plates of each coupling capacitor moving together, headroom, and
 power-down.
+
+Found sound in the review of the built macro: the benches' source impedance, combiner load, PTAT reference and
+supplies, the states bench's extraction (recomputed independently from the raw AC data), power, power-down
+current from a transient, wake-up against an independent settled run, the noise figure, input P1dB, DC
+headroom with PD low, the mismatch libraries and seeds, the filter's extraction in every macro row, the model's
+equations, the beam calculation and the decoder's mapping, constraints and derate.
+
+Found sound in the review of the plan for drawing the signal path: VB_RF referred to VDDA (buffer VCE, the
+sink's drain, supply ripple, wake-up, power-down, gain, noise figure and P1dB), the split of the vector
+transistors into Nx = 1 kit cells, the vector cell's leakage row, and the slip of the planted layout fault.
