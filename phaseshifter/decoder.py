@@ -46,10 +46,12 @@ def _run(command, folder, log):
     return result.stdout
 
 
-def simulate(folder, rtl=RTL):
+def simulate(folder, design=RTL, models=()):
+    """The testbench on the RTL, or on a netlist with the cell models it needs."""
     folder = Path(folder)
+    sources = [str(path) for path in models] + [str(design), str(TESTBENCH)]
     with open(folder / "decoder.log", "w") as log:
-        _run(["iverilog", "-g2012", "-o", "decoder.vvp", str(rtl), str(TESTBENCH)], folder, log)
+        _run(["iverilog", "-g2012", "-o", "decoder.vvp", *sources], folder, log)
         return _run(["vvp", "-n", "decoder.vvp", f"+vectors={VECTORS}"], folder, log)
 
 

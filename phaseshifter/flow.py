@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+from phaseshifter import gate_level
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/config.mk"
 SDC = ROOT / "flow/constraint.sdc"
@@ -134,6 +136,15 @@ def measure(work):
     return figures(corners, route_drc)
 
 
+def check_gates(work):
+    """The decoder's testbench on the routed netlist, with the kit's cell models stripped for Icarus."""
+    result, output = gate_level.run(Path(work) / "gate_level", results_folder(work) / "6_final.v")
+    for line in output.splitlines():
+        if line.startswith(("mismatch:", "unknown:")):
+            print(f"gate level {line}", file=sys.stderr)
+    return result
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m phaseshifter.flow")
     parser.add_argument("--work", help="flow folder (default: $SIGNOFF_DIR/flow)")
@@ -148,6 +159,7 @@ def main(arguments=None):
     try:
         wall, cpu = run_flow(work)
         result = measure(work.resolve())
+        result.update(check_gates(work.resolve()))
     except (RuntimeError, ValueError, OSError) as error:
         sys.exit(f"flow: {error}")
     result["flow_wall_s"] = wall

@@ -43,7 +43,7 @@ def test_planted_sign_fault_fails_sixteen_states(tmp_path):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     patch = (ROOT / "tests/faults/decoder_sign.patch").read_text()
     subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, input=patch, text=True, check=True)
-    figures = decoder.parse(decoder.simulate(tmp_path, rtl=tmp_path / "rtl/phase_decoder.sv"))
+    figures = decoder.parse(decoder.simulate(tmp_path, design=tmp_path / "rtl/phase_decoder.sv"))
     assert figures["failures"] == 16
     assert figures["unknown_outputs"] == 0
 
@@ -61,4 +61,4 @@ def test_broken_rtl_fails_to_compile(tmp_path):
     broken = tmp_path / "phase_decoder.sv"
     broken.write_text((ROOT / "rtl/phase_decoder.sv").read_text().replace("endmodule", ""))
     with pytest.raises(RuntimeError, match="iverilog exited"):
-        decoder.simulate(tmp_path, rtl=broken)
+        decoder.simulate(tmp_path, design=broken)

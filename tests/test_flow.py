@@ -92,3 +92,8 @@ def test_missing_flow_home_fails(tmp_path):
 def test_missing_routed_block_fails(tmp_path):
     with pytest.raises(RuntimeError, match="timing at slow exited"):
         flow.measure(tmp_path)
+
+
+def test_missing_routed_netlist_fails_the_gate_level_run(tmp_path):
+    with pytest.raises(ValueError, match="no routed netlist"):
+        flow.check_gates(tmp_path)
