@@ -2,6 +2,7 @@ import math
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from signals import ROOT
@@ -88,14 +89,30 @@ def test_strobe_sources():
 
     assert reset(0.5e-9) == low and reset(1.5e-9) == high
     edges = codes.strobe_times(len(sequence))
-    assert edges == pytest.approx([3e-9, 25e-9, 50e-9, 75e-9])
+    assert edges == pytest.approx([3e-9, 25e-9, 50e-9])
     for position, edge in enumerate(edges):
         assert strobe(edge - 1e-9) == low and strobe(edge + 0.2e-9) == high
+        assert reset(edge) == high
         for offset in (-2e-9, -1e-9, 0.0, 1e-9, 1.99e-9):
             assert state_at(edge + offset) == sequence[position], (position, offset)
-        if position + 1 < len(sequence):
+        if position + 1 < len(edges):
             assert state_at(edge + 10e-9) == 63 - sequence[position + 1]
-    assert state_at(len(sequence) * codes.SLOT_S) == 63 - sequence[-1]
+
+    # last slot: RST_N low for 10 ns, STROBE low, STATE at the complement of state 47
+    clear = codes.clear_time(len(sequence))
+    assert clear == pytest.approx(75e-9)
+    assert reset(clear - 0.1e-9) == high and reset(clear + 0.2e-9) == low
+    assert reset(clear + 9.9e-9) == low and reset(clear + 10.2e-9) == high
+    for time in np.arange(60.2e-9, 100e-9, 0.5e-9):
+        assert strobe(time) == low
+        assert state_at(time) == 63 - 47
+    assert state_at(len(sequence) * codes.SLOT_S) == 63 - 47
+
+
+@pytest.mark.parametrize("sequence", [[0, 7, 47], [0, 7, 0, 0], [0, 7, 63, 0], [0, 0]])
+def test_sequence_without_a_clear_to_show_is_refused(sequence):
+    with pytest.raises(ValueError, match="clear to 0"):
+        codes.strobe_sources(sequence, "test")
 
 
 def test_command_line():
