@@ -24,9 +24,9 @@ set_false_path -hold -from [get_ports RST_N]
 # OUTPUTS
 # Each output drives one level_shift input, whose gates in circuit/level_shift.sp are
 # 0.13 um2 of lv PMOS, 0.065 um2 of lv NMOS and 1.8 um2 of hv NMOS. At the kit's oxide
-# thicknesses (1.97, 2.24 and 7.43 nm) that is 2.3 + 1.0 + 8.4 = 11.7 fF, and 15 fF covers
-# the overlap capacitance and the wire to the DAC.
-set_load 0.015 [all_outputs]
+# thicknesses (1.97, 2.24 and 7.43 nm) that is 2.3 + 1.0 + 8.4 = 11.7 fF. With the overlap
+# capacitance and the 35 fF wire load of circuit/phaseshifter_top.sp it comes to 50 fF.
+set_load 0.050 [all_outputs]
 
 # The DACs take a new code within 5 ns of the STROBE edge, a fifth of the 25 ns that a state settles in.
 set_output_delay -clock strobe -max [expr {$period - 5.0}] [all_outputs]

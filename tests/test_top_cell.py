@@ -30,7 +30,7 @@ def code_nets(text, name):
 
 def test_top_cell_joins_each_code_bit_to_its_own_port():
     decoder, core, cells = code_nets(TOP.read_text(), "phaseshifter_top")
-    assert [cell for _, cell in cells.values()] == ["PHASE_DECODER", "PHASESHIFTER_CORE"]
+    assert [cells[name][1] for name in ("XDEC", "XCORE")] == ["PHASE_DECODER", "PHASESHIFTER_CORE"]
     for port in CODE_PORTS:
         assert decoder[port] == core[port] == port
     assert decoder["VDDL"] == core["VDDL"] == "VDDL" and decoder["VSS"] == core["VSS"] == "VSS"
@@ -51,3 +51,21 @@ def test_reference_cell_keeps_the_order_and_opens_the_decoder():
     for port in CODE_PORTS:
         assert core[port] == port
         assert decoder[port] == f"OPEN_{port}"
+
+
+def wire_loads(text, name):
+    """Net to capacitance (F) of each cparasitic in a subcircuit."""
+    loads = {}
+    for words in subcircuit(text, name):
+        if words[0].startswith("X") and "CPARASITIC" in words:
+            assert words[2] == "VSS" and words[4].startswith("C=") and words[4].endswith("F")
+            assert words[1] not in loads
+            loads[words[1]] = float(words[4][2:-1]) * 1e-15
+    return loads
+
+
+def test_decoder_nets_carry_wire_loads():
+    loads = wire_loads(TOP.read_text(), "phaseshifter_top")
+    assert sorted(loads) == sorted(CODE_PORTS + ["STROBE", "RST_N"] + [f"STATE{bit}" for bit in range(6)])
+    assert all(10e-15 <= value <= 100e-15 for value in loads.values())
+    assert wire_loads(REFERENCE.read_text(), "top_code_ports") == loads
