@@ -121,6 +121,8 @@ does not compile, or the output is incomplete. The clean RTL gives 0, 64 and 0 i
 ``fault_decoder_sign`` marks Q negative in quadrant 1 as well, and the bench then reports 16 failures
 (states 16 to 31).
 
+The flow bench runs the same testbench on the routed netlist (see Gate-level testbench).
+
 Flow
 ----
 
@@ -132,9 +134,9 @@ are these:
 
 - CORNERS = slow fast, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell libraries.
 - A 5 % timing derate, early and late, in the SDC.
-- Each output is loaded with 15 fF. A level_shift input has 0.13 um2 of lv PMOS gate, 0.065 um2 of lv NMOS
-  and 1.8 um2 of hv NMOS, which at the kit's oxide thicknesses is 11.7 fF, and the rest covers overlap and
-  wire.
+- Each output is loaded with 50 fF. A level_shift input has 0.13 um2 of lv PMOS gate, 0.065 um2 of lv NMOS
+  and 1.8 um2 of hv NMOS, which at the kit's oxide thicknesses is 11.7 fF. The 35 fF wire load of the top
+  cell (see Top cell) and the overlap capacitance make up the rest.
 - Clock tree leaves of at most 8 sinks and a buffer distance of 100 um, because the Liberty fanout limit of 8
   holds on the tree too.
 - Routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a layer adjustment of 0.3, which
@@ -145,7 +147,8 @@ are these:
 
 The figure ``violations`` adds the detailed router's DRC count, the antenna violations and the max slew,
 capacitance and fanout violations at both corners. ``worst_slack_ns`` is the worst setup or hold slack of
-both corners. Results of ``python3 -m phaseshifter.flow --work build/decoder`` (routed layout):
+both corners. Results of ``signoff sim signoff/phaseshifter.toml flow`` (routed layout), which ``make decoder``
+repeats:
 
 .. list-table::
    :header-rows: 1
@@ -167,10 +170,66 @@ both corners. Results of ``python3 -m phaseshifter.flow --work build/decoder`` (
      - 0
 
 The worst setup path runs from STATE through the table to a flip-flop, within the 2 ns that STATE is valid
-ahead of the edge. The block holds 112 cells (1410 um2) in a 103 um square. With NUM_CORES = 2 the flow took
-128 s wall and 197 s of CPU time, most of it in detailed routing, while other simulations ran on the machine.
-The command bench took 2 min 5 s in all (``signoff sim signoff/phaseshifter.toml flow``). The first settings,
-with port buffers and ABC's default mapping, had routed in 65 s wall and 79 s of CPU time.
+ahead of the edge. The output load went from 15 to 50 fF with the wire estimate of the top cell, and no slack
+moved, because the worst paths end at the register and not at an output. The block holds 112
+cells (1410 um2) in a 103 um square. With NUM_CORES = 2 the flow took 237 s wall and 346 s of CPU time, most of
+it in detailed routing, and the command bench 4 min 1 s in all, while other workers kept the machine busy. On
+a quieter machine the flow had taken 128 s wall and 197 s of CPU time. The first settings, with port buffers
+and ABC's default mapping, had routed in 65 s wall and 79 s of CPU time.
+
+Gate-level testbench
+--------------------
+
+After the flow and its timing, the flow bench runs the RTL testbench once more on the routed netlist
+(``6_final.v``) in Icarus, with the kit's sg13g2_stdcell Verilog models and primitives
+(``phaseshifter/gate_level.py``). The vectors, the 64 states and both reset tests are the same as in the RTL
+run. The bench prints ``gate_failures``, ``gate_checked_states`` and ``gate_unknown_outputs``, and project rows
+in ``signoff/phaseshifter.toml`` hold them to 0, at least 64 and 0.
+
+The models are edited at run time and written to ``gate_level/sg13g2_stdcell_stripped.v`` in the flow's work
+folder. Nothing of them is committed.
+
+- Comments and specify blocks are removed. Icarus does not support the ifnone edge-sensitive paths in them,
+  and a zero-delay run needs no timing.
+- Every delayed_X net (delayed_D, delayed_CLK, delayed_RESET_B and the others) is replaced by its pin X, and
+  its declaration is dropped. Only the timing checks in the specify block drive these nets, and they feed
+  each flip-flop's primitive, so with the block removed alone every register stays unknown.
+- A model file that is missing, a module or specify block left open, or a delayed_X net whose cell has no
+  pin X stops the bench. So does a "sorry" in the Icarus log, which Icarus prints for a construct that it
+  leaves out before it goes on.
+
+The testbench was run on the routed netlist of ``make decoder`` with four sets of models. The first row is
+the bench's own run (``signoff sim signoff/phaseshifter.toml flow``), and the others come from a scratch
+script that is not part of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Models and netlist
+     - failures
+     - checked_states
+     - unknown_outputs
+   * - Stripped as above, the bench's run
+     - 0
+     - 64
+     - 0
+   * - Specify blocks removed, delayed_X nets left as they are
+     - 69
+     - 64
+     - 24
+   * - Stripped as above, RESET_B of all 12 flip-flops tied high in the netlist
+     - 3
+     - 64
+     - 12
+   * - The kit's models unchanged
+     - 0
+     - 64
+     - 0
+
+Note that Icarus 13.0 on this machine compiles the unchanged models, printing a "sorry" for each ifnone path
+and exiting with 0, and the register then works, so it connects the timing checks' delayed nets to their pins
+by itself. We strip the models all the same, so that the result does not rest on how one version of Icarus
+treats constructs that it does not support. The gate-level run takes about 1 s.
 
 Top cell
 --------
@@ -178,6 +237,15 @@ Top cell
 ``circuit/phaseshifter_top.sp`` is wiring only. It joins the subcircuit ``phase_decoder`` to
 ``phaseshifter_core`` through the 12 code nets, and its ports are RFIN_P RFIN_N OUT_P OUT_N IREF PD STATE0 to
 STATE5 STROBE RST_N VDDA VDDL VSS. The decoder sits on VDDL and VSS.
+
+The 12 code nets, STROBE, RST_N and STATE0 to STATE5 each carry an estimated wire load of 35 fF, a kit
+``cparasitic`` to VSS. The routed decoder is a 103 um square, and the flow places its pins on any edge (the
+code outputs, STROBE and RST_N all sit on one edge today). We take each route as 200 um, about twice the
+decoder's side, which covers a code net that runs on to the farther DAC's level shifters and an input that
+runs around the decoder to the macro's pins. The flow platform's average signal wire capacitance of
+0.17 fF/um then gives 35 fF. Every net gets the longest route, which is the slower case for settling. The SDC
+loads each output with the same wire and the level shifter's gates (50 fF). The AC reference cell
+``benches/cells/top_code_ports.sp`` holds the same loads in the same order.
 
 ``make decoder`` runs the flow into ``build/decoder`` and converts its final Verilog with ``python3 -m
 phaseshifter.netlist`` into ``build/decoder/phase_decoder.sp``. Each cell becomes an instance of the kit's
@@ -194,10 +262,37 @@ Switching bench
 ---------------
 
 ``benches/switching.sp`` drives STATE, STROBE and RST_N of the top cell from {vdd_logic} through 50 ohm with
-100 ps edges. RST_N is low for the first nanosecond, so the register starts from a defined state. The states
-0, 7, 47 and 0 are loaded by STROBE edges at 3, 25, 50 and 75 ns, each with STATE valid 2 ns around its edge
-and the complement of the next state elsewhere. Each settled phasor is compared with its ideal phase step and
-with its AC response at 2.45 GHz, as before.
+100 ps edges, in four slots of 25 ns. The sources are ``benches/switching_sources.inc``, written from
+``phaseshifter/codes.py`` by ``python3 -m phaseshifter.decks switching-sources benches/switching_sources.inc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slot
+     - Inputs
+     - State at the end
+   * - 0 to 25 ns
+     - RST_N low for the first nanosecond, STROBE edge at 3 ns
+     - 0
+   * - 25 to 50 ns
+     - STROBE edge at 25 ns
+     - 7
+   * - 50 to 75 ns
+     - STROBE edge at 50 ns
+     - 47
+   * - 75 to 100 ns
+     - RST_N low from 75 to 85 ns, STROBE low
+     - 0
+
+Each loaded state is valid on STATE for 2 ns around its edge, and STATE shows the complement of the next
+loaded state elsewhere. In the last slot STATE shows 16, the complement of 47, and STROBE stays low, so only
+the asynchronous clear can bring the register to state 0. A reset that reaches no flip-flop leaves state 47,
+95 degrees away, and fails the function rows. The first reset only gives the register a defined start, and
+the strobe at 3 ns loads the same state 0. The 10 ns pulse is more than twice the longest minimum reset pulse
+of the slow Liberty (4.1 ns at a 2.5 ns input slew). The sequence still toggles every code bit both ways, and
+the generator refuses a sequence whose clear would change nothing (a last loaded state of 0, or of 63, whose
+complement is 0). Each settled phasor is compared with its ideal phase step and with its AC response at
+2.45 GHz.
 
 The AC reference cannot use the top cell, because the register has no defined state in an operating point.
 After the transient the control block sets ``reference=1`` and parses the deck again. The ``.if`` in the
@@ -205,8 +300,8 @@ deck then places ``benches/cells/top_code_ports.sp``, the same decoder and core 
 decoder held in reset and its outputs open, and the code ports driven by DC sources. The same deck, corner
 and run are reused, so the reference falls on the same devices.
 
-``signoff sim signoff/phaseshifter.toml switching`` at each corner (filter extracted, other blocks and the
-decoder's cells from their schematics):
+``signoff sim signoff/phaseshifter.toml switching --corner tt -j 1`` with the reset step and the wire loads
+(filter extracted, other blocks and the decoder's cells from their schematics):
 
 .. list-table::
    :header-rows: 1
@@ -218,26 +313,29 @@ decoder's cells from their schematics):
      - Worst gain against AC (dB)
    * - tt
      - 0
-     - 0.31
+     - 0.32
      - 0.32
      - 0.049
-   * - slow_cold
-     - 0
-     - 0.34
-     - 0.34
-     - 0.056
-   * - fast_hot
-     - 0
-     - 0.69
-     - 0.30
-     - 0.043
 
-With the magnitude buses joined to the core in reversed bit order (the failing case of design review R9),
-the bench at tt gives 2 state faults, states 7 and 47, with a step error of 32 degrees.
+slow_cold and fast_hot have not been run with the reset step. With the earlier sequence, which loaded the last
+state 0 by a strobe and had no wire loads on the decoder's nets, they gave no state faults, with worst step
+errors of 0.34 and 0.69 degrees.
 
-The bench took 4 min 53 s to 5 min 14 s on one core at tt (4 min 44 s at fast_hot), against 1 min 6 s for the
-bench on the code ports in the same session. The decoder's transistors cost two to three times as much as the
-whole analog core at each Newton iteration. In 15 ns pieces of the transient the first netlist (970
-transistors) alone took 12 ms an iteration and the analog core alone 3.7 ms. The 10 ps step over 100 ns sets
-the number of iterations. KLU saves about a quarter against the default solver. The 3 min target of the plan
-is missed.
+To show that the bench catches a reset that never arrives, RESET_B of all 12 flip-flops was tied to VDDL in a
+scratch copy of ``build/decoder/phase_decoder.sp``, and the same command was run once on it. It gave 1 state
+fault, the last slot, with a step error of 95.5 degrees. The planted fault ``fault_dac_bits`` (DAC bits 3 and
+4 exchanged), run the same way at tt on a patched copy, still gives 1 state fault, state 7, with a step error
+of 13.0 degrees, because the sequence holds the same states as before. With the magnitude buses joined to the
+core in reversed bit order (the failing case of design review R9), the bench at tt gave 2 state faults,
+states 7 and 47, with a step error of 32 degrees (earlier sequence).
+
+The architecture allows the bench 6 min on one core at tt, and the earlier sequence had taken 4 min 53 s to 5
+min 14 s. With the reset step and the wire loads, the run for the table above took 7 min 10 s (load average 5
+to 6 from other workers), and a repeat with the machine nearly idle (load average 1 to 2) took 7 min 18 s, so
+the target is missed. The previous bench runs as slowly on this machine today. Two pairs of runs, each the
+new bench and the tree before these changes on the same routed netlist, started at the same moment, took 10
+min 37 s against 10 min 32 s (the first before the STATE loads were added) and 9 min 31 s against 9 min 23 s,
+so the reset step and the wire loads add 1 to 1.5 %. The decoder's transistors cost two to three times as
+much as the whole analog core at each Newton iteration. In 15 ns pieces of the transient the first netlist
+(970 transistors) alone took 12 ms an iteration and the analog core alone 3.7 ms. The 10 ps step over 100 ns
+sets the number of iterations. KLU saves about a quarter against the default solver.

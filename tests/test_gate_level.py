@@ -19,12 +19,10 @@ def simulate(folder, cells_text):
     cells = folder / "cells.v"
     cells.write_text(cells_text)
     primitives = gate_level.kit_models() / gate_level.PRIMITIVES
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "cells.vvp", str(primitives), str(cells), str(TESTBENCH)],
-                              cwd=folder, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        return None, compiled.stderr
+    subprocess.run(["iverilog", "-g2012", "-o", "cells.vvp", str(primitives), str(cells), str(TESTBENCH)],
+                   cwd=folder, capture_output=True, check=True)
     run = subprocess.run(["vvp", "-n", "cells.vvp"], cwd=folder, capture_output=True, text=True, check=True)
-    return [line for line in run.stdout.splitlines() if line.startswith("q ")], run.stdout
+    return [line for line in run.stdout.splitlines() if line.startswith("q ")]
 
 
 def test_stripped_text():
@@ -38,8 +36,7 @@ def test_stripped_text():
 
 
 def test_stripped_cells_clock_and_clear(tmp_path):
-    lines, _ = simulate(tmp_path, gate_level.strip_models(CELLS.read_text()))
-    assert lines == EXPECTED
+    assert simulate(tmp_path, gate_level.strip_models(CELLS.read_text())) == EXPECTED
 
 
 def test_specify_stripped_alone_leaves_the_register_unknown(tmp_path):
@@ -47,8 +44,8 @@ def test_specify_stripped_alone_leaves_the_register_unknown(tmp_path):
     start, end = text.index("specify", text.index("test_dfrbpq_1")), text.rindex("endspecify") + len("endspecify")
     text = text[:start] + text[end:]
     start, end = text.index("specify"), text.index("endspecify") + len("endspecify")
-    lines, _ = simulate(tmp_path, text[:start] + text[end:])
-    assert lines is not None and all(line == "q x q_n x" for line in lines)
+    lines = simulate(tmp_path, text[:start] + text[end:])
+    assert len(lines) == len(EXPECTED) and all(line == "q x q_n x" for line in lines)
 
 
 def test_kit_models_compile(tmp_path):
