@@ -29,6 +29,6 @@ def write_wrdata(path, scale_name, scale, vectors):
             names.append(name)
             columns.append(values)
     buffer = io.StringIO()
-    header = "".join(f"{name:<16}" for name in names)
+    header = " ".join(f"{name:<15}" for name in names)
     np.savetxt(buffer, np.column_stack(columns), fmt="% .8e", header=header, comments=" ")
     path.write_text(buffer.getvalue())

@@ -28,6 +28,14 @@ def write_run(folder, record_ns, gain_tail_db=0.0, gain_tau=1e-6, phase_tail_deg
     ])
     (folder / "pd_fall_ns.txt").write_text(f"{pd_fall_ns}\n")
 
+    # one npn13G2 at 0.4 V with PD high and 1.2 V once its 1 mA flows, 2 ns after PD falls
+    conducting = time >= pd_fall + 2e-9
+    collector = np.where(conducting, 2.0, 2.5)
+    emitter = np.where(conducting, 0.8, 2.1)
+    write_wrdata(folder / "npn.txt", "time", time, [
+        ("@q.xdut.xq1.qnpn13g2[ic]", 1e-3 * conducting), ("xdut.c", collector), ("xdut.e", emitter)])
+    (folder / "npn_map.txt").write_text("q.xdut.xq1.qnpn13g2 xdut.c xdut.e\n")
+
 
 def test_slow_gain_tail(tmp_path):
     write_run(tmp_path, 50 + 1500, gain_tail_db=0.5)
@@ -55,7 +63,17 @@ def test_negative_phase_tail(tmp_path):
 
 def test_fast_wakeup(tmp_path):
     write_run(tmp_path, 150)
-    assert 0 < wakeup.measure(tmp_path)["wakeup_ns"] < 0.5
+    figures = wakeup.measure(tmp_path)
+    assert 0 < figures["wakeup_ns"] < 0.5
+    assert figures["npn_vce_asleep_v"] == pytest.approx(0.4)
+    assert figures["npn_vce_conducting_v"] == pytest.approx(1.2)
+
+
+def test_missing_npn_record_refused(tmp_path):
+    write_run(tmp_path, 150)
+    (tmp_path / "npn.txt").unlink()
+    with pytest.raises(ValueError, match="npn.txt"):
+        wakeup.measure(tmp_path)
 
 
 def test_output_on_before_pd_falls_refused(tmp_path):
