@@ -95,13 +95,13 @@ schematic):
      - Value at tt
      - Block simulation
    * - gm_buf, r_buf, c_buf
-     - 10.01 mS, 121.1 ohm, 273 fF
+     - 9.96 mS, 121.4 ohm, 216 fF
      - chain, buffer node
    * - gm_1, r_1, c_1, cp_1
-     - 10.24 mS, 146.5 ohm, 637 fF, 83 fF
+     - 10.20 mS, 147.3 ohm, 637 fF, 113 fF
      - chain, first-stage nodes, with c_1 from the unit capacitor
    * - gm_2, r_2, c_2, cp_2
-     - 9.98 mS, 152.9 ohm, 637 fF, 41.5 fF
+     - 9.98 mS, 153.0 ohm, 637 fF, 57.8 fF
      - chain, second-stage nodes, with the vector cells' inputs taken off
    * - gm_step
      - 129.0 uA
@@ -133,7 +133,9 @@ schematic):
 
 The Gm table at tt falls 11.7 % below a straight line through its first point at full scale, which is the
 curvature that the model carries into the state weights. The fitted filter reproduces the chain's I/Q phase
-within 0.045 degrees at tt (``filter_fit_deg``), 0.037 at slow_cold and 0.093 at fast_hot.
+within 0.055 degrees at tt (``filter_fit_deg``), 0.040 at slow_cold and 0.081 at fast_hot. The redrawn filter
+(``doc/ppf_layout.rst``) carries about 30 fF more on each first-stage node and 16 fF more on each output than
+the first layout, which cp_1 and cp_2 take up.
 
 Agreement with the transistors
 ------------------------------
@@ -158,8 +160,8 @@ that a model without the circuit's own state-to-state effects fails it. The prev
 cp_2 held the cells' inputs at state 8 for every state, gives 0.151 degrees at tt on the same measure, close to the
 table's 0.224.
 
-Results of ``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 2``, no mismatch, filter
-extracted, other blocks schematic:
+Results of ``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 1``, no mismatch, filter
+extracted, other blocks schematic, on the macro with VB_RF referred to VDDA and the redrawn filter:
 
 .. list-table::
    :header-rows: 1
@@ -170,40 +172,42 @@ extracted, other blocks schematic:
      - fast_hot
    * - RMS phase error, model (deg)
      - 0.424
-     - 0.514
-     - 0.681
-   * - RMS phase error, transistors (deg)
-     - 0.429
-     - 0.513
+     - 0.525
      - 0.680
+   * - RMS phase error, transistors (deg)
+     - 0.433
+     - 0.533
+     - 0.691
    * - Agreement (deg)
-     - 0.004 at 2.30 GHz
-     - 0.001 at 2.30 GHz
-     - 0.002 at 2.61 GHz
+     - 0.009 at 2.30 GHz
+     - 0.008 at 2.70 GHz
+     - 0.012 at 2.40 GHz
    * - Largest phase step difference, model (deg)
-     - 0.061, state 54 at 2.30 GHz
-     - 0.119, state 55 at 2.70 GHz
-     - 0.135, state 54 at 2.30 GHz
+     - 0.082, state 42 at 2.30 GHz
+     - 0.092, state 23 at 2.70 GHz
+     - 0.127, state 54 at 2.30 GHz
    * - Largest phase step difference, code table (deg)
-     - 0.224
-     - 0.684
-     - 0.979
+     - 0.261
+     - 0.736
+     - 1.002
    * - Largest amplitude step difference, model and code table (dB)
-     - 0.016, 0.047
-     - 0.024, 0.064
-     - 0.022, 0.103
+     - 0.019, 0.050
+     - 0.019, 0.069
+     - 0.023, 0.103
    * - RMS amplitude error, model and transistors (dB)
-     - 0.068, 0.069
-     - 0.075, 0.075
-     - 0.090, 0.093
+     - 0.067, 0.069
+     - 0.076, 0.076
+     - 0.089, 0.093
    * - Mean gain at 2.45 GHz, model and transistors (dB)
-     - 14.53, 14.49
-     - 14.16, 14.12
-     - 14.55, 14.51
+     - 14.66, 14.62
+     - 14.28, 14.24
+     - 14.69, 14.66
 
 The row ``model_state_difference`` names tt only, and this run with three corners judges it at each of them, so
-it reports the row missed at fast_hot (0.135 degrees). At slow_cold and fast_hot the model's per-state difference
-is largest at the band edge where the filter is furthest from its centre, and it stays below a fifth of the table's.
+it reports the row missed at fast_hot (0.127 degrees). At slow_cold and fast_hot the model's per-state difference
+is largest at the band edge where the filter is furthest from its centre, and it stays below a seventh of the
+table's. The first run of this revision of the model, on the macro before VB_RF moved and the filter was redrawn,
+gave 0.061, 0.119 and 0.135 degrees.
 
 Both sweeps write their phasors in the bench's run folder, ``model_phasors.csv`` and ``transistor_phasors.csv``
 (header ``frequency_hz,state,real,imag``, one row a frequency and state). ``make model`` runs the bench at tt
@@ -227,7 +231,8 @@ Records on the model
 (``model_temperature``). Each run simulates its own blocks at its own temperature and writes its RMS curves in
 its run folder, and ``python3 -m phaseshifter.model_records`` turns them into the tables below.
 
-Over the band (model, filter extracted):
+Over the band (model, filter extracted), from the ``model_band`` runs that ``make beam`` made on the macro with
+VB_RF referred to VDDA and the redrawn filter:
 
 .. list-table::
    :header-rows: 1
@@ -240,21 +245,21 @@ Over the band (model, filter extracted):
      - Band within 2.5 deg
    * - tt
      - 0.42 at 2.30 GHz
-     - 0.72
+     - 0.71
      - 0.50
-     - 0.068
+     - 0.067
      - 2.00 to 3.00 GHz, the whole sweep
    * - slow_cold
-     - 0.51 at 2.70 GHz
+     - 0.52 at 2.70 GHz
      - 0.43
-     - 0.90
-     - 0.075
+     - 0.93
+     - 0.076
      - 2.00 to 3.00 GHz, the whole sweep
    * - fast_hot
      - 0.68 at 2.30 GHz
-     - 1.65
+     - 1.64
      - 0.42
-     - 0.090
+     - 0.089
      - 2.00 to 3.00 GHz, the whole sweep
 
 The RMS phase error stays within 2.5 degrees over the whole sweep at every corner, so the record gives no band

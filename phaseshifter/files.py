@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,14 @@ def finite_number(text, path, line_number, name=""):
     if not np.isfinite(value):
         raise ValueError(f"{path}:{line_number}: non-finite value {label}")
     return value
+
+
+def kit_path(*parts):
+    """A path inside the kit's ihp-sg13g2 folder under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ValueError("PDK_ROOT is not set")
+    return Path(root, "ihp-sg13g2", *parts)
 
 
 # NGSPICE WRDATA

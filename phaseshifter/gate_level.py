@@ -1,8 +1,8 @@
-import os
 import re
 from pathlib import Path
 
 from phaseshifter import decoder
+from phaseshifter.files import kit_path
 
 CELLS = "sg13g2_stdcell.v"
 PRIMITIVES = "sg13g2_udp.v"
@@ -17,10 +17,7 @@ DELAYED = re.compile(r"\bdelayed_(\w+)\b")
 
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ValueError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    return kit_path("libs.ref/sg13g2_stdcell/verilog")
 
 
 # MODELS

@@ -125,6 +125,35 @@ wrdata chain_op.txt current_ia current_ib current_qa current_qb emitter collecto
 """
 
 
+ARRAY = "Xarray sign signb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b taila tailb dac_gate cas_gate 0 dac_array"
+
+
+def _array_on_bias(header, netlist, root):
+    """Models, cells, bias block and the code levels of one dac_array with its sign clear."""
+    return f""".include {header}
+.include {netlist}
+.include {root}/benches/cells/reference.sp
+{OPTIONS}
+
+{BIAS}
+
+* CODE LEVELS AFTER THE LEVEL SHIFTERS, SIGN CLEAR
+Vsign sign 0 0
+Vsignb signb 0 {{vdd}}
+{_magnitude_sources()}"""
+
+
+def _cell_drive(base, collector):
+    """A vector cell's inputs from two 50 ohm halves on its base level, and its collectors held."""
+    return f"""Vbase base 0 {base:.6g}
+Vrf_p rf_p base dc 0 ac 0.5
+Vrf_n rf_n base dc 0 ac -0.5
+Rsource_p rf_p inp 50
+Rsource_n rf_n inn 50
+Vcollector_p outp 0 {collector:.6g}
+Vcollector_n outn 0 {collector:.6g}"""
+
+
 def dac_deck(header, netlist, root, emitter):
     """One dac_array on the bias block, its tails held at the vector cells' emitter level."""
     steps = []
@@ -136,24 +165,13 @@ def dac_deck(header, netlist, root, emitter):
                   f'echo "{value} $&current_a $&current_b" >> dac_currents.txt',
                   "destroy all"]
     body = "\n".join(steps)
-    levels = _magnitude_sources()
     return f"""model bench: dac_array half-source currents
-.include {header}
-.include {netlist}
-.include {root}/benches/cells/reference.sp
-{OPTIONS}
-
-{BIAS}
-
-* CODE LEVELS AFTER THE LEVEL SHIFTERS, SIGN CLEAR
-Vsign sign 0 0
-Vsignb signb 0 {{vdd}}
-{levels}
+{_array_on_bias(header, netlist, root)}
 
 * TAILS AT THE VECTOR EMITTER LEVEL
 Vtaila taila 0 {emitter:.6g}
 Vtailb tailb 0 {emitter:.6g}
-Xarray sign signb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b taila tailb dac_gate cas_gate 0 dac_array
+{ARRAY}
 
 .control
 let supply = @vdda[dc]
@@ -181,13 +199,7 @@ def vector_deck(header, netlist, step, base, collector):
 .include {netlist}
 .option method=gear reltol=1e-4
 
-Vbase base 0 {base:.6g}
-Vrf_p rf_p base dc 0 ac 0.5
-Vrf_n rf_n base dc 0 ac -0.5
-Rsource_p rf_p inp 50
-Rsource_n rf_n inn 50
-Vcollector_p outp 0 {collector:.6g}
-Vcollector_n outn 0 {collector:.6g}
+{_cell_drive(base, collector)}
 Itail taila 0 dc 0
 Xcell inp inn outp outn taila tailb base 0 vector_cell
 
@@ -216,27 +228,11 @@ def load_deck(header, netlist, root, base, collector):
                   "destroy all"]
     body = "\n".join(steps)
     return f"""model bench: vector cell input admittance against the DAC magnitude
-.include {header}
-.include {netlist}
-.include {root}/benches/cells/reference.sp
-{OPTIONS}
-
-{BIAS}
-
-* CODE LEVELS AFTER THE LEVEL SHIFTERS, SIGN CLEAR
-Vsign sign 0 0
-Vsignb signb 0 {{vdd}}
-{_magnitude_sources()}
-Xarray sign signb mag0 mag0b mag1 mag1b mag2 mag2b mag3 mag3b mag4 mag4b taila tailb dac_gate cas_gate 0 dac_array
+{_array_on_bias(header, netlist, root)}
+{ARRAY}
 
 * CELL FROM TWO 50 OHM HALVES, COLLECTORS AND BIAS AT THE CHAIN'S LEVELS
-Vbase base 0 {base:.6g}
-Vrf_p rf_p base dc 0 ac 0.5
-Vrf_n rf_n base dc 0 ac -0.5
-Rsource_p rf_p inp 50
-Rsource_n rf_n inn 50
-Vcollector_p outp 0 {collector:.6g}
-Vcollector_n outn 0 {collector:.6g}
+{_cell_drive(base, collector)}
 Xcell inp inn outp outn taila tailb base 0 vector_cell
 
 .control

@@ -1,8 +1,9 @@
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
+
+from phaseshifter.files import kit_path
 
 SUBCIRCUIT = "phase_decoder"
 PORTS = ([f"STATE[{bit}]" for bit in range(6)] + ["STROBE", "RST_N", "I_SIGN"]
@@ -14,10 +15,7 @@ TOKEN = re.compile(r"\\\S+|\d+'[bB][01]|[A-Za-z_][A-Za-z0-9_$]*|\d+|[()\[\]:,.;=
 
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ValueError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return kit_path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
 def read_library(path):

@@ -56,7 +56,7 @@ def test_kit_models_compile(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ((CASES / "gate_cells_truncated.v").read_text(), "no endmodule"),
+    (CELLS.read_text()[:CELLS.read_text().index("\t\t$recrem")], "no endmodule"),
     (CELLS.read_text().replace("endspecify", "", 1), "open specify block"),
     (CELLS.read_text().replace("(int_fwire_r, delayed_RESET_B)", "(int_fwire_r, delayed_RESET)"),
      "delayed_RESET has no pin RESET"),
