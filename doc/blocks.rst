@@ -23,88 +23,89 @@ Gains are at 2.45 GHz; the I/Q errors are the worst over 2.3 to 2.7 GHz; swings 
      - slow_cold
      - fast_hot
    * - Filter I/Q phase error (deg)
-     - 0.12
-     - 0.54
-     - 0.77
+     - 0.15
+     - 0.59
+     - 0.80
    * - Filter I/Q gain error (dB)
+     - 0.04
      - 0.03
-     - 0.02
      - 0.14
    * - Buffer gain (dB)
-     - -8.1
-     - -8.8
-     - -7.3
+     - -7.8
+     - -8.4
+     - -7.0
    * - Filter gain, two stages loaded (dB)
-     - 1.9
-     - 2.4
-     - 1.3
+     - 1.7
+     - 2.1
+     - 1.1
    * - Vector cells into the summing load (dB)
      - 14.2
-     - 14.0
+     - 14.1
      - 14.1
    * - Output stage into the combiner pair (dB)
      - 6.5
      - 6.6
      - 6.4
    * - Chain (dB)
-     - 14.5
-     - 14.2
-     - 14.4
+     - 14.6
+     - 14.3
+     - 14.6
    * - Swing at the buffer output (mV)
+     - 20
      - 19
-     - 18
-     - 21
+     - 22
    * - Swing at the filter I output (mV)
      - 24
-     - 23
      - 24
+     - 25
    * - Swing at the summing node (mV)
-     - 123
-     - 118
-     - 123
+     - 125
+     - 120
+     - 125
    * - Noise resistance, buffer (ohm)
-     - 706
-     - 869
-     - 588
+     - 700
+     - 859
+     - 584
    * - Noise resistance, filter (ohm)
-     - 131
-     - 112
-     - 165
+     - 134
+     - 115
+     - 167
    * - Noise resistance, vector cells (ohm)
-     - 236
-     - 272
+     - 235
+     - 270
      - 206
    * - Noise resistance, output stage (ohm)
      - 376
      - 409
      - 350
    * - Noise resistance, whole chain with the source (ohm)
-     - 2697
-     - 3069
-     - 2468
+     - 2605
+     - 2972
+     - 2379
+   * - Buffer collector-emitter voltage (V)
+     - 1.33
+     - 1.34
+     - 1.32
 
-Each filter capacitor is four 10.25 by 10.25 um units (about 630 fF in all), sized on the extracted layout so
-that the filter is centred over the corners. The I/Q phase error over the band is 0.12 degrees at tt and
-0.77 degrees at fast_hot, where the smaller capacitors (bcs) move the pole up, and the gain error stays within
-0.14 dB. The buffer drives the filter's input capacitance, which is lower in impedance than planned. With the
-first cut's 65 ohm degeneration it lost 10 to 11 dB there, about 4 dB more than planned, and its noise
-resistance of 1.1 kohm set a noise figure of 16.2 to 16.8 dB against the 15 dB stretch row. The degeneration is
-now 33 ohm. The buffer loses 7 to 9 dB, each filter pair sees about 24 mV peak at -25 dBm, and the noise figure is
-14.0 to 14.7 dB with input P1dB still at -23.8 to -22.3 dBm (``noise`` and ``compression`` at the three
-corners). The buffer rows, the swings, the noise resistances and the chain gain in the table come from a rerun
-of ``rf_chain`` after that change (``signoff sim signoff/phaseshifter.toml rf_chain --corner
-tt,slow_cold,fast_hot``, filter extracted). The other rows did not move by more than 1 in their last digit.
+Each filter capacitor is four 10.25 by 10.25 um units (about 630 fF in all), sized on the extracted layout of the
+first drawing so that the filter is centred over the corners. On the redrawn filter the I/Q phase error over the
+band is 0.15 degrees at tt and 0.80 degrees at fast_hot, where the smaller capacitors (bcs) move the pole up,
+and the gain error stays within 0.14 dB. The buffer drives the filter's input capacitance, which is lower in
+impedance than planned. With the first cut's 65 ohm degeneration it lost 10 to 11 dB there, about 4 dB more than
+planned, and its noise resistance of 1.1 kohm set a noise figure of 16.2 to 16.8 dB against the 15 dB stretch
+row. The degeneration is now 33 ohm. The buffer loses 7 to 8.5 dB, each filter pair sees about 24 mV peak at
+-25 dBm, and the noise figure is 13.8 to 14.5 dB with input P1dB at -23.9 to -22.5 dBm (``noise`` and
+``compression`` at the three corners). The table comes from
+``signoff sim signoff/phaseshifter.toml noise powerdown rf_chain compression --corner tt,slow_cold,fast_hot
+--samples 0`` after VB_RF was referred to VDDA and the filter was redrawn.
 
 The vector cells and the output stage are AC coupled, with the vector cells' bias port on the filter's CM2. The
 coupling costs 1.3 dB in the vector cells and 0.2 dB in the output stage. With the extracted filter the chain
-is 14.5 dB at tt.
+is 14.6 dB at tt.
 
-The buffer's transistors carry the largest collector-emitter voltage of the chain. It was 1.33 to 1.36 V over the
-three corners in the run above, and reached 1.57 V at a crossing (``doc/crossings.rst``), so the base bias
-resistor in the bias block went from 2.5 to 2.9 kohm. A rerun of ``rf_chain`` after that change
-(``signoff sim signoff/phaseshifter.toml rf_chain --corner tt,slow_cold,fast_hot``, filter extracted) gave
-1.21 to 1.22 V, with the I/Q figures and the chain gain within 0.05 dB of the table. Every other stage stays
-below 0.86 V.
+The buffer's transistors carry the largest collector-emitter voltage of the chain, 1.32 to 1.34 V over the three
+corners and at most 1.46 V at the crossings (``doc/crossings.rst``). Its base bias VB_RF hangs a PTAT drop below
+VDDA, so that VCE no longer follows the supply. Every other stage stays below 0.86 V.
 
 Vector cell and DAC (``vector_dac``, ``vector_gm``, ``level_shift_switch``)
 ---------------------------------------------------------------------------

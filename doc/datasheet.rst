@@ -8,11 +8,11 @@ drives the combiner's input pair. A 6-bit state is loaded on the rising edge of 
 analog current.
 
 - 2.3 to 2.7 GHz, 64 states, untrimmed
-- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.80 degrees and
-  0.105 dB over the corners with mismatch
-- 14.5 dB voltage gain at 2.45 GHz into the combiner pair
+- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.98 degrees and
+  0.124 dB over the corners with mismatch
+- 14.6 dB voltage gain at 2.45 GHz into the combiner pair
 - 22.2 mW from a 2.5 V analog and a 1.2 V logic supply
-- under 2 uA with PD high, and settled within 82.2 ns after PD falls
+- at most 2.3 uA with PD high, and settled within 81 ns after PD falls
 
 Block diagram
 -------------
@@ -143,8 +143,10 @@ Electrical characteristics
 
 Every figure comes from transistors. The polyphase filter is simulated from its extracted layout
 (capacitance only), and every other block from its schematic with estimated wire loads. Typical figures are
-at tt without mismatch. Min and max are the extremes over the tt, slow_cold and fast_hot corners, and over the
-ten fixed-seed mismatch samples of each corner where the conditions say so.
+at tt without mismatch. Min and max are the extremes over the tt, slow_cold and fast_hot corners, over the ten
+fixed-seed mismatch samples of each corner where the conditions say so, and over the six crossings of the
+operating conditions in ``doc/crossings.rst`` where the Run column holds X. The other rows were not run at the
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -175,14 +177,14 @@ ten fixed-seed mismatch samples of each corner where the conditions say so.
      - no mismatch
      - 0.43
      - 0.43
-     - 0.68
+     - 0.69
      - deg
-     - A
+     - A, X
    * - RMS phase error, worst frequency
      - with mismatch
      - 0.44
      -
-     - 0.80
+     - 0.98
      - deg
      - B
    * - RMS amplitude error, worst frequency
@@ -191,119 +193,136 @@ ten fixed-seed mismatch samples of each corner where the conditions say so.
      - 0.069
      - 0.093
      - dB
-     - A
+     - A, X
    * - RMS amplitude error, worst frequency
      - with mismatch
      - 0.069
      -
-     - 0.105
+     - 0.124
      - dB
      - B
    * - Mean voltage gain, input pins to combiner input
      - 2.45 GHz, no mismatch
-     - 14.1
-     - 14.5
-     - 14.5
+     - 12.4
+     - 14.6
+     - 16.4
      - dB
-     - A
+     - A, X
    * - Mean voltage gain, input pins to combiner input
      - 2.45 GHz, with mismatch
-     - 13.6
+     - 14.0
      -
-     - 14.8
+     - 14.9
      - dB
      - B
    * - Mean voltage gain, input pins to combiner input
      - 2.3 GHz, no mismatch
-     - 14.7
-     - 15.0
-     - 15.0
+     - 14.8
+     - 15.2
+     - 15.2
      - dB
      - A
    * - Mean voltage gain, input pins to combiner input
      - 2.7 GHz, no mismatch
-     - 13.2
-     - 13.6
-     - 13.7
+     - 13.3
+     - 13.8
+     - 13.9
      - dB
      - A
    * - Active power, worst state
      -
      - 17.6
      - 22.2
-     - 28.1
+     - 28.0
      - mW
-     - A
+     - A, X
    * - VDDA and IREF current, PD high
      -
-     - 1.84
+     - 1.37
      - 1.93
-     - 1.93
+     - 2.21
      - uA
-     - C
+     - C, X
    * - Wake-up to 0.2 dB and 1 degree after PD falls
      - states 0 and 8
-     - 75.3
-     - 76.9
-     - 82.2
+     - 74.3
+     - 75.6
+     - 80.6
      - ns
-     - A, E
-   * - STROBE edge to settled output
-     - states 0, 7, 47, 0
+     - A, D, X
+   * - Highest npn13G2 VCE while it carries more than a tenth of its settled current
+     - after PD falls
+     - 1.26
+     - 1.34
+     - 1.46
+     - V
+     - A, D, X
+   * - Highest npn13G2 VCE
+     - PD high
+     - 0.24
+     - 0.33
+     - 0.46
+     - V
+     - A, D, X
+   * - STROBE edge or RST_N to settled output
+     - states 0, 7, 47, reset
      -
      -
      - 25
      - ns
-     - F
+     - E
    * - Noise figure, from .noise, referred to 290 K
      - 2.45 GHz, state 0
-     - 14.0
-     - 14.2
-     - 14.7
+     - 13.8
+     - 14.1
+     - 14.5
      - dB
      - C
    * - Input 1 dB compression, available power
      - 2.45 GHz, state 8
-     - -23.8
-     - -23.2
-     - -22.3
+     - -23.9
+     - -23.4
+     - -22.5
      - dBm
-     - D
+     - C
    * - Output common mode
      - state 8
-     - 1.93
+     - 1.74
      - 2.01
-     - 2.09
+     - 2.18
      - V
-     - C
+     - C, X
    * - Filter I/Q phase error, worst frequency
      - no mismatch
-     - 0.12
-     - 0.12
-     - 0.77
+     - 0.15
+     - 0.15
+     - 0.80
      - deg
-     - C
+     - C, X
 
 The STROBE row is the switching bench. It drives STATE, STROBE and RST_N of the top cell, with the routed
-decoder as transistors, and finds every state settled to its phase and to its own AC response within its
-25 ns slot at every corner. The
-active power is specified at tt only. The power-down current is specified at fast_hot, and is highest at tt.
-The output common mode and the filter's I/Q error come from the chain block bench (rf_chain), which sets the
-vector cells' tails by bench sources at state 8. Every row of the specification that is measured on
-transistors is met, the stretch rows included.
+decoder as transistors, loads states 0, 7 and 47 and then resets the register with RST_N while state 47 is
+held, and finds every state settled to its phase and to its own AC response within its 25 ns slot at every
+corner. The active power is specified at tt only. The power-down current is specified at fast_hot, and is
+highest at a crossing with slow devices and fast passives. The two VCE rows are the project's own, from the
+wake-up bench, which finds every npn13G2 of the macro in its flattened netlist. The highest VCE while
+conducting (1.46 V) lies at fast devices with slow passives, 85 C and the low supply, 40 mV under the macro's
+1.5 V rule and 0.14 V under the kit's vce_max. The output common mode and the filter's I/Q error come from the
+chain block bench (rf_chain), which sets the vector cells' tails by bench sources at state 8. Every row of the
+specification that is measured on transistors is met, the stretch rows included.
 
-Every run was made on the tree after the buffer's emitter degeneration was halved:
+Every run was made on the tree after the buffer's base bias was referred to VDDA and the filter was redrawn:
 
-- A: ``python3 -m phaseshifter.figures``, which runs the states bench at the three corners and the wake-up
-  bench at tt (states 0 and 8) without mismatch.
-- B: ``signoff sim signoff/phaseshifter.toml states --corner tt,slow_cold,fast_hot --samples 10``.
-- C: ``signoff sim signoff/phaseshifter.toml noise powerdown rf_chain --corner tt,slow_cold,fast_hot --samples 0``.
-- D: ``signoff sim signoff/phaseshifter.toml compression --corner tt,slow_cold,fast_hot --samples 0``.
-- E: ``signoff sim signoff/phaseshifter.toml wakeup --corner slow_cold,fast_hot --at state=0,8 --samples 0``.
-- F: ``signoff sim signoff/phaseshifter.toml switching --corner tt,slow_cold,fast_hot``, through the top cell,
-  and the same bench in the ``signoff run`` of a fresh-clone ``.ci/run`` (0 state faults at every corner in
-  both).
-- G: that ``signoff run`` for the decoder's RTL bench and its flow.
+- A: ``make figures`` (``python3 -m phaseshifter.figures``), which runs the states bench at the three corners
+  and the wake-up bench at tt (states 0 and 8) without mismatch.
+- B: the ``signoff run`` of a fresh-clone ``.ci/run``, whose states bench runs ten mismatch samples at each
+  corner.
+- C: ``signoff sim signoff/phaseshifter.toml noise powerdown rf_chain compression --corner tt,slow_cold,fast_hot
+  --samples 0``.
+- D: ``signoff sim signoff/phaseshifter.toml wakeup --corner slow_cold,fast_hot --at state=0,8 --samples 0``.
+- E: the switching bench in that ``signoff run`` (0 state faults at every corner).
+- F: that ``signoff run`` for the decoder's RTL bench, its gate-level run and its flow.
+- X: ``make crossings`` (``doc/crossings.rst``).
 
 Corners
 ~~~~~~~
@@ -395,7 +414,7 @@ Timing
      - ns
    * - Output settled after PD falls
      -
-     - 82.2
+     - 80.6
      - ns
 
 The register loads STATE on the rising edge of STROBE, and all twelve DAC code bits change together on that
@@ -414,12 +433,18 @@ Power-down and wake-up
 
 With PD high the bias block opens IREF and pulls every mirror's gate or base to its off rail, so the macro draws
 no current from the reference. The state register on VDDL keeps its value, and the macro wakes at the state last
-loaded. The VDDA current in power-down is 1.84 to 1.93 uA (run C), counted at the VDDA pin plus IREF.
+loaded. The VDDA current in power-down is 1.84 to 1.93 uA over the corners (run C) and 1.37 to 2.21 uA over
+the crossings (run X), counted at the VDDA pin plus IREF.
 
-After PD falls the output is within 0.2 dB and 1 degree of its settled value in 75.3 to 82.2 ns over the
-corners (runs A and E). The slowest path is the DAC gate lines, which start from VSS and charge the gate
-capacitance of both arrays. The DAC full scale settles to 1% in 82 to 84 ns after PD falls (bias_wake block
-bench).
+The buffer's base bias VB_RF hangs 0.9 V below VDDA from an rppd and a sink on the tail mirror. With PD high
+the sink is off and the buffer's bases rise to VDDA with its collectors, so no npn13G2 of the macro sees more
+than 0.46 V between collector and emitter in power-down. After PD falls no npn13G2 carries more than a tenth of
+its settled current above 1.46 V (runs A, D and X).
+
+After PD falls the output is within 0.2 dB and 1 degree of its settled value in 74.3 to 80.6 ns over the
+corners (runs A and D), and within 74.4 to 79.6 ns at state 0 over the crossings. The slowest path is the DAC
+gate lines, which start from VSS and charge the gate capacitance of both arrays. The DAC full scale settles to
+1% in 80 to 81 ns after PD falls (bias_wake block bench).
 
 Phase decoder
 -------------
@@ -448,19 +473,22 @@ as routed to the analog core. ``doc/decoder.rst`` describes it.
      - Run
    * - RTL bench in Icarus: outputs that differ from the code table, over the 64 states
      - 0
-     - G
+     - F
    * - Output bits unknown after reset
      - 0
-     - G
+     - F
+   * - The same bench on the routed gate netlist with the kit's cell models: failures, states checked, unknown outputs
+     - 0, 64, 0
+     - F
    * - Routing DRC, antenna, slew, capacitance and fanout violations
      - 0
-     - G
+     - F
    * - Worst setup or hold slack, slow and fast corners, 5% derate
      - 0.78 ns
-     - G
+     - F
    * - Cells, area and outline
      - 112 cells, 1410 um2, 103 um square
-     - G
+     - F
 
 
 Four-element array
@@ -485,30 +513,32 @@ each sample feeds one element, and the table gives the worst of the 24 ways to p
      - fast_hot
    * - Model, one phasor set in all four channels
      - 0.17
-     - 0.16
+     - 0.17
      - 0.35
    * - Transistors without mismatch, one set in all four channels
-     - 0.16
+     - 0.17
      - 0.17
      - 0.34
    * - Four mismatch samples on transistors, as simulated
-     - 0.65
-     - 0.69
      - 0.75
+     - 0.80
+     - 0.83
    * - The same four samples, each channel calibrated once at 2.45 GHz
-     - 0.24
-     - 0.24
-     - 0.39
+     - 0.32
+     - 0.34
+     - 0.44
 
-The worst case is 0.75 degrees, at fast_hot, 2.3 GHz and -56.5 degrees, with the four mismatch samples as the
+The worst case is 0.83 degrees, at fast_hot, 2.3 GHz and 59.5 degrees, with the four mismatch samples as the
 four channels and no calibration. Most of it comes from the channels' own offsets, which shift every state of a
-channel alike: at 2.45 GHz the phases of the four samples' state 0 spread over 1.7 to 2.0 degrees, depending on
-the corner, and their mean gains over about 0.4 dB. With each channel divided by one complex number at 2.45 GHz (its state 0 phase and its mean gain), which
-is the calibration an array makes of its channels, the worst falls to 0.39 degrees, and what remains is each
-channel's own spread over the states and its drift over the band. The model holds no I/Q imbalance, so the
-mismatched channels come from the transistors' own sweeps and never from the model. The exact 6-bit shifter
-itself squints by up to 8.5 degrees at the band edges, because a phase shifter holds its phase rather than its
-delay across the band.
+channel alike. At 2.45 GHz the phases of the four samples' state 0 spread over 2.0 to 2.4 degrees, depending on
+the corner, and their mean gains over 0.17 dB. With each channel divided by one complex number at 2.45 GHz (its
+state 0 phase and its mean gain), which is the calibration an array makes of its channels, the worst falls to
+0.44 degrees, and what remains is each channel's own spread over the states and its drift over the band. The
+model holds no I/Q imbalance, so the mismatched channels come from the transistors' own sweeps and never from
+the model. The exact 6-bit shifter itself squints by up to 8.5 degrees at the band edges, because a phase
+shifter holds its phase rather than its delay across the band. These figures come from ``make beam JOBS=4``
+(through ``make figures``) on the tree after the buffer's base bias was referred to VDDA and the filter was
+redrawn.
 
 ``doc/beam.txt`` lists every case with the frequency, the angle and the order of the samples where it is worst,
 and ``python3 -m phaseshifter.beam PHASORS --table FILE --plot FILE`` repeats the single-set calculation on any
@@ -536,20 +566,30 @@ transistors.
      - slow_cold
      - fast_hot
    * - RMS phase error, model (deg)
-     - 0.425
-     - 0.533
-     - 0.705
-   * - RMS phase error, transistors (deg)
-     - 0.429
-     - 0.513
+     - 0.424
+     - 0.525
      - 0.680
+   * - RMS phase error, transistors (deg)
+     - 0.433
+     - 0.533
+     - 0.691
    * - Largest difference of the two RMS phase error curves over the band (deg)
      - 0.009
-     - 0.020
-     - 0.025
+     - 0.008
+     - 0.012
+   * - Largest difference of any state's phase step, model against transistors (deg)
+     - 0.082
+     - 0.092
+     - 0.127
+   * - The same for the bare code table, with no circuit (deg)
+     - 0.261
+     - 0.736
+     - 1.002
 
-The specification requires agreement within 0.3 degrees at tt. The figures come from
-``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot`` as recorded in
-``doc/model.rst``, and ``make beam`` repeated the tt run with the same result. The model also carries the
+The specification requires agreement of the RMS phase errors within 0.3 degrees at tt. The code table's own
+0.42 degrees dominates both RMS figures, so a project row also holds the largest per-state difference at tt to
+0.12 degrees, well under the bare table's figure. The figures come from
+``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 1`` as recorded in
+``doc/model.rst``, and the tt figures are those of the ``signoff run`` of run B. The model also carries the
 longer records: the beam calculation above, and the RMS errors from 2.0 to 3.0 GHz at the three corners
 (``make model-band``) and from -20 to 85 C at tt (``make model-temperature``), which ``doc/model.rst`` lists.

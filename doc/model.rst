@@ -266,7 +266,8 @@ The RMS phase error stays within 2.5 degrees over the whole sweep at every corne
 edge. The filter's centre moves down at slow_cold and up at fast_hot, which shows as the rise at the upper and
 lower end of the sweep.
 
-Over temperature at tt and 2.5 V (model, filter extracted):
+Over temperature at tt and 2.5 V (model, filter extracted), from ``make model-temperature`` on the macro with VB_RF
+referred to VDDA and the redrawn filter:
 
 .. list-table::
    :header-rows: 1
@@ -276,42 +277,99 @@ Over temperature at tt and 2.5 V (model, filter extracted):
      - Worst frequency (GHz)
      - RMS amplitude error, worst (dB)
    * - -20
-     - 0.429
+     - 0.428
+     - 2.30
+     - 0.068
+   * - -15
+     - 0.427
+     - 2.30
+     - 0.068
+   * - -10
+     - 0.427
      - 2.30
      - 0.068
    * - -5
      - 0.427
      - 2.30
      - 0.068
-   * - 10
+   * - 0
      - 0.426
      - 2.30
      - 0.068
-   * - 25
+   * - 5
+     - 0.426
+     - 2.30
+     - 0.068
+   * - 10
      - 0.425
      - 2.30
      - 0.068
-   * - 40
+   * - 15
+     - 0.425
+     - 2.30
+     - 0.068
+   * - 20
+     - 0.424
+     - 2.30
+     - 0.068
+   * - 25
+     - 0.424
+     - 2.30
+     - 0.067
+   * - 30
      - 0.424
      - 2.53
      - 0.067
-   * - 55
-     - 0.425
+   * - 35
+     - 0.424
+     - 2.53
+     - 0.067
+   * - 40
+     - 0.424
      - 2.52
+     - 0.067
+   * - 45
+     - 0.424
+     - 2.52
+     - 0.067
+   * - 50
+     - 0.424
+     - 2.52
+     - 0.067
+   * - 55
+     - 0.424
+     - 2.51
+     - 0.067
+   * - 60
+     - 0.424
+     - 2.51
+     - 0.067
+   * - 65
+     - 0.425
+     - 2.50
      - 0.067
    * - 70
      - 0.425
      - 2.50
+     - 0.067
+   * - 75
+     - 0.425
+     - 2.50
+     - 0.067
+   * - 80
+     - 0.425
+     - 2.49
      - 0.067
    * - 85
      - 0.426
      - 2.49
      - 0.067
 
-The table shows every third of the 22 runs. Over all of them the RMS phase error moves between 0.424 and
-0.429 degrees and the RMS amplitude error between 0.067 and 0.068 dB, so the PTAT tail current holds the filter
-in place over temperature as intended. The RMS curve is nearly flat over the band, so its worst point moves from
-2.3 GHz to mid-band from 35 C while its value changes by less than 0.001 degrees.
+
+Over the 22 runs the RMS phase error moves between 0.424 and 0.428 degrees and the RMS amplitude error between
+0.067 and 0.068 dB, so the PTAT tail current holds the filter in place over temperature as intended. The RMS
+curve is nearly flat over the band, so its worst point moves from 2.3 GHz to mid-band from 30 C while its value
+changes by less than 0.001 degrees.
 
 Run times
 ---------
@@ -320,9 +378,10 @@ On one core, with other simulations running on the machine:
 
 - ``signoff sim signoff/phaseshifter.toml model --corner tt -j 1``: 57 to 70 s, of which the transistor sweep
   takes 48 to 60 s and the block simulations, fits, compilation and model sweep about 9 s (the load deck 4 s).
-  With the machine idle, the transistor sweep took about 25 s.
+  With the machine idle, the transistor sweep took about 25 s, and the whole bench 61 s on the repaired macro.
 - ``make model-band``: 37 s for the three corners, two at a time.
-- ``make model-temperature``: 113 s for the 22 temperatures, two at a time.
+- ``make model-temperature``: 113 s for the 22 temperatures, two at a time, and 48 s six at a time on the
+  repaired macro.
 
 Limits of the model
 -------------------
