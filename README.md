@@ -23,11 +23,12 @@ The top cell `phaseshifter_top` joins the routed decoder to the analog core `pha
 The polyphase filter is drawn, and every macro row simulates its extracted layout (capacitance only). Every
 other analog block is simulated from its schematic with estimated wire loads, and the decoder as its routed
 netlist of the kit's standard cells, in transistors. The rows come from the `signoff run
-signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "Datasheet curves and beam
-records rerun on the repaired macro; open items: switching bench time, Icarus note, decoder wiring"), and the
-filter's own row from `signoff run signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That
-`.ci/run` took 34 min 32 s on 8 cores and 138 CPU-minutes, the four planted faults included. The commits after it
-change documents and, in one commit, three helpers of the product code without changing what they produce.
+signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "DAC bit fault aimed at the
+typical function row, which saves two switching runs of CI"; the commits after it change documents only), and
+the filter's own row from `signoff run signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That
+`.ci/run` took 35 min 25 s on 8 cores and 147 CPU-minutes, the four planted faults included. Two earlier ones on
+this revision gave the same figures in 34 min 32 s (138 CPU-minutes) and 44 min 25 s (174 CPU-minutes), the
+second of them with the DAC bit fault run at all three corners of the function row.
 
 | Figure | Limit | Value | Status |
 |---|---|---|---|
@@ -52,8 +53,8 @@ change documents and, in one commit, three helpers of the product code without c
 | Decoder through the stock OpenROAD flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 0.78 ns | met |
 | Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | 0.15 deg tt, 0.59 deg slow_cold, 0.80 deg fast_hot | met |
 
-All four planted faults are caught in that run: the DAC with bits 3 and 4 exchanged fails the function row at
-every corner, the DAC's top bit drawn at bit 3's size moves the model's own RMS phase error to 5.70 degrees, the
+All four planted faults are caught in that run: the DAC with bits 3 and 4 exchanged fails the typical function
+row (and failed the function row at every corner in the earlier runs), the DAC's top bit drawn at bit 3's size moves the model's own RMS phase error to 5.70 degrees, the
 decoder with the Q sign inverted in the second quadrant (states 16 to 31) fails its RTL bench with 16 failures,
 and the filter's capacitor placement loop counting its units from 0 instead of 1 merges eight units and fails
 LVS. The quantised code table alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`).
