@@ -26,9 +26,9 @@ netlist of the kit's standard cells, in transistors. The rows come from the `sig
 signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "DAC bit fault aimed at the
 typical function row, which saves two switching runs of CI"; the commits after it change documents only), and
 the filter's own row from `signoff run signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That
-`.ci/run` took 35 min 25 s on 8 cores and 147 CPU-minutes, the four planted faults included. Two earlier ones on
-this revision gave the same figures in 34 min 32 s (138 CPU-minutes) and 44 min 25 s (174 CPU-minutes), the
-second of them with the DAC bit fault run at all three corners of the function row.
+`.ci/run` took 35 min 25 s on 8 cores and 147 CPU-minutes, the four planted faults included. Two earlier ones, on
+the tree before the fault's row changed, gave the same figures in 34 min 32 s (138 CPU-minutes) and 44 min 25 s
+(174 CPU-minutes), both with the DAC bit fault run at all three corners of the function row.
 
 | Figure | Limit | Value | Status |
 |---|---|---|---|
