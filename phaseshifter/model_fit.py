@@ -185,25 +185,30 @@ def interpolate(values, step, current):
     return np.interp(position, np.arange(len(values)), values)
 
 
+def at_carrier(frequency, sweeps, count, what, unit):
+    """Each sweep's value at the carrier; every sweep shares the frequency axis, and count sweeps are expected."""
+    frequency = np.asarray(frequency, dtype=float)
+    index = int(np.argmin(np.abs(frequency - CARRIER_HZ)))
+    if abs(frequency[index] - CARRIER_HZ) > 1e3:
+        raise ValueError(f"{what} sweep has no point at the carrier")
+    if len(sweeps) != count:
+        raise ValueError(f"{what} table has {len(sweeps)} {unit}, expected {count}")
+    return np.array([np.asarray(sweep, dtype=complex)[index] for sweep in sweeps])
+
+
 def gm_table(step, frequency, transconductances):
     """Magnitude and pole time constant of Gm at each table current, from its phase at the carrier.
 
     transconductances holds one complex Gm sweep a table point. The pole 1/(1 + j w tau) carries the
     phase, so the magnitude at the carrier is restored by sqrt(1 + (w tau)^2).
     """
-    frequency = np.asarray(frequency, dtype=float)
-    index = int(np.argmin(np.abs(frequency - CARRIER_HZ)))
-    if abs(frequency[index] - CARRIER_HZ) > 1e3:
-        raise ValueError("Gm sweep has no point at the carrier")
-    if len(transconductances) != TABLE_POINTS:
-        raise ValueError(f"Gm table has {len(transconductances)} points, expected {TABLE_POINTS}")
     omega = 2 * np.pi * CARRIER_HZ
-    at_carrier = np.array([np.asarray(sweep, dtype=complex)[index] for sweep in transconductances])
-    if not np.all(np.abs(at_carrier[1:]) > 0) or not np.all(np.diff(np.abs(at_carrier)) > 0):
+    gm = at_carrier(frequency, transconductances, TABLE_POINTS, "Gm", "points")
+    if not np.all(np.abs(gm[1:]) > 0) or not np.all(np.diff(np.abs(gm)) > 0):
         raise ValueError("Gm does not rise with the tail current")
-    tau = -np.tan(np.angle(at_carrier)) / omega
+    tau = -np.tan(np.angle(gm)) / omega
     tau[0] = tau[1]  # a pair without current has no phase of its own
-    magnitude = np.abs(at_carrier) * np.sqrt(1 + (omega * tau) ** 2)
+    magnitude = np.abs(gm) * np.sqrt(1 + (omega * tau) ** 2)
     magnitude[0] = 0.0
     parameters = {"gm_step": float(step)}
     parameters.update({f"gm_{point:02d}": float(value) for point, value in enumerate(magnitude)})
@@ -225,19 +230,13 @@ def input_table(frequency, admittances):
 
     admittances holds one complex sweep a magnitude, 0 to 31, taken with both tails on the DAC.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    index = int(np.argmin(np.abs(frequency - CARRIER_HZ)))
-    if abs(frequency[index] - CARRIER_HZ) > 1e3:
-        raise ValueError("input admittance sweep has no point at the carrier")
-    if len(admittances) != MAGNITUDES:
-        raise ValueError(f"input admittance table has {len(admittances)} magnitudes, expected {MAGNITUDES}")
-    at_carrier = np.array([np.asarray(sweep, dtype=complex)[index] for sweep in admittances])
-    if not np.all(np.isfinite(at_carrier)):
+    admittance = at_carrier(frequency, admittances, MAGNITUDES, "input admittance", "magnitudes")
+    if not np.all(np.isfinite(admittance)):
         raise ValueError("non-finite input admittance")
-    capacitance = at_carrier.imag / (2 * np.pi * CARRIER_HZ)
-    if np.any(capacitance <= 0) or np.any(at_carrier.real < 0):
+    capacitance = admittance.imag / (2 * np.pi * CARRIER_HZ)
+    if np.any(capacitance <= 0) or np.any(admittance.real < 0):
         raise ValueError("vector cell input is not a capacitance with a positive conductance")
-    parameters = {f"g_in_{magnitude:02d}": float(value) for magnitude, value in enumerate(at_carrier.real)}
+    parameters = {f"g_in_{magnitude:02d}": float(value) for magnitude, value in enumerate(admittance.real)}
     parameters.update({f"c_in_{magnitude:02d}": float(value) for magnitude, value in enumerate(capacitance)})
     return parameters
 
