@@ -66,8 +66,10 @@ offsets: layout
 	$(SIGNOFF) sim $(CONFIG) offsets --corner tt,slow_cold,fast_hot --samples 10 -j $(JOBS)
 
 # shortest bench of each block at the crossings of benches/crossings.toml, outside CI
-CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_devices_fast_passives,fast_devices_slow_passives,\
-	slow_cold_high_supply_low_logic,fast_devices_slow_passives_low_supply
+CROSSING_NAMES := slow_cold_high_supply fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives \
+	slow_cold_high_supply_low_logic fast_devices_slow_passives_low_supply
+comma := ,
+CROSSINGS := $(subst $() ,$(comma),$(strip $(CROSSING_NAMES)))
 CROSSING_BENCHES := rf_chain vector_dac level_shift_switch bias_dc bias_pd bias_wake powerdown states
 
 # the wake-up bench at state 0 adds the npn13G2 stress after PD falls
@@ -133,3 +135,18 @@ $(DECODER_NETLIST): $(DECODER_SOURCES)
 	rm -rf $(DECODER_WORK)
 	$(PYTHON) -m phaseshifter.flow --work $(DECODER_WORK)
 	$(PYTHON) -m phaseshifter.netlist $(DECODER_WORK)/results/ihp-sg13g2/phase_decoder/base/6_final.v $@
+
+# INTEGRATION
+# Port impedances, IREF pin voltage and supply currents for the datasheet, at the corners and the
+# crossings, outside CI.
+.PHONY: ports
+
+ports: generated layout decoder
+	$(SIGNOFF) sim $(CONFIG) ports supplies --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/ports
+	$(SIGNOFF) sim benches/crossings.toml ports supplies --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/ports_crossings
+
+# the model bench's fit at tt as the defaults of the model source
+.PHONY: model-defaults
+
+model-defaults: model
+	$(PYTHON) -m phaseshifter.model_defaults build/model_tt/spec/model/tt/model_parameters.csv
