@@ -6,6 +6,7 @@ electrical rfin_p, rfin_n, out_p, out_n;
 
 // Every internal node holds the differential voltage of a pair of nodes in the macro (P less N), and
 // every equation is the difference of the two KCL equations of that pair. The model is for AC only.
+// The defaults are the model bench's fit at tt, written by python3 -m phaseshifter.model_defaults.
 electrical filter_in;                    // rf_buffer collectors
 electrical i1, q1;                       // first stage outputs
 electrical i2, q2;                       // second stage outputs, vector cell inputs
@@ -13,84 +14,84 @@ electrical pole_ia, pole_ib, pole_qa, pole_qb;
 electrical sum, out;
 
 // BUFFER
-parameter real gm_buf = 10.01e-3 from (0:inf);    // S, degenerated pair from the pins
-parameter real r_buf = 121.1 from (0:inf);        // ohm, load
-parameter real c_buf = 273.2e-15 from [0:inf);    // F, output with the first stage's bases
+parameter real gm_buf = 9.9628e-3 from (0:inf);   // S, degenerated pair from the pins
+parameter real r_buf = 121.42 from (0:inf);       // ohm, load
+parameter real c_buf = 215.85e-15 from [0:inf);   // F, output with the first stage's bases
 
 // FILTER, STAGE 1 AND STAGE 2
-parameter real gm_1 = 10.24e-3 from (0:inf);      // S, gm_eff of each transistor
-parameter real r_1 = 146.5 from (0:inf);          // ohm, load of each output
-parameter real c_1 = 636.9e-15 from (0:inf);      // F, cross-coupled capacitor
-parameter real cp_1 = 82.86e-15 from [0:inf);     // F, parasitic capacitance of each output
-parameter real gm_2 = 9.978e-3 from (0:inf);      // S
-parameter real r_2 = 152.9 from (0:inf);          // ohm
-parameter real c_2 = 636.9e-15 from (0:inf);      // F
-parameter real cp_2 = 41.47e-15 from [0:inf);     // F, without the vector cells' inputs
+parameter real gm_1 = 10.204e-3 from (0:inf);     // S, gm_eff of each transistor
+parameter real r_1 = 147.26 from (0:inf);         // ohm, load of each output
+parameter real c_1 = 636.93e-15 from (0:inf);     // F, cross-coupled capacitor
+parameter real cp_1 = 112.52e-15 from [0:inf);    // F, parasitic capacitance of each output
+parameter real gm_2 = 9.9842e-3 from (0:inf);     // S
+parameter real r_2 = 153.02 from (0:inf);         // ohm
+parameter real c_2 = 636.93e-15 from (0:inf);     // F
+parameter real cp_2 = 57.808e-15 from [0:inf);    // F, without the vector cells' inputs
 
 // VECTOR CELL GM TABLE
 // Gm of one pair at tail currents 0, gm_step, ..., 12 gm_step, with the pole that carries its phase.
-parameter real gm_step = 129e-6 from (0:inf);     // A
+parameter real gm_step = 129.01e-6 from (0:inf);  // A
 parameter real gm_00 = 0 from [0:inf);            // S
 parameter real gm_01 = 2.312e-3 from [0:inf);
-parameter real gm_02 = 4.568e-3 from [0:inf);
-parameter real gm_03 = 6.77e-3 from [0:inf);
-parameter real gm_04 = 8.921e-3 from [0:inf);
-parameter real gm_05 = 11.02e-3 from [0:inf);
-parameter real gm_06 = 13.08e-3 from [0:inf);
-parameter real gm_07 = 15.08e-3 from [0:inf);
-parameter real gm_08 = 17.05e-3 from [0:inf);
-parameter real gm_09 = 18.97e-3 from [0:inf);
-parameter real gm_10 = 20.85e-3 from [0:inf);
-parameter real gm_11 = 22.69e-3 from [0:inf);
-parameter real gm_12 = 24.49e-3 from [0:inf);
-parameter real tau_00 = 90.53e-15;                // s
-parameter real tau_01 = 90.53e-15;
-parameter real tau_02 = 91.57e-15;
-parameter real tau_03 = 91.49e-15;
-parameter real tau_04 = 90.89e-15;
-parameter real tau_05 = 90e-15;
-parameter real tau_06 = 88.92e-15;
-parameter real tau_07 = 87.69e-15;
-parameter real tau_08 = 86.35e-15;
-parameter real tau_09 = 84.91e-15;
-parameter real tau_10 = 83.39e-15;
-parameter real tau_11 = 81.79e-15;
-parameter real tau_12 = 80.13e-15;
+parameter real gm_02 = 4.5679e-3 from [0:inf);
+parameter real gm_03 = 6.7704e-3 from [0:inf);
+parameter real gm_04 = 8.9213e-3 from [0:inf);
+parameter real gm_05 = 11.023e-3 from [0:inf);
+parameter real gm_06 = 13.076e-3 from [0:inf);
+parameter real gm_07 = 15.084e-3 from [0:inf);
+parameter real gm_08 = 17.048e-3 from [0:inf);
+parameter real gm_09 = 18.968e-3 from [0:inf);
+parameter real gm_10 = 20.848e-3 from [0:inf);
+parameter real gm_11 = 22.687e-3 from [0:inf);
+parameter real gm_12 = 24.488e-3 from [0:inf);
+parameter real tau_00 = 90.525e-15;               // s
+parameter real tau_01 = 90.525e-15;
+parameter real tau_02 = 91.566e-15;
+parameter real tau_03 = 91.489e-15;
+parameter real tau_04 = 90.893e-15;
+parameter real tau_05 = 90.004e-15;
+parameter real tau_06 = 88.919e-15;
+parameter real tau_07 = 87.689e-15;
+parameter real tau_08 = 86.346e-15;
+parameter real tau_09 = 84.907e-15;
+parameter real tau_10 = 83.386e-15;
+parameter real tau_11 = 81.793e-15;
+parameter real tau_12 = 80.135e-15;
 
 // VECTOR CELL INPUT
 // Conductance and capacitance of a cell's input at each DAC magnitude, both tails on the DAC.
-parameter real g_in_00 = 226.4e-6 from [0:inf);  // S
-parameter real g_in_01 = 226.4e-6 from [0:inf);
-parameter real g_in_02 = 226.4e-6 from [0:inf);
-parameter real g_in_03 = 226.4e-6 from [0:inf);
-parameter real g_in_04 = 226.4e-6 from [0:inf);
+parameter real g_in_00 = 226.43e-6 from [0:inf); // S
+parameter real g_in_01 = 226.43e-6 from [0:inf);
+parameter real g_in_02 = 226.43e-6 from [0:inf);
+parameter real g_in_03 = 226.42e-6 from [0:inf);
+parameter real g_in_04 = 226.41e-6 from [0:inf);
 parameter real g_in_05 = 226.4e-6 from [0:inf);
-parameter real g_in_06 = 226.4e-6 from [0:inf);
-parameter real g_in_07 = 226.4e-6 from [0:inf);
-parameter real g_in_08 = 226.3e-6 from [0:inf);
-parameter real g_in_09 = 226.3e-6 from [0:inf);
+parameter real g_in_06 = 226.39e-6 from [0:inf);
+parameter real g_in_07 = 226.37e-6 from [0:inf);
+parameter real g_in_08 = 226.35e-6 from [0:inf);
+parameter real g_in_09 = 226.32e-6 from [0:inf);
 parameter real g_in_10 = 226.3e-6 from [0:inf);
-parameter real g_in_11 = 226.3e-6 from [0:inf);
-parameter real g_in_12 = 226.2e-6 from [0:inf);
+parameter real g_in_11 = 226.27e-6 from [0:inf);
+parameter real g_in_12 = 226.24e-6 from [0:inf);
 parameter real g_in_13 = 226.2e-6 from [0:inf);
-parameter real g_in_14 = 226.2e-6 from [0:inf);
-parameter real g_in_15 = 226.1e-6 from [0:inf);
-parameter real g_in_16 = 226.1e-6 from [0:inf);
-parameter real g_in_17 = 226e-6 from [0:inf);
-parameter real g_in_18 = 226e-6 from [0:inf);
-parameter real g_in_19 = 225.9e-6 from [0:inf);
-parameter real g_in_20 = 225.9e-6 from [0:inf);
-parameter real g_in_21 = 225.8e-6 from [0:inf);
-parameter real g_in_22 = 225.7e-6 from [0:inf);
-parameter real g_in_23 = 225.7e-6 from [0:inf);
+parameter real g_in_14 = 226.16e-6 from [0:inf);
+parameter real g_in_15 = 226.12e-6 from [0:inf);
+parameter real g_in_16 = 226.08e-6 from [0:inf);
+parameter real g_in_17 = 226.03e-6 from [0:inf);
+parameter real g_in_18 = 225.98e-6 from [0:inf);
+parameter real g_in_19 = 225.93e-6 from [0:inf);
+parameter real g_in_20 = 225.87e-6 from [0:inf);
+parameter real g_in_21 = 225.81e-6 from [0:inf);
+parameter real g_in_22 = 225.74e-6 from [0:inf);
+parameter real g_in_23 = 225.67e-6 from [0:inf);
 parameter real g_in_24 = 225.6e-6 from [0:inf);
-parameter real g_in_25 = 225.5e-6 from [0:inf);
-parameter real g_in_26 = 225.4e-6 from [0:inf);
-parameter real g_in_27 = 225.4e-6 from [0:inf);
-parameter real g_in_28 = 225.3e-6 from [0:inf);
-parameter real g_in_29 = 225.2e-6 from [0:inf);
-parameter real g_in_30 = 225e-6 from [0:inf);
-parameter real g_in_31 = 225.1e-6 from [0:inf);
+parameter real g_in_25 = 225.52e-6 from [0:inf);
+parameter real g_in_26 = 225.44e-6 from [0:inf);
+parameter real g_in_27 = 225.35e-6 from [0:inf);
+parameter real g_in_28 = 225.26e-6 from [0:inf);
+parameter real g_in_29 = 225.16e-6 from [0:inf);
+parameter real g_in_30 = 225.05e-6 from [0:inf);
+parameter real g_in_31 = 225.08e-6 from [0:inf);
 parameter real c_in_00 = 108.39e-15 from [0:inf);  // F
 parameter real c_in_01 = 108.39e-15 from [0:inf);
 parameter real c_in_02 = 108.39e-15 from [0:inf);
@@ -125,18 +126,18 @@ parameter real c_in_30 = 107.26e-15 from [0:inf);
 parameter real c_in_31 = 105.26e-15 from [0:inf);
 
 // DAC
-parameter real dac_chosen = 774.2e-6 from [0:inf); // A, half 1 of all five bits, always on the chosen pair
-parameter real dac_half_0 = 24.97e-6 from [0:inf); // A, half 2 of each bit
-parameter real dac_half_1 = 49.93e-6 from [0:inf);
-parameter real dac_half_2 = 99.87e-6 from [0:inf);
-parameter real dac_half_3 = 199.7e-6 from [0:inf);
-parameter real dac_half_4 = 399.5e-6 from [0:inf);
+parameter real dac_chosen = 774.21e-6 from [0:inf); // A, half 1 of all five bits, always on the chosen pair
+parameter real dac_half_0 = 24.967e-6 from [0:inf); // A, half 2 of each bit
+parameter real dac_half_1 = 49.934e-6 from [0:inf);
+parameter real dac_half_2 = 99.867e-6 from [0:inf);
+parameter real dac_half_3 = 199.73e-6 from [0:inf);
+parameter real dac_half_4 = 399.45e-6 from [0:inf);
 
 // SUMMING NODE AND OUTPUT STAGE INTO THE COMBINER PAIR
-parameter real r_sum = 269.2 from (0:inf);        // ohm
-parameter real c_sum = 197.4e-15 from [0:inf);    // F
-parameter real gain_out = 2.168;                  // output over summing voltage at low frequency
-parameter real tau_out = 14.58e-12;               // s, pole of the output stage
+parameter real r_sum = 269.21 from (0:inf);       // ohm
+parameter real c_sum = 197.44e-15 from [0:inf);   // F
+parameter real gain_out = 2.1676;                 // output over summing voltage at low frequency
+parameter real tau_out = 14.578e-12;              // s, pole of the output stage
 
 // STATE CODE
 (* type="instance" *) parameter integer i_sign = 0 from [0:1];
