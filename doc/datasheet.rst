@@ -236,6 +236,41 @@ crossings.
      - 28.0
      - mW
      - A, X
+   * - VDDA current
+     - PD low, state 0, at rest
+     - 7.38
+     - 8.84
+     - 10.63
+     - mA
+     - G, X
+   * - VDDL current, decoder and level shifters
+     - PD low, at rest
+     - 0.002
+     - 0.016
+     - 0.75
+     - uA
+     - G, X
+   * - VDDL charge of one state load
+     - state 0 to 40 and back
+     - 0.84
+     - 0.94
+     - 1.07
+     - pC
+     - G, X
+   * - VDDA charge of one state load, above the current at rest
+     - state 0 to 40 and back
+     - 1.48
+     - 1.71
+     - 2.01
+     - pC
+     - G, X
+   * - IREF pin voltage
+     - PD low, IREF as in the operating conditions
+     - 1.10
+     - 1.11
+     - 1.16
+     - V
+     - G, X
    * - VDDA and IREF current, PD high
      -
      - 1.37
@@ -311,6 +346,73 @@ conducting (1.46 V) lies at fast devices with slow passives, 85 C and the low su
 chain block bench (rf_chain), which sets the vector cells' tails by bench sources at state 8. Every row of the
 specification that is measured on transistors is met, the stretch rows included.
 
+The supply rows come from the supplies bench, which runs the top cell with the routed decoder as transistors
+and the RF input quiet. RST_N rises at 1 ns, and STATE goes from 0 to 40 (seven of the twelve code bits change),
+is loaded, and goes back to 0 and is loaded again, 25 ns apart. The currents at rest are the means over the 9 ns
+before the first load. The charge of a load is the supply's charge over its 25 ns less that of the current at
+rest, averaged over the two loads. The VDDL figures are the decoder's, because the core's level shifters draw
+only 0.5 nA from VDDL at tt (ports bench). A load in every cycle of the shortest STROBE period (20 ns) adds
+about 47 uA to VDDL at tt. VDDL at rest is highest with fast devices at 85 C, from the decoder's leakage. The
+VDDA charge of a load comes from the level shifters and the DAC switches, and it is under 1 % of what VDDA
+delivers at rest in the same 25 ns.
+
+The IREF pin sits at 1.111 V at tt, 1.161 V at slow_cold and 1.098 V at fast_hot while PD is low, and within
+1.10 to 1.16 V at the crossings, so the PTAT reference must hold its current down to 1.16 V at its output. With PD high an sg13_hv NMOS in the bias block opens the pin, which then rises as far as the
+reference drives it (to VDDA in the benches).
+
+Port impedances
+~~~~~~~~~~~~~~~
+
+Differential impedances at state 0, from the ports bench (run G). The input impedance is taken from the
+100 ohm source into RFIN_P and RFIN_N. The output impedance is that of the macro alone: a test current enters
+OUT_P and leaves OUT_N, and the share that flows into the combiner pair is metered and taken out. Neither port
+depends on the state in any way that matters, because the buffer isolates the input from the vector cells and
+the output stage comes after the summing node. The range is over the three corners and the six crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Frequency (GHz)
+     - Typical, tt (ohm)
+     - R range (ohm)
+     - X range (ohm)
+   * - Input, RFIN_P to RFIN_N
+     - 2.3
+     - 2322 - j1722
+     - 2180 to 2462
+     - -1949 to -1504
+   * - Input, RFIN_P to RFIN_N
+     - 2.45
+     - 2226 - j1744
+     - 2099 to 2349
+     - -1969 to -1533
+   * - Input, RFIN_P to RFIN_N
+     - 2.7
+     - 2071 - j1768
+     - 1958 to 2169
+     - -1987 to -1571
+   * - Output, OUT_P to OUT_N
+     - 2.3
+     - 521 - j75
+     - 474 to 570
+     - -92.0 to -60.2
+   * - Output, OUT_P to OUT_N
+     - 2.45
+     - 519 - j79
+     - 472 to 568
+     - -95.7 to -63.0
+   * - Output, OUT_P to OUT_N
+     - 2.7
+     - 515 - j84
+     - 469 to 563
+     - -101.8 to -67.5
+
+At 2.45 GHz the input is 3.59 kohm in parallel with 14.2 fF at tt (3.23 to 4.00 kohm and 13.2 to 15.1 fF over
+the corners and crossings), so the 100 ohm source sees an open circuit within 0.3 dB. The output is 531 ohm in
+parallel with 18.5 fF at tt (481 to 583 ohm and 17.5 to 19.4 fF), set by the output stage's rppd loads. The
+combiner pair's input adds its own load to that, and every gain figure above includes it.
+
 Every run was made on the tree after the buffer's base bias was referred to VDDA and the filter was redrawn:
 
 - A: ``make figures`` (``python3 -m phaseshifter.figures``), which runs the states bench at the three corners
@@ -322,7 +424,9 @@ Every run was made on the tree after the buffer's base bias was referred to VDDA
 - D: ``signoff sim signoff/phaseshifter.toml wakeup --corner slow_cold,fast_hot --at state=0,8 --samples 0``.
 - E: the switching bench in that ``signoff run`` (0 state faults at every corner).
 - F: that ``signoff run`` for the decoder's RTL bench, its gate-level run and its flow.
-- X: ``make crossings`` (``doc/crossings.rst``).
+- G: ``make ports``, which runs the ports and supplies benches at the three corners and at the six crossings
+  without mismatch.
+- X: ``make crossings`` (``doc/crossings.rst``), and for the rows of run G the crossings of ``make ports``.
 
 Corners
 ~~~~~~~
@@ -380,11 +484,33 @@ once the output is within 10 dB of its settled gain. The dashed lines are the 0.
 .. image:: wakeup.png
    :width: 70%
 
-The drawn polyphase filter, 14,914 um2 in the signoff run of its own configuration (``signoff/ppf.toml``, DRC
-clean and LVS matched). ``doc/ppf_layout.rst`` describes its floorplan.
+The drawn polyphase filter, DRC clean and LVS matched in the signoff run of its own configuration
+(``signoff/ppf.toml``). ``doc/ppf_layout.rst`` describes its floorplan.
 
 .. image:: ppf_layout.png
    :width: 60%
+
+Drawn blocks
+------------
+
+The polyphase filter and the decoder are drawn. The other analog blocks are schematics with estimated wire
+loads, so the macro has no outline yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Source
+   * - ppf, the polyphase filter
+     - 195.0 by 76.5 um
+     - 14,914 um2
+     - ``make layout``, DRC and LVS in ``signoff run signoff/ppf.toml`` (run B)
+   * - phase_decoder, 112 cells
+     - 103 by 103 um
+     - 1410 um2 of cells
+     - the decoder's flow (run F)
 
 Timing
 ------
@@ -408,7 +534,15 @@ Timing
      - 2
      -
      - ns
-   * - Output settled after a state change
+   * - RST_N high before the rising edge of STROBE that loads
+     - 1.5
+     -
+     - ns
+   * - RST_N low
+     - 10
+     -
+     - ns
+   * - Output settled after the rising edge of STROBE or the fall of RST_N
      -
      - 25
      - ns
@@ -424,9 +558,16 @@ with a 5% derate, with the level shifters as its load.
 
 The settling after a state change is counted from the rising edge of STROBE. The register's outputs settle
 within 5 ns of the edge at the slow corner, as the decoder's flow constrains them. The DAC codes then drive
-the vector cells through level shifters, which flip in 0.6 to 2.1 ns, and the tail currents settle to 1%
-within 2.3 ns of the code edge (level_shift_switch block bench, slow_cold). RST_N must rise at least 1.5 ns
-before a STROBE edge that is meant to load.
+the vector cells through level shifters, whose edges and the settling of the tail currents after them are
+given in ``doc/blocks.rst`` (level_shift_switch block bench).
+
+The 25 ns settling row is what the switching bench shows and no less: it judges each state by its phasor over
+the last ten carrier cycles of a 25 ns slot, against its phase and its own AC response, and finds every state
+settled at every corner. It does not measure a shorter settling time. The reset in that bench holds RST_N low
+for 10 ns while state 47 is held and STROBE stays low, and the state after it is state 0. No shorter pulse was
+shown to clear a state other than 0, so the RST_N low row is the 10 ns that was run. RST_N must rise at least 1.5 ns before a STROBE
+edge that is meant to load, which the decoder's flow holds as a bound on the path from RST_N to the clears,
+recovery included (``doc/decoder.rst`` gives its slack).
 
 Power-down and wake-up
 ----------------------
@@ -443,8 +584,8 @@ its settled current above 1.46 V (runs A, D and X).
 
 After PD falls the output is within 0.2 dB and 1 degree of its settled value in 74.3 to 80.6 ns over the
 corners (runs A and D), and within 74.4 to 79.6 ns at state 0 over the crossings. The slowest path is the DAC
-gate lines, which start from VSS and charge the gate capacitance of both arrays. The DAC full scale settles to
-1% in 80 to 81 ns after PD falls (bias_wake block bench).
+gate lines, which start from VSS and charge the gate capacitance of both arrays. ``doc/blocks.rst`` gives the
+settling of the DAC full scale after PD falls (bias_wake block bench).
 
 Phase decoder
 -------------
@@ -463,32 +604,8 @@ with the state.
 The decoder (``rtl/phase_decoder.sv``) holds the first quadrant of the table and folds it by the quadrant
 bits, and its 12 flip-flops drive the DAC code bits. It is built from sg13g2_stdcell by the kit's stock
 OpenROAD flow, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate, and is joined
-as routed to the analog core. ``doc/decoder.rst`` describes it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Run
-   * - RTL bench in Icarus: outputs that differ from the code table, over the 64 states
-     - 0
-     - F
-   * - Output bits unknown after reset
-     - 0
-     - F
-   * - The same bench on the routed gate netlist with the kit's cell models: failures, states checked, unknown outputs
-     - 0, 64, 0
-     - F
-   * - Routing DRC, antenna, slew, capacitance and fanout violations
-     - 0
-     - F
-   * - Worst setup or hold slack, slow and fast corners, 5% derate
-     - 0.78 ns
-     - F
-   * - Cells, area and outline
-     - 112 cells, 1410 um2, 103 um square
-     - F
+as routed to the analog core. ``doc/decoder.rst`` describes it and gives the results of its RTL and gate-level
+testbenches and its flow (run F).
 
 
 Four-element array
@@ -551,45 +668,58 @@ Model
 -----
 
 A Verilog-A model of the macro (``model/phaseshifter.va``), compiled with OpenVAF, holds the buffer gain, the
-two filter stages as the equations of section 3.2.2.1 of the thesis "Research on microwave control circuit
-technology for improving the performance of active electronically steered array antennas", each vector cell as
-Gm(IA) - Gm(IB) with Gm(I) and its phase tabulated from a sweep of the tail current, the DAC weights and the
-output stage. It is meant for AC analysis only. The model bench takes every parameter from block simulations
-at the corner being judged, with the filter extracted, and fits none of them to the 64-state result of the
-transistors.
+two filter stages, each vector cell as Gm(IA) - Gm(IB) with Gm(I) and its phase tabulated from a sweep of the
+tail current, the DAC weights and the output stage. The filter stages are the stage equations of Chapter 3,
+section 3.2.2.1 of Akihito Hirai, "Research on microwave control circuit technology for improving the
+performance of active electronically steered array antennas" (title translated from the Japanese), doctoral
+thesis, Chiba University, 2024. The model is meant for AC analysis of the array, for example a beam or
+calibration study that needs the 64 states of several channels in one run. Its parameters come from block
+simulations at one corner, and none of them is fitted to the 64-state result of the transistors.
+``doc/model.rst`` gives its equations, its fits and its agreement with the transistors at the three corners.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - RMS phase error, model (deg)
-     - 0.424
-     - 0.525
-     - 0.680
-   * - RMS phase error, transistors (deg)
-     - 0.433
-     - 0.533
-     - 0.691
-   * - Largest difference of the two RMS phase error curves over the band (deg)
-     - 0.009
-     - 0.008
-     - 0.012
-   * - Largest difference of any state's phase step, model against transistors (deg)
-     - 0.082
-     - 0.092
-     - 0.127
-   * - The same for the bare code table, with no circuit (deg)
-     - 0.261
-     - 0.736
-     - 1.002
+   * - Terminal or parameter
+     - Kind
+     - Description
+   * - rfin_p, rfin_n
+     - input
+     - The voltage at the macro's input pins. The model draws no current, so the input impedance above is
+       added outside it where the source impedance matters.
+   * - out_p, out_n
+     - output
+     - The voltage at the combiner pair's input, driven as +V/2 and -V/2 about ground by ideal sources. The
+       combiner pair's load is inside the model, so nothing more is connected here.
+   * - i_sign, q_sign
+     - instance, integer 0 or 1
+     - The sign bits of the state code, default 0.
+   * - i_mag, q_mag
+     - instance, integer 0 to 31
+     - The magnitudes of the state code, defaults 31 and 0 (state 0). ``python3 -m phaseshifter.codes``
+       prints the code of every state.
+   * - gm_buf to tau_out
+     - model, real
+     - The block parameters. Their defaults are the model bench's fit at tt, written into the source by
+       ``python3 -m phaseshifter.model_defaults``. The fit at another corner is the file
+       ``model_parameters.csv`` of ``signoff sim signoff/phaseshifter.toml model --corner CORNER``, whose
+       names and values go on the ``.model`` line.
 
-The specification requires agreement of the RMS phase errors within 0.3 degrees at tt. The code table's own
-0.42 degrees dominates both RMS figures, so a project row also holds the largest per-state difference at tt to
-0.12 degrees, well under the bare table's figure. The figures come from
-``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 1`` as recorded in
-``doc/model.rst``, and the tt figures are those of the ``signoff run`` of run B. The model also carries the
-longer records: the beam calculation above, and the RMS errors from 2.0 to 3.0 GHz at the three corners
-(``make model-band``) and from -20 to 85 C at tt (``make model-temperature``), which ``doc/model.rst`` lists.
+In ngspice, after ``openvaf model/phaseshifter.va -o phaseshifter.osdi``, each state is one instance:
+
+::
+
+    .control
+    pre_osdi phaseshifter.osdi
+    .endc
+    .model shifter phaseshifter_model
+    Vin_p rfin_p 0 dc 0 ac 0.5
+    Vin_n rfin_n 0 dc 0 ac -0.5
+    Nstate0 rfin_p rfin_n out_p0 out_n0 shifter i_sign=0 i_mag=31 q_sign=0 q_mag=0
+    Nstate8 rfin_p rfin_n out_p8 out_n8 shifter i_sign=0 i_mag=22 q_sign=0 q_mag=22
+
+With the defaults, an AC point at 2.45 GHz gives 14.65 dB for both states and 44.9 degrees from state 0 to
+state 8, which is what this example printed when it was run on the committed source. The model has no DC
+operating point, no power-down, no noise and no compression, and one parameter set serves I and Q, so it holds
+no mismatch. The longer records that it carries (the beam calculation above, and the RMS errors from 2.0 to
+3.0 GHz and from -20 to 85 C) are in ``doc/model.rst``.

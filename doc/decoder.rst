@@ -171,9 +171,9 @@ repeats:
 
 The worst setup path runs from STATE through the table to a flip-flop, within the 2 ns that STATE is valid
 ahead of the edge. The output load went from 15 to 50 fF with the wire estimate of the top cell, and no slack
-moved, because the worst paths end at the register and not at an output. The block holds 112
-cells (1410 um2) in a 103 um square. With NUM_CORES = 2 the flow took 237 s wall and 346 s of CPU time, most of
-it in detailed routing, and the command bench 4 min 1 s in all, while other workers kept the machine busy. On
+moved, because the worst paths end at the register and not at an output. The block holds 112 cells, and
+the datasheet (Drawn blocks) gives its size. With NUM_CORES = 2 the flow took 237 s wall and 346 s of CPU time,
+most of it in detailed routing, and the command bench 4 min 1 s in all, while other workers kept the machine busy. On
 a quieter machine the flow had taken 128 s wall and 197 s of CPU time. The first settings, with port buffers
 and ABC's default mapping, had routed in 65 s wall and 79 s of CPU time.
 

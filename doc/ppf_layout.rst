@@ -45,7 +45,7 @@ device is placed unturned.
 - A VSS guard ring closes the cell. INP, INN and the four outputs are labelled on Metal3 at the ends of their
   tracks, INP, IN and QP on the left and INN, IP and QN on the right.
 
-The cell is 195.0 by 76.5 um (14,914 um2).
+The datasheet (Drawn blocks) gives the size of the cell.
 
 Orientation
 -----------

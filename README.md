@@ -22,50 +22,47 @@ The top cell `phaseshifter_top` joins the routed decoder to the analog core `pha
 
 The polyphase filter is drawn, and every macro row simulates its extracted layout (capacitance only). Every
 other analog block is simulated from its schematic with estimated wire loads, and the decoder as its routed
-netlist of the kit's standard cells, in transistors. The rows come from the `signoff run
+netlist of the kit's standard cells, in transistors. The rows are those of the `signoff run
 signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "DAC bit fault aimed at the
 typical function row, which saves two switching runs of CI"; the commits after it change documents only), and
-the filter's own row from `signoff run signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That
+the filter's own row is from `signoff run signoff/ppf.toml` in the same run. Both ended in `SIGNOFF PASS`. That
 `.ci/run` took 35 min 25 s on 8 cores and 147 CPU-minutes, the four planted faults included. Two earlier ones, on
 the tree before the fault's row changed, gave the same figures in 34 min 32 s (138 CPU-minutes) and 44 min 25 s
 (174 CPU-minutes), both with the DAC bit fault run at all three corners of the function row.
 
-| Figure | Limit | Value | Status |
+Each figure stands in one document, which the last column names.
+
+| Row | Limit | Status | Figure in |
 |---|---|---|---|
-| RMS phase error, 64 states, worst frequency 2.3 to 2.7 GHz, 10 fixed-seed mismatch samples a corner | at most 2.5 deg | 0.44 to 0.82 deg tt, 0.51 to 0.98 deg slow_cold, 0.57 to 0.76 deg fast_hot | met |
-| RMS amplitude error, same conditions | at most 0.5 dB | 0.069 to 0.121 dB tt, 0.075 to 0.124 dB slow_cold, 0.083 to 0.115 dB fast_hot | met |
-| RMS phase error without mismatch | | 0.43 deg tt, 0.53 deg slow_cold, 0.69 deg fast_hot | |
-| RMS amplitude error without mismatch | | 0.069 dB tt, 0.076 dB slow_cold, 0.093 dB fast_hot | |
-| Mean voltage gain at 2.45 GHz, pins to combiner input | at least 6 dB | 14.6 dB tt, 14.2 dB slow_cold, 14.7 dB fast_hot; 14.0 to 14.9 dB over the mismatch samples | met |
-| Active power, worst state, tt | at most 30 mW | 22.2 mW | met |
-| States 0, 7 and 47 loaded and a reset to state 0, through STATE, STROBE and RST_N of the top cell in a transient: states off their phase or their AC response | 0 | 0 at every corner | met |
-| VDDA plus IREF current with PD high, fast_hot | at most 5 uA | 1.85 uA | met |
-| Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | 74.3 to 80.6 ns | met |
-| Highest VCE of any npn13G2 while it carries more than a tenth of its settled current after PD falls (project row) | at most 1.5 V | 1.32 to 1.35 V | met |
-| Highest VCE of any npn13G2 with PD high (project row) | at most 1.5 V | 0.24 to 0.45 V | met |
-| Noise figure at 2.45 GHz, from .noise, referred to 290 K (stretch) | at most 15 dB | 13.8 to 14.5 dB | met |
-| Input 1 dB compression, state 8 (stretch) | at least -25 dBm | -23.9 to -22.5 dBm | met |
-| Verilog-A model against the transistors, RMS phase error, worst frequency, tt | within 0.3 deg | 0.009 deg (model 0.424 deg, transistors 0.433 deg) | met |
-| The model's own RMS phase error, tt (project row) | at most 2.5 deg | 0.424 deg | met |
-| The model against the transistors, largest difference of any state's phase step, tt (project row) | at most 0.12 deg | 0.082 deg (the bare code table: 0.261 deg) | met |
-| Decoder RTL bench in Icarus: failures, states checked, unknown outputs after reset | 0, at least 64, 0 | 0, 64, 0 | met |
-| The same bench on the routed gate netlist (project rows) | 0, at least 64, 0 | 0, 64, 0 | met |
-| Decoder through the stock OpenROAD flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | 0, 0.78 ns | met |
-| Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | 0.15 deg tt, 0.59 deg slow_cold, 0.80 deg fast_hot | met |
+| RMS phase error, 64 states, worst frequency 2.3 to 2.7 GHz, 10 fixed-seed mismatch samples a corner | at most 2.5 deg | met | datasheet, Electrical characteristics |
+| RMS amplitude error, same conditions | at most 0.5 dB | met | datasheet, Electrical characteristics |
+| Mean voltage gain at 2.45 GHz, pins to combiner input | at least 6 dB | met | datasheet, Electrical characteristics |
+| Active power, worst state, tt | at most 30 mW | met | datasheet, Electrical characteristics |
+| States 0, 7 and 47 loaded and a reset to state 0, through STATE, STROBE and RST_N of the top cell in a transient: states off their phase or their AC response | 0 | met | `doc/decoder.rst`, Switching bench |
+| VDDA plus IREF current with PD high, fast_hot | at most 5 uA | met | datasheet, Electrical characteristics |
+| Wake-up to 0.2 dB and 1 degree after PD falls, states 0 and 8 | at most 500 ns | met | datasheet, Electrical characteristics |
+| Highest VCE of any npn13G2 while it carries more than a tenth of its settled current after PD falls (project row) | at most 1.5 V | met | datasheet, Electrical characteristics |
+| Highest VCE of any npn13G2 with PD high (project row) | at most 1.5 V | met | datasheet, Electrical characteristics |
+| Noise figure at 2.45 GHz, from .noise, referred to 290 K (stretch) | at most 15 dB | met | datasheet, Electrical characteristics |
+| Input 1 dB compression, state 8 (stretch) | at least -25 dBm | met | datasheet, Electrical characteristics |
+| Verilog-A model against the transistors, RMS phase error, worst frequency, tt | within 0.3 deg | met | `doc/model.rst`, Agreement with the transistors |
+| The model's own RMS phase error, tt (project row) | at most 2.5 deg | met | `doc/model.rst`, Agreement with the transistors |
+| The model against the transistors, largest difference of any state's phase step, tt (project row) | at most 0.12 deg | met | `doc/model.rst`, Agreement with the transistors |
+| Decoder RTL bench in Icarus: failures, states checked, unknown outputs after reset | 0, at least 64, 0 | met | `doc/decoder.rst`, RTL testbench |
+| The same bench on the routed gate netlist (project rows) | 0, at least 64, 0 | met | `doc/decoder.rst`, Gate-level testbench |
+| Decoder through the stock OpenROAD flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | met | `doc/decoder.rst`, Flow |
+| Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | met | `doc/ppf_layout.rst` |
 
 All four planted faults are caught in that run: the DAC with bits 3 and 4 exchanged fails the typical function
-row (and failed the function row at every corner in the earlier runs), the DAC's top bit drawn at bit 3's size moves the model's own RMS phase error to 5.70 degrees, the
-decoder with the Q sign inverted in the second quadrant (states 16 to 31) fails its RTL bench with 16 failures,
-and the filter's capacitor placement loop counting its units from 0 instead of 1 merges eight units and fails
-LVS. The quantised code table alone gives 0.42 degrees and 0.067 dB (`python3 -m phaseshifter.codes`).
+row (and failed the function row at every corner in the earlier runs), the DAC's top bit drawn at bit 3's size
+fails the model's own RMS phase error row (`doc/model.rst`), the decoder with the Q sign inverted in the second
+quadrant (states 16 to 31) fails its RTL bench (`doc/decoder.rst`), and the filter's capacitor placement loop
+counting its units from 0 instead of 1 merges eight units and fails LVS.
 
-`make beam` gives the beam pointing error of a four-element half-wavelength array, steered from -60 to 60 degrees
-over 2.3 to 2.7 GHz, against an exact 6-bit shifter in every channel. The worst case is 0.83 degrees, at fast_hot,
-with four mismatch samples of the transistors' own 64-state sweeps as the four channels and no channel
-calibration. Calibrated once at 2.45 GHz, the same channels give at most 0.44 degrees, and one set of phasors in
-all four channels gives 0.35 degrees from the model and 0.34 degrees from the transistors at fast_hot, and 0.17
-degrees from both at tt (`doc/beam.txt`). The exact 6-bit shifter itself squints by up to 8.5 degrees at the band
-edges. Over 2.0 to 3.0 GHz the model's RMS phase error stays within 2.5 degrees at every corner (`doc/model.rst`).
+The datasheet also gives what a designer needs to place the macro in a receive channel: the port impedances, the
+IREF pin voltage, the VDDA and VDDL currents apart, the timing of STROBE and RST_N, the drawn blocks' sizes and
+how to instantiate the Verilog-A model. Its section Four-element array gives the beam pointing error of a
+four-element array with the macro in every channel (`make beam`).
 
 The first cut missed both mismatch rows, because npn13G2 offsets piled up along its DC-coupled chain. The vector
 cells and the output stage are now AC coupled and the critical transistors are split into separate devices
@@ -118,7 +115,10 @@ make figures  # the datasheet's curves (states at three corners, wake-up at tt, 
 make check    # pytest, then the layout, the decoder and signoff run on every configuration in signoff/, then the open items
 ```
 
-`make blocks` runs the block benches (`benches/blocks/`) at the three corners. They are not judged by any row.
+`make ports` runs the ports and supplies benches (port impedances, IREF pin voltage, VDDA and VDDL currents) at
+the three corners and the six crossings, for the datasheet. `make model-defaults` writes the model bench's fit at
+tt into the defaults of `model/phaseshifter.va`. `make blocks` runs the block benches (`benches/blocks/`) at the
+three corners. They are not judged by any row.
 `make offsets` runs the offsets bench over ten fixed-seed mismatch samples at the three corners, and
 `make crossings` runs each block's shortest bench and the wake-up bench at the six crossings of `benches/crossings.toml`
 (`doc/crossings.rst`). `make model-band` and `make model-temperature` record the model alone over 2 to 3 GHz at
@@ -143,14 +143,17 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | `circuit/` | one subcircuit a file: the leaf cells rf_buffer, ppf, vector_cell, dac_array, level_shift, output_stage and bias, and the parents current_dac, phaseshifter_core and phaseshifter_top |
-| `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression), the filter's quadrature bench, the decoder's RTL testbench and vectors, bench cells (PTAT reference, combiner pair), block benches and the crossings configuration |
+| `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression, and ports and supplies for the datasheet), the filter's quadrature bench, the decoder's RTL testbench and vectors, bench cells (PTAT reference, combiner pair), block benches and the crossings configuration |
 | `rtl/` | the phase-state decoder |
 | `flow/` | the decoder's flow settings, constraints and per-corner timing script |
 | `model/` | the Verilog-A model of the macro |
-| `phaseshifter/` | the code table, the RMS error extraction, the phasor measurements and post scripts, the model bench and its fits, the decoder and flow benches, the routed netlist's conversion to SPICE, the beam calculation and the datasheet's figures |
+| `phaseshifter/` | the code table, the RMS error extraction, the phasor measurements and post scripts, the model bench, its fits and the writer of its defaults, the decoder and flow benches, the routed netlist's conversion to SPICE, the beam calculation and the datasheet's figures |
 | `layout/` | the klayout.db script that draws the polyphase filter, and the script that pictures it |
 | `signoff/` | the macro's configuration and the drawn filter's (`ppf.toml`), the macro's bench and cell lists (also included by `benches/crossings.toml`), the copy of the locked limits, and the pending list |
 | `doc/` | the datasheet, the design review table, the notes on design failures, block results, the filter layout, the crossings, the model and the decoder |
 | `tests/` | pytest cases of the product code, and the planted faults (`tests/faults/`) |
 
-`circuit/dac_array.sp`, the `benches/*.inc` files and `benches/decoder/vectors.hex` are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. `doc/ppf_layout.png` is drawn from the built GDS by `layout/plot.py` (`make picture`). `doc/beam.txt` and `doc/beam.png` are written by `python3 -m phaseshifter.beam_records` (`make beam`), and the other PNGs in `doc/` by `python3 -m phaseshifter.figures` (`make figures`); neither is checked in CI, because both need simulations.
+`circuit/dac_array.sp`, the `benches/*.inc` files and `benches/decoder/vectors.hex` are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. `doc/ppf_layout.png` is drawn from the built GDS by `layout/plot.py` (`make picture`). `doc/beam.txt` and `doc/beam.png` are written by `python3 -m phaseshifter.beam_records` (`make beam`), and the other PNGs in `doc/` by `python3 -m phaseshifter.figures` (`make figures`); neither is checked in CI, because both need simulations. The defaults of
+`model/phaseshifter.va` are written by `python3 -m phaseshifter.model_defaults` from the model bench's fit at tt
+(`make model-defaults`). A test checks that the source holds every parameter once and rewrites to itself, but not
+that its defaults equal a fit, which needs a simulation.
