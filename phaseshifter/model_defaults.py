@@ -5,10 +5,8 @@ import sys
 from pathlib import Path
 
 from phaseshifter.files import finite_number
+from phaseshifter.model import MODEL_SOURCE
 from phaseshifter.model_fit import PARAMETERS
-
-ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCE = ROOT / "model" / "phaseshifter.va"
 
 _DEFAULT = re.compile(r"^(parameter real (\w+) = )([^\s;]+)(.*)$")
 
