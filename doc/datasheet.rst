@@ -357,8 +357,9 @@ VDDA charge of a load comes from the level shifters and the DAC switches, and it
 delivers at rest in the same 25 ns.
 
 The IREF pin sits at 1.111 V at tt, 1.161 V at slow_cold and 1.098 V at fast_hot while PD is low, and within
-1.10 to 1.16 V at the crossings, so the PTAT reference must hold its current down to 1.16 V at its output. With PD high an sg13_hv NMOS in the bias block opens the pin, which then rises as far as the
-reference drives it (to VDDA in the benches).
+1.10 to 1.16 V at the crossings, so the PTAT reference must hold its current down to 1.16 V at its output.
+With PD high an sg13_hv NMOS in the bias block opens the pin, which then rises as far as the reference drives
+it (to VDDA in the benches).
 
 Port impedances
 ~~~~~~~~~~~~~~~
@@ -565,9 +566,9 @@ The 25 ns settling row is what the switching bench shows and no less: it judges 
 the last ten carrier cycles of a 25 ns slot, against its phase and its own AC response, and finds every state
 settled at every corner. It does not measure a shorter settling time. The reset in that bench holds RST_N low
 for 10 ns while state 47 is held and STROBE stays low, and the state after it is state 0. No shorter pulse was
-shown to clear a state other than 0, so the RST_N low row is the 10 ns that was run. RST_N must rise at least 1.5 ns before a STROBE
-edge that is meant to load, which the decoder's flow holds as a bound on the path from RST_N to the clears,
-recovery included (``doc/decoder.rst`` gives its slack).
+shown to clear a state other than 0, so the RST_N low row is the 10 ns that was run. RST_N must rise at least
+1.5 ns before a STROBE edge that is meant to load, which the decoder's flow holds as a bound on the path from
+RST_N to the clears, recovery included (``doc/decoder.rst`` gives its slack).
 
 Power-down and wake-up
 ----------------------
