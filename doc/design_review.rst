@@ -195,7 +195,7 @@ R28 from the review of the plan for drawing the signal path.
      - Datasheet wrong at allowed conditions
      - Built: that crossing and the buffer's lowest-tail crossing are added, every crossing was rerun after
        the changes, and the datasheet's limits cover the crossings.
-     - ``make crossings``, ``doc/crossings.rst``
+     - ``make crossings``, ``doc/crossings.rst``, and ``make ports`` for the datasheet's port and supply rows
    * - R23
      - The nets from the routed decoder to the core carried no estimated wire load.
      - Coverage, small
