@@ -31,12 +31,14 @@ benches/switching_codes.inc: phaseshifter/decks.py phaseshifter/codes.py
 benches/decoder/vectors.hex: phaseshifter/decks.py phaseshifter/codes.py
 	$(PYTHON) -m phaseshifter.decks decoder-vectors $@
 
-# drawn filter, rebuilt every time because a fault build patches its script
+# drawn blocks, rebuilt every time because a fault build patches a script
+DRAWN := ppf
+
 layout:
-	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/ppf.py
+	@for cell in $(DRAWN); do $(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; done
 
 picture: layout
-	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot.py
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot.py -rd cells="$(DRAWN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

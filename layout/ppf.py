@@ -1,68 +1,11 @@
 import os
 import re
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import CUT, PAD, WIRE, Drawing, microns, read_circuit, um  # noqa: E402
 
-ROOT = os.environ.get("PPF_ROOT", os.getcwd())
-CIRCUIT = os.path.join(ROOT, "circuit", "ppf.sp")
-GDS_FILE = os.environ.get("PPF_GDS", os.path.join(ROOT, "build", "layout", "ppf.gds"))
-KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIAS = ["Via1", "Via2", "Via3", "Via4"]
-
-# CIRCUIT
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text, params):
-    text = text.strip()
-    if text.startswith("{"):
-        return params[text.strip("{}").strip()]
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError("cannot read the value " + text)
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def read_circuit(path):
-    lines = []
-    for raw in open(path):
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    params, devices = {}, {}
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".param":
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(words[0]):]):
-                params[name] = spice_number(value, params)
-        elif words[0][0] in "Xx":
-            plain = [word for word in words if "=" not in word]
-            settings = dict(word.split("=", 1) for word in words if "=" in word)
-            devices[plain[0][1:]] = {
-                "nodes": plain[1:-1], "model": plain[-1],
-                "size": {key.lower(): spice_number(value, params) for key, value in settings.items()},
-            }
-    return devices
-
-
-DEVICES = read_circuit(CIRCUIT)
-
-
-def microns(value):
-    return round(value * 1e6 / 0.005) * 0.005
+DEVICES = read_circuit("ppf")
 
 
 def unit_size(capacitor):
@@ -158,10 +101,7 @@ EMITTER = {"I": -0.4, "Q": 0.4}                 # emitter wires, from the row's 
 AXIS_TRACKS = [-1.8, -0.6, 0.6, 1.8]
 INPUT_TRACKS = [-6.1, -5.3]
 OUTPUT_TRACKS = [5.3, 6.3, 7.3, 8.3]
-WIRE = 0.3
 EMITTER_WIRE = 0.35
-PAD = 0.39
-CUT = 0.19
 
 TAIL_SIZE = tail_size("M1I")
 TAIL_X = ROW_END + 1.2
@@ -202,66 +142,10 @@ def clear_of_swaps(x, margin):
 
 # DRAWING
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ppf")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-kit = pya.Layout()
-kit.read(KIT_CELLS)
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(kit.cell("npn13G2"))
-pcells = {}
-
-
-def pcell(name, **params):
-    # the kit's PCells are made one at a time and reused for equal parameters
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def um(value):
-    return "%gu" % value
-
-
-def box(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def wire(name, x0, y0, x1, y1, width=WIRE):
-    half = width / 2
-    box(name, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-
-
-def place(cell, x, y):
-    # every device is placed unrotated and unmirrored, whatever side of the filter it is on
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def via(lower, x, y):
-    square(VIAS[METALS.index(lower)], x, y, CUT)
-    square(lower, x, y, PAD)
-    square(METALS[METALS.index(lower) + 1], x, y, PAD)
-
-
-def stack(lower, upper, x, y):
-    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
-        via(metal, x, y)
-
-
-def label(name, metal, x0, y0, x1, y1):
-    number = LAYERS[metal][0]
-    shape = pya.DBox(x0, y0, x1, y1)
-    top.shapes(layer[metal]).insert(shape)
-    top.shapes(layout.layer(number, 2)).insert(shape)
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, shape.center().x, shape.center().y))
+drawing = Drawing("ppf")
+box, square, wire, place = drawing.box, drawing.square, drawing.wire, drawing.place
+via, stack, label, pcell = drawing.via, drawing.stack, drawing.label, drawing.pcell
+npn = drawing.kit_cell("npn13G2")
 
 
 # TRACKS
@@ -576,7 +460,4 @@ label("VDDA", "Metal2", -0.3, supply[0] - 0.15, 0.3, supply[0] + 0.15)
 label("VGT", "Metal2", -VGT_X - 0.2, 2.0, -VGT_X + 0.2, 3.0)
 label("VSS", "Metal2", RING_X - 0.22, -2.0, RING_X + 0.22, -1.0)
 
-os.makedirs(os.path.dirname(os.path.abspath(GDS_FILE)), exist_ok=True)
-layout.write(GDS_FILE)
-size = top.dbbox()
-print("wrote %s, %.1f by %.1f um" % (GDS_FILE, size.width(), size.height()))
+drawing.write()

@@ -59,7 +59,7 @@ def build(tmp_path_factory):
     if "PDK_ROOT" not in os.environ:
         return None, "PDK_ROOT is not set"
     path = tmp_path_factory.mktemp("ppf") / "ppf.gds"
-    environment = dict(os.environ, PPF_ROOT=str(ROOT), PPF_GDS=str(path),
+    environment = dict(os.environ, LAYOUT_ROOT=str(ROOT), PPF_GDS=str(path),
                        KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
     result = subprocess.run([klayout, "-zz", "-r", str(ROOT / "layout/ppf.py")], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=120)

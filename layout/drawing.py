@@ -1,0 +1,138 @@
+import os
+import re
+
+import pya
+
+ROOT = os.environ.get("LAYOUT_ROOT", os.getcwd())
+KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+WIRE = 0.3
+PAD = 0.39
+CUT = 0.19
+
+# CIRCUIT
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text, params):
+    text = text.strip()
+    if text.startswith("{"):
+        return params[text.strip("{}").strip()]
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError("cannot read the value " + text)
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read_circuit(cell):
+    """Devices of circuit/CELL.sp by name, each with its nodes, model and sizes."""
+    lines = []
+    for raw in open(os.path.join(ROOT, "circuit", cell + ".sp")):
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    params, devices = {}, {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(words[0]):]):
+                params[name] = spice_number(value, params)
+        elif words[0][0] in "Xx":
+            plain = [word for word in words if "=" not in word]
+            settings = dict(word.split("=", 1) for word in words if "=" in word)
+            devices[plain[0][1:]] = {
+                "nodes": plain[1:-1], "model": plain[-1],
+                "size": {key.lower(): spice_number(value, params) for key, value in settings.items()},
+            }
+    return devices
+
+
+def microns(value):
+    return round(value * 1e6 / 0.005) * 0.005
+
+
+def um(value):
+    return "%gu" % value
+
+
+# DRAWING
+
+class Drawing:
+    """One top cell on the kit's layers, with the kit's npn13G2 cell and PCells placed unturned."""
+
+    def __init__(self, name):
+        self.name = name
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.pcells = {}
+        self.kit_cells = {}
+
+    def kit_cell(self, name):
+        if name not in self.kit_cells:
+            kit = pya.Layout()
+            kit.read(KIT_CELLS)
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(kit.cell(name))
+            self.kit_cells[name] = cell
+        return self.kit_cells[name]
+
+    def pcell(self, name, **params):
+        # the kit's PCells are made one at a time and reused for equal parameters
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.pcells[key]
+
+    def box(self, name, x0, y0, x1, y1):
+        self.top.shapes(self.layer[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, name, x, y, size):
+        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def wire(self, name, x0, y0, x1, y1, width=WIRE):
+        half = width / 2
+        self.box(name, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def place(self, cell, x, y):
+        # every device is placed unrotated and unmirrored, whatever side of the block it is on
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+    def via(self, lower, x, y):
+        self.square(VIAS[METALS.index(lower)], x, y, CUT)
+        self.square(lower, x, y, PAD)
+        self.square(METALS[METALS.index(lower) + 1], x, y, PAD)
+
+    def stack(self, lower, upper, x, y):
+        for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+            self.via(metal, x, y)
+
+    def label(self, name, metal, x0, y0, x1, y1):
+        number = LAYERS[metal][0]
+        shape = pya.DBox(x0, y0, x1, y1)
+        self.top.shapes(self.layer[metal]).insert(shape)
+        self.top.shapes(self.layout.layer(number, 2)).insert(shape)
+        self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(name, shape.center().x, shape.center().y))
+
+    def write(self):
+        # CELL_GDS in the environment (PPF_GDS for the filter) moves the output
+        path = os.environ.get(self.name.upper() + "_GDS", os.path.join(ROOT, "build", "layout", self.name + ".gds"))
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        self.layout.write(path)
+        size = self.top.dbbox()
+        print("wrote %s, %.1f by %.1f um" % (path, size.width(), size.height()))
