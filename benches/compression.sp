@@ -1,6 +1,7 @@
 compression: gain against available input power at 2.45 GHz, state 8
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
+.include ../circuit/route_loads.sp
 .include cells/reference.sp
 .include cells/combiner.sp
 .option method=gear reltol=1e-4 rshunt=1e12

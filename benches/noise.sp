@@ -1,6 +1,7 @@
 noise: noise figure at 2.45 GHz from .noise, 100 ohm source, state 0
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
+.include ../circuit/route_loads.sp
 .include cells/reference.sp
 .include cells/combiner.sp
 .option rshunt=1e12

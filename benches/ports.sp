@@ -1,6 +1,7 @@
 ports: differential input and output impedance, IREF pin voltage and supply currents at state {state}
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
+.include ../circuit/route_loads.sp
 .include cells/reference.sp
 .include cells/combiner.sp
 * noopiter and gminfactor=2.5 as in the states bench: the first Newton pass never converges.

@@ -1,6 +1,7 @@
 powerdown: VDDA and IREF current with PD high, from a transient
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
+.include ../circuit/route_loads.sp
 .include cells/reference.sp
 .include cells/combiner.sp
 .option method=gear reltol=1e-4 rshunt=1e12

@@ -4,6 +4,7 @@ quadrature: I/Q phase and gain error of the drawn filter between the buffer and 
 .include ../circuit/rf_buffer.sp
 .include ../circuit/vector_cell.sp
 .include ../circuit/output_stage.sp
+.include ../circuit/route_loads.sp
 .include cells/combiner.sp
 .option method=gear reltol=1e-4
 Vdda vdda 0 {vdd}
@@ -35,6 +36,7 @@ Bqb tail_qb 0 i = 50u*4.5*(temper+273.15)/300.15
 
 * SUMMING NODE LOAD
 Xoutput sum_p sum_n out_p out_n vgt vdda 0 output_stage
+Xroutes buf_p buf_n i_p i_n q_p q_n sum_p sum_n tail_ia tail_ib tail_qa tail_qb out_p out_n 0 route_loads
 Xcombiner out_p out_n comb_p comb_n vdda 0 combiner_pair
 
 .control

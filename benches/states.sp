@@ -2,6 +2,7 @@
 * The title is a comment line, so that the model bench can include this deck whole.
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
+.include ../circuit/route_loads.sp
 .include cells/reference.sp
 .include cells/combiner.sp
 * keepopinfo leaves each AC sweep's own operating point as a plot, so that no separate op is needed.

@@ -1,6 +1,7 @@
 supplies: VDDA and VDDL currents at rest and the charge of a state load, through the top cell
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
+.include ../circuit/route_loads.sp
 .include ../circuit/phaseshifter_top.sp
 .include ../build/decoder/phase_decoder.sp
 .include cells/reference.sp

@@ -1,6 +1,7 @@
 switching: phase states loaded through the top cell's decoder, each settled phasor against its phase and its AC response
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
+.include ../circuit/route_loads.sp
 .include ../circuit/phaseshifter_top.sp
 .include ../build/decoder/phase_decoder.sp
 .include cells/top_code_ports.sp

@@ -1,6 +1,7 @@
 wakeup: output phasor after PD falls, against a run that starts settled
 .include ../circuit/current_dac.sp
 .include ../circuit/phaseshifter_core.sp
+.include ../circuit/route_loads.sp
 .include cells/reference.sp
 .include cells/combiner.sp
 * Trapezoidal integration at a 35 ps step: both records share the step, so the integrator's own gain and

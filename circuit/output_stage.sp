@@ -26,10 +26,9 @@ XRLN CMO OUTN VSS rppd w=4u l={rload}
 XRCM VDDA CMO VSS rppd w=8u l={rcmo} $ extra common drop puts the outputs near VDDA - 0.5 V
 
 * WIRE LOADS
-XW1 SUMP VSS cparasitic c=34f $ 20 fF of wire and 14 fF of bottom plate
-XW2 SUMN VSS cparasitic c=34f
-XW3 OUTP VSS cparasitic c=15f
-XW4 OUTN VSS cparasitic c=15f
+* Inside the cell only, until it is drawn and extracted. The routes are in route_loads.
+XW1 SUMP VSS cparasitic c=14f $ bottom plate
+XW2 SUMN VSS cparasitic c=14f
 XW5 BP VSS cparasitic c=5f
 XW6 BN VSS cparasitic c=5f
 .ends output_stage

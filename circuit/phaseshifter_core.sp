@@ -12,6 +12,7 @@ XPPF BUF_P BUF_N I_P I_N Q_P Q_N VB_VEC VGT VDDA VSS ppf
 XVI I_P I_N SUM_P SUM_N TAIL_IA TAIL_IB VB_VEC VSS vector_cell
 XVQ Q_P Q_N SUM_P SUM_N TAIL_QA TAIL_QB VB_VEC VSS vector_cell
 XOUT SUM_P SUM_N OUT_P OUT_N VGT VDDA VSS output_stage
+XROUTES BUF_P BUF_N I_P I_N Q_P Q_N SUM_P SUM_N TAIL_IA TAIL_IB TAIL_QA TAIL_QB OUT_P OUT_N VSS route_loads
 
 * DACS
 XDI I_SIGN I_MAG0 I_MAG1 I_MAG2 I_MAG3 I_MAG4 TAIL_IA TAIL_IB DAC_GATE CAS_GATE VDDL VDDA VSS current_dac

@@ -27,8 +27,7 @@ XRLN CMB OUTN VSS rppd w=4u l={rload}
 XRCM VDDA CMB VSS rppd w=8u l={rcmb} $ common drop of 0.45 V, the filter's bias level
 
 * WIRE LOADS
+* Inside the cell only, until it is drawn and extracted. The routes are in route_loads.
 XW1 BP VSS cparasitic c=10f
 XW2 BN VSS cparasitic c=10f
-XW3 OUTP VSS cparasitic c=15f
-XW4 OUTN VSS cparasitic c=15f
 .ends rf_buffer

@@ -28,12 +28,9 @@ XQB23 OUTN BN TAILB VSS npn13G2 Nx=2
 XQB24 OUTN BN TAILB VSS npn13G2 Nx=2
 
 * WIRE LOADS
-XWINP INP VSS cparasitic c=24f $ 10 fF of wire and 14 fF of bottom plate
-XWINN INN VSS cparasitic c=24f
+* Inside the cell only, until it is drawn and extracted. The routes are in route_loads.
+XWINP INP VSS cparasitic c=14f $ bottom plate
+XWINN INN VSS cparasitic c=14f
 XWBP BP VSS cparasitic c=5f
 XWBN BN VSS cparasitic c=5f
-XWOUTP OUTP VSS cparasitic c=15f $ run to the shared summing node
-XWOUTN OUTN VSS cparasitic c=15f
-XWTAILA TAILA VSS cparasitic c=5f
-XWTAILB TAILB VSS cparasitic c=5f
 .ends vector_cell

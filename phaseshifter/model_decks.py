@@ -65,6 +65,7 @@ def chain_deck(header, netlist, root, unit_size):
 .include {netlist}
 .include {root}/benches/cells/reference.sp
 .include {root}/benches/cells/combiner.sp
+.include {root}/circuit/route_loads.sp
 {OPTIONS}
 
 {BIAS}
@@ -81,6 +82,7 @@ Xppf buf_p buf_n i_p i_n q_p q_n cm2 vgt vdda 0 ppf
 Xvector_i i_p i_n sum_p sum_n tail_ia tail_ib cm2 0 vector_cell
 Xvector_q q_p q_n sum_p sum_n tail_qa tail_qb cm2 0 vector_cell
 Xoutput sum_p sum_n out_p out_n vgt vdda 0 output_stage
+Xroutes buf_p buf_n i_p i_n q_p q_n sum_p sum_n tail_ia tail_ib tail_qa tail_qb out_p out_n 0 route_loads
 Xcombiner out_p out_n comb_p comb_n vbench 0 combiner_pair
 
 * DACS AT STATE {CHAIN_STATE}, METERED

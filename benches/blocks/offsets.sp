@@ -1,5 +1,6 @@
 offsets: DC offsets along the chain, I and Q DAC full scales and filter I/Q error, state 0
 .include ../../circuit/current_dac.sp
+.include ../../circuit/route_loads.sp
 .include ../cells/reference.sp
 .include ../cells/combiner.sp
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -23,6 +24,7 @@ XPPF BUF_P BUF_N I_P I_N Q_P Q_N VB_VEC VGT VDDA VSS ppf
 XVI I_P I_N SUM_P_I SUM_N_I TAIL_IA TAIL_IB VB_VEC VSS vector_cell
 XVQ Q_P Q_N SUM_P_Q SUM_N_Q TAIL_QA TAIL_QB VB_VEC VSS vector_cell
 XOUT SUM_P SUM_N OUT_P OUT_N VGT VDDA VSS output_stage
+XROUTES BUF_P BUF_N I_P I_N Q_P Q_N SUM_P SUM_N TAIL_IA TAIL_IB TAIL_QA TAIL_QB OUT_P OUT_N VSS route_loads
 
 * DACS
 XDI I_SIGN I_MAG0 I_MAG1 I_MAG2 I_MAG3 I_MAG4 TAIL_IA_DAC TAIL_IB_DAC DAC_GATE CAS_GATE VDDL VDDA VSS current_dac
