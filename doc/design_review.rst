@@ -231,9 +231,11 @@ R28 from the review of the plan for drawing the signal path.
      - Moving route loads from the leaves into the core would drop them from every deck that builds the
        chain from leaves.
      - Model and block figures would stop describing the macro
-     - One include of route loads, used by the core and by every deck built from leaves. Not built yet: it
-       comes with the drawn signal path, and until then the leaves keep their own estimates.
-     - The model bench, the chain bench and the drawn blocks' benches, once drawn
+     - Built: ``circuit/route_loads.sp`` holds the wire part of the routes between the blocks. The core,
+       the offsets bench's copy of the core, the chain bench, the filter's quadrature bench and the model's
+       chain deck each instantiate it, and the leaves keep only the estimates inside a cell until it is
+       drawn. The states bench and the model bench at tt gave the same figures before and after the move.
+     - The model bench, the chain bench and the drawn blocks' benches
 
 Found sound in the first review: the quantised code table (0.42 degrees, 0.07 dB), the constant-current DAC
 steering, the phase error sensitivities, the power budget, DAC headroom at slow_cold, VCB near zero through the
