@@ -165,7 +165,7 @@ R28 from the review of the plan for drawing the signal path.
      - Silicon I/Q balance; invisible to simulation
      - Built: every device of the filter is placed unturned and unmirrored, the I and Q pairs share rows,
        and each stage's capacitor units form one common-centroid row.
-     - ``tests/test_ppf_layout.py`` reads the built GDS and checks one orientation for every matched
+     - ``tests/test_layout.py`` reads the built GDS and checks one orientation for every matched
        device; LVS and the quadrature row in ``signoff/ppf.toml``
    * - R19
      - The routed decoder was checked against the code table in three states only, and its reset was never

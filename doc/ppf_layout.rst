@@ -52,7 +52,7 @@ Orientation
 
 Every device is placed unturned and unmirrored: the 36 npn13G2 cells, the eight tail halves, the ten resistors
 and the 32 capacitor units. I/Q balance therefore does not rest on effects that no model in the kit holds, such
-as the direction of the 0.07 um emitter stripe or the tilt and stress of a MOS. ``tests/test_ppf_layout.py``
+as the direction of the 0.07 um emitter stripe or the tilt and stress of a MOS. ``tests/test_layout.py``
 builds the GDS in a temporary folder and fails unless all instances of each kind share one rotation and mirror,
 and it shows that one turned or mirrored instance of any kind is caught.
 
