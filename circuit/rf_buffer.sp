@@ -2,8 +2,8 @@
 .param rdeg=0.5u rload=2u rcmb=8u
 
 * INPUT COUPLING
-XCP RFIN_P BP cap_cmim w=30u l=30u $ 1.35 pF, input pole far below the band
-XCN RFIN_N BN cap_cmim w=30u l=30u
+XCP BP RFIN_P cap_cmim w=30u l=30u $ 1.35 pF, bottom plate on the pin, input pole far below the band
+XCN BN RFIN_N cap_cmim w=30u l=30u
 XRBP VB_RF BP VSS rppd w=1u l=7u $ 2 kohm, keeps the pins high impedance, 3 ns with the coupling cap
 XRBN VB_RF BN VSS rppd w=1u l=7u
 
@@ -26,8 +26,4 @@ XRLP CMB OUTP VSS rppd w=4u l={rload}
 XRLN CMB OUTN VSS rppd w=4u l={rload}
 XRCM VDDA CMB VSS rppd w=8u l={rcmb} $ common drop of 0.45 V, the filter's bias level
 
-* WIRE LOADS
-* Inside the cell only, until it is drawn and extracted. The routes are in route_loads.
-XW1 BP VSS cparasitic c=10f
-XW2 BN VSS cparasitic c=10f
 .ends rf_buffer
