@@ -16,19 +16,19 @@ XRBP SUMCM BP VSS rppd w=1u l=18.5u $ 5 kohm, 10 ns with the coupling cap
 XRBN SUMCM BN VSS rppd w=1u l=18.5u
 
 * OUTPUT PAIR
-XQP OUTN BP EP VSS npn13G2 Nx=4 $ 0.8 mA each
-XQN OUTP BN EN VSS npn13G2 Nx=4
+* Each transistor is four Nx = 1 devices, one for each drawn cell, so that their mismatch draws average.
+XQP1 OUTN BP EP VSS npn13G2 Nx=1 $ 0.8 mA a side
+XQP2 OUTN BP EP VSS npn13G2 Nx=1
+XQP3 OUTN BP EP VSS npn13G2 Nx=1
+XQP4 OUTN BP EP VSS npn13G2 Nx=1
+XQN1 OUTP BN EN VSS npn13G2 Nx=1
+XQN2 OUTP BN EN VSS npn13G2 Nx=1
+XQN3 OUTP BN EN VSS npn13G2 Nx=1
+XQN4 OUTP BN EN VSS npn13G2 Nx=1
 XREP EP TAIL VSS rppd w=4u l={rdeg} $ 82 ohm, linear over the summing swing
 XREN EN TAIL VSS rppd w=4u l={rdeg}
 XMT TAIL VGT VSS VSS sg13_hv_nmos w=160u l=1u ng=32 as=48p ad=48p ps=339.2u pd=339.2u $ 32 tail units, 1.6 mA
 XRLP CMO OUTP VSS rppd w=4u l={rload} $ 280 ohm, sets the stage gain into the combiner pair
 XRLN CMO OUTN VSS rppd w=4u l={rload}
 XRCM VDDA CMO VSS rppd w=8u l={rcmo} $ extra common drop puts the outputs near VDDA - 0.5 V
-
-* WIRE LOADS
-* Inside the cell only, until it is drawn and extracted. The routes are in route_loads.
-XW1 SUMP VSS cparasitic c=14f $ bottom plate
-XW2 SUMN VSS cparasitic c=14f
-XW5 BP VSS cparasitic c=5f
-XW6 BN VSS cparasitic c=5f
 .ends output_stage
