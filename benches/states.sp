@@ -10,7 +10,8 @@
 * drawn filter's dummy npn13G2 carry no current, and the kit's self-heating network gives NaN there.
 * gminfactor=2.5 steps gmin down in smaller steps that converge in a few iterations each, which takes
 * about 145 iterations an operating point at tt against 310 with the default factor of 10.
-.option method=gear reltol=1e-4 rshunt=1e12 keepopinfo noopiter gminfactor=2.5
+* KLU took the run at tt from 63 s to 48 s with the drawn signal path extracted, with the same figures.
+.option klu method=gear reltol=1e-4 rshunt=1e12 keepopinfo noopiter gminfactor=2.5
 
 * POWER-DOWN LOW
 Vpd pd 0 dc 0
