@@ -32,7 +32,7 @@ benches/decoder/vectors.hex: phaseshifter/decks.py phaseshifter/codes.py
 	$(PYTHON) -m phaseshifter.decks decoder-vectors $@
 
 # drawn blocks, rebuilt every time because a fault build patches a script
-DRAWN := ppf rf_buffer output_stage
+DRAWN := ppf rf_buffer vector_cell output_stage
 
 layout:
 	@for cell in $(DRAWN); do $(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; done

@@ -9,11 +9,13 @@ from signals import ROOT
 
 # Matched devices of each drawn block as drawn, dummies included. The filter has 32 npn13G2 and four
 # dummies, each tail in two halves, eight loads and two common drops, and four units for each of its
-# eight capacitors. The output stage and the buffer each have eight npn13G2 and eight dummies.
+# eight capacitors. The output stage and the buffer each have eight npn13G2 and eight dummies, and the
+# vector cell 32 npn13G2 and eight dummies.
 DEVICES = {
     "ppf": {"npn13G2": 36, "nmosHV": 8, "rppd": 10, "cmim": 32},
     "output_stage": {"npn13G2": 16, "nmosHV": 2, "rppd": 11, "cmim": 2},
     "rf_buffer": {"npn13G2": 16, "nmosHV": 1, "rppd": 7, "cmim": 2},
+    "vector_cell": {"npn13G2": 40, "rppd": 2, "cmim": 2},
 }
 
 
