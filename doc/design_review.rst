@@ -224,9 +224,9 @@ R28 from the review of the plan for drawing the signal path.
      - The drawn buffer's and output stage's gain rows at -10 dB and 5 dB needed 20 times the cells' own
        wire estimates to fail.
      - Locked rows that catch nothing
-     - Locked at -9.5 dB and 5.5 dB. Not built yet: the buffer, vector cells and output stage are still
-       schematics, and their configurations are listed in ``signoff/pending``.
-     - The drawn blocks' own configurations, once drawn
+     - Locked at -9.5 dB and 5.5 dB. Built: the buffer, vector cells and output stage are drawn, and each
+       has its own configuration with its locked row on its extracted layout.
+     - ``signoff run`` of ``signoff/rf_buffer.toml`` and ``signoff/output_stage.toml``
    * - R28
      - Moving route loads from the leaves into the core would drop them from every deck that builds the
        chain from leaves.

@@ -43,8 +43,8 @@ of Gm at 2.45 GHz, and g is the magnitude there times sqrt(1 + (w tau)^2).
 g_in and c_in are tables of the 32 magnitudes, taken at 2.45 GHz. A cell's input depends on its state mainly
 through the idle pair at full scale. At magnitude 31 every half source sits on the chosen pair, the other pair
 carries no current, and its emitter floats to about 0.3 V below the base, where its base-emitter junctions hold
-much less charge than those of a pair that carries even 25 uA. The cell's input then drops from 107.3 fF at
-magnitude 30 to 105.3 fF at magnitude 31 (108.4 fF at magnitude 0). Each filter output sees the load of its own
+much less charge than those of a pair that carries even 25 uA. On the extracted cell the input then drops from
+174.1 fF at magnitude 30 to 172.3 fF at magnitude 31 (175.1 fF at magnitude 0). Each filter output sees the load of its own
 cell, so a state with one cell at full scale and the other near zero loads I and Q unequally. A hand run at tt of
 a copy of the states deck that also saved the filter outputs showed the ratio of the Q and I outputs moving by up
 to 0.19 degrees and 0.05 dB between states, which the model would otherwise miss.
@@ -85,8 +85,9 @@ The fits are linear least squares over the chain's 101 frequencies:
   ports. dac_half_b is the current that moves from TAILB to TAILA when magnitude 2^b is set, and the bench stops
   if the two sides differ by more than 1 %.
 
-Parameters at tt (``signoff sim signoff/phaseshifter.toml model --corner tt``, filter extracted, other blocks
-schematic):
+Parameters at tt (``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 1``, with the
+buffer, filter, vector cells and output stage extracted and the DAC arrays, level shifters and bias block from
+their schematics). They are also the defaults of ``model/phaseshifter.va``.
 
 .. list-table::
    :header-rows: 1
@@ -95,28 +96,28 @@ schematic):
      - Value at tt
      - Block simulation
    * - gm_buf, r_buf, c_buf
-     - 9.96 mS, 121.4 ohm, 216 fF
+     - 9.70 mS, 122.9 ohm, 206 fF
      - chain, buffer node
    * - gm_1, r_1, c_1, cp_1
-     - 10.20 mS, 147.3 ohm, 637 fF, 113 fF
+     - 10.20 mS, 147.5 ohm, 637 fF, 111 fF
      - chain, first-stage nodes, with c_1 from the unit capacitor
    * - gm_2, r_2, c_2, cp_2
-     - 9.98 mS, 153.0 ohm, 637 fF, 57.8 fF
+     - 9.99 mS, 153.2 ohm, 637 fF, 66.6 fF
      - chain, second-stage nodes, with the vector cells' inputs taken off
    * - gm_step
      - 129.0 uA
      - dac, full scale over 12
    * - gm_01, gm_06, gm_12
-     - 2.31, 13.08, 24.49 mS
+     - 2.22, 12.55, 23.51 mS
      - vector
    * - tau_01 to tau_12
-     - 90.5 to 80.1 fs
+     - 124.8 to 115.3 fs
      - vector, phase of Gm at 2.45 GHz
    * - c_in_00, c_in_22, c_in_30, c_in_31
-     - 108.4, 108.0, 107.3, 105.3 fF
+     - 175.1, 174.8, 174.1, 172.3 fF
      - load
    * - g_in_00 to g_in_31
-     - 226.4 to 225.0 uS
+     - 208.8 to 207.5 uS
      - load
    * - dac_chosen
      - 774.2 uA
@@ -125,17 +126,19 @@ schematic):
      - 24.97, 49.93, 99.87, 199.73, 399.45 uA
      - dac, magnitudes 1 to 16
    * - r_sum, c_sum
-     - 269.2 ohm, 197 fF
+     - 269.1 ohm, 290 fF
      - chain, summing node
    * - gain_out, tau_out
-     - 2.168, 14.6 ps
+     - 2.149, 17.9 ps
      - chain, output into the combiner pair
 
 The Gm table at tt falls 11.7 % below a straight line through its first point at full scale, which is the
 curvature that the model carries into the state weights. The fitted filter reproduces the chain's I/Q phase
-within 0.055 degrees at tt (``filter_fit_deg``), 0.040 at slow_cold and 0.081 at fast_hot. The redrawn filter
-(``doc/ppf_layout.rst``) carries about 30 fF more on each first-stage node and 16 fF more on each output than
-the first layout, which cp_1 and cp_2 take up.
+within 0.044 degrees at tt (``filter_fit_deg``), 0.031 at slow_cold and 0.066 at fast_hot. The drawn vector
+cells load the filter and the summing node more than their schematics did. Each cell's input carries its
+coupling capacitors' bottom plates and wiring (c_in near 175 fF against 108 fF on the schematic), and each
+collector about 84 fF against 47 fF, which c_sum (290 fF against 197 fF) and tau take up. The mean gain is
+2.5 dB lower than on the schematic signal path, and the phase error did not move.
 
 Agreement with the transistors
 ------------------------------
@@ -155,13 +158,13 @@ state is its phase against state 0, and its amplitude step is its gain against t
 transistors' steps over the 64 states and 2.3 to 2.7 GHz. ``table_state_difference_deg`` and
 ``table_state_difference_db`` are the same figures for the bare code table (the quantised I and Q weights of
 ``phaseshifter.codes``, with no circuit at all) against the transistors. The project row
-``model_state_difference`` holds the model's phase figure at tt to 0.12 degrees, about half of the table's, so
-that a model without the circuit's own state-to-state effects fails it. The previous revision of the model, whose
-cp_2 held the cells' inputs at state 8 for every state, gives 0.151 degrees at tt on the same measure, close to the
-table's 0.224.
+``model_state_difference`` holds the model's phase figure at tt to 0.12 degrees, about half of the table's (given
+in the results below), so that a model without the circuit's own state-to-state effects fails it. The previous
+revision of the model, whose cp_2 held the cells' inputs at state 8 for every state, gave 0.151 degrees at tt on
+the same measure, on the macro before VB_RF moved.
 
-Results of ``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 1``, no mismatch, filter
-extracted, other blocks schematic, on the macro with VB_RF referred to VDDA and the redrawn filter:
+Results of ``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 1``, no mismatch, with
+the buffer, filter, vector cells and output stage extracted:
 
 .. list-table::
    :header-rows: 1
@@ -171,43 +174,43 @@ extracted, other blocks schematic, on the macro with VB_RF referred to VDDA and 
      - slow_cold
      - fast_hot
    * - RMS phase error, model (deg)
-     - 0.424
-     - 0.525
-     - 0.680
+     - 0.423
+     - 0.528
+     - 0.677
    * - RMS phase error, transistors (deg)
-     - 0.433
-     - 0.533
-     - 0.691
+     - 0.432
+     - 0.531
+     - 0.686
    * - Agreement (deg)
      - 0.009 at 2.30 GHz
-     - 0.008 at 2.70 GHz
-     - 0.012 at 2.40 GHz
+     - 0.004 at 2.59 GHz
+     - 0.009 at 2.41 GHz
    * - Largest phase step difference, model (deg)
-     - 0.082, state 42 at 2.30 GHz
-     - 0.092, state 23 at 2.70 GHz
-     - 0.127, state 54 at 2.30 GHz
+     - 0.078, state 10 at 2.30 GHz
+     - 0.080, state 55 at 2.70 GHz
+     - 0.125, state 54 at 2.30 GHz
    * - Largest phase step difference, code table (deg)
-     - 0.261
-     - 0.736
-     - 1.002
+     - 0.252
+     - 0.714
+     - 0.993
    * - Largest amplitude step difference, model and code table (dB)
-     - 0.019, 0.050
-     - 0.019, 0.069
-     - 0.023, 0.103
+     - 0.019, 0.049
+     - 0.020, 0.069
+     - 0.024, 0.098
    * - RMS amplitude error, model and transistors (dB)
      - 0.067, 0.069
      - 0.076, 0.076
-     - 0.089, 0.093
+     - 0.088, 0.091
    * - Mean gain at 2.45 GHz, model and transistors (dB)
-     - 14.66, 14.62
-     - 14.28, 14.24
-     - 14.69, 14.66
+     - 12.13, 12.10
+     - 11.69, 11.65
+     - 12.24, 12.21
 
 The row ``model_state_difference`` names tt only, and this run with three corners judges it at each of them, so
-it reports the row missed at fast_hot (0.127 degrees). At slow_cold and fast_hot the model's per-state difference
+it reports the row missed at fast_hot (0.125 degrees). At slow_cold and fast_hot the model's per-state difference
 is largest at the band edge where the filter is furthest from its centre, and it stays below a seventh of the
-table's. The first run of this revision of the model, on the macro before VB_RF moved and the filter was redrawn,
-gave 0.061, 0.119 and 0.135 degrees.
+table's. With only the filter extracted the same run gave 0.082, 0.092 and 0.127 degrees, and the first run of
+this revision of the model, before VB_RF moved and the filter was redrawn, gave 0.061, 0.119 and 0.135 degrees.
 
 Both sweeps write their phasors in the bench's run folder, ``model_phasors.csv`` and ``transistor_phasors.csv``
 (header ``frequency_hz,state,real,imag``, one row a frequency and state). ``make model`` runs the bench at tt
@@ -231,8 +234,8 @@ Records on the model
 (``model_temperature``). Each run simulates its own blocks at its own temperature and writes its RMS curves in
 its run folder, and ``python3 -m phaseshifter.model_records`` turns them into the tables below.
 
-Over the band (model, filter extracted), from the ``model_band`` runs that ``make beam`` made on the macro with
-VB_RF referred to VDDA and the redrawn filter:
+Over the band (model, fitted with the buffer, filter, vector cells and output stage extracted), from the
+``model_band`` runs that ``make beam`` made:
 
 .. list-table::
    :header-rows: 1
@@ -246,28 +249,29 @@ VB_RF referred to VDDA and the redrawn filter:
    * - tt
      - 0.42 at 2.30 GHz
      - 0.71
-     - 0.50
+     - 0.51
      - 0.067
      - 2.00 to 3.00 GHz, the whole sweep
    * - slow_cold
-     - 0.52 at 2.70 GHz
+     - 0.53 at 2.70 GHz
      - 0.43
-     - 0.93
+     - 0.95
      - 0.076
      - 2.00 to 3.00 GHz, the whole sweep
    * - fast_hot
      - 0.68 at 2.30 GHz
-     - 1.64
+     - 1.61
      - 0.42
-     - 0.089
+     - 0.088
      - 2.00 to 3.00 GHz, the whole sweep
 
 The RMS phase error stays within 2.5 degrees over the whole sweep at every corner, so the record gives no band
 edge. The filter's centre moves down at slow_cold and up at fast_hot, which shows as the rise at the upper and
 lower end of the sweep.
 
-Over temperature at tt and 2.5 V (model, filter extracted), from ``make model-temperature`` on the macro with VB_RF
-referred to VDDA and the redrawn filter:
+Over temperature at tt and 2.5 V (model, filter extracted and the other blocks from their schematics), from
+``make model-temperature`` on the macro with VB_RF referred to VDDA and the redrawn filter, before the signal
+path was drawn:
 
 .. list-table::
    :header-rows: 1

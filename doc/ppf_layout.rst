@@ -1,7 +1,7 @@
 Polyphase filter layout
 =======================
 
-The polyphase filter is the one drawn block of the macro. ``layout/ppf.py`` draws it with klayout.db from the
+The polyphase filter was the first block of the macro to be drawn. ``layout/ppf.py`` draws it with klayout.db from the
 kit's PCells (cap_cmim, rppd and the sg13_hv_nmos tails) and the kit's fixed npn13G2 cell from sg13g2_pr.gds,
 and writes ``build/layout/ppf.gds`` (``make layout``, about 5 s), or the path in ``PPF_GDS`` when that is set.
 The script reads the device sizes and the wiring from ``circuit/ppf.sp``, which is also the LVS reference, and

@@ -14,116 +14,116 @@ electrical pole_ia, pole_ib, pole_qa, pole_qb;
 electrical sum, out;
 
 // BUFFER
-parameter real gm_buf = 9.9628e-3 from (0:inf);   // S, degenerated pair from the pins
-parameter real r_buf = 121.42 from (0:inf);       // ohm, load
-parameter real c_buf = 215.85e-15 from [0:inf);   // F, output with the first stage's bases
+parameter real gm_buf = 9.6974e-3 from (0:inf);   // S, degenerated pair from the pins
+parameter real r_buf = 122.87 from (0:inf);       // ohm, load
+parameter real c_buf = 206.23e-15 from [0:inf);   // F, output with the first stage's bases
 
 // FILTER, STAGE 1 AND STAGE 2
-parameter real gm_1 = 10.204e-3 from (0:inf);     // S, gm_eff of each transistor
-parameter real r_1 = 147.26 from (0:inf);         // ohm, load of each output
+parameter real gm_1 = 10.203e-3 from (0:inf);     // S, gm_eff of each transistor
+parameter real r_1 = 147.55 from (0:inf);         // ohm, load of each output
 parameter real c_1 = 636.93e-15 from (0:inf);     // F, cross-coupled capacitor
-parameter real cp_1 = 112.52e-15 from [0:inf);    // F, parasitic capacitance of each output
-parameter real gm_2 = 9.9842e-3 from (0:inf);     // S
-parameter real r_2 = 153.02 from (0:inf);         // ohm
+parameter real cp_1 = 111.27e-15 from [0:inf);    // F, parasitic capacitance of each output
+parameter real gm_2 = 9.9901e-3 from (0:inf);     // S
+parameter real r_2 = 153.23 from (0:inf);         // ohm
 parameter real c_2 = 636.93e-15 from (0:inf);     // F
-parameter real cp_2 = 57.808e-15 from [0:inf);    // F, without the vector cells' inputs
+parameter real cp_2 = 66.579e-15 from [0:inf);    // F, without the vector cells' inputs
 
 // VECTOR CELL GM TABLE
 // Gm of one pair at tail currents 0, gm_step, ..., 12 gm_step, with the pole that carries its phase.
 parameter real gm_step = 129.01e-6 from (0:inf);  // A
 parameter real gm_00 = 0 from [0:inf);            // S
-parameter real gm_01 = 2.312e-3 from [0:inf);
-parameter real gm_02 = 4.5679e-3 from [0:inf);
-parameter real gm_03 = 6.7704e-3 from [0:inf);
-parameter real gm_04 = 8.9213e-3 from [0:inf);
-parameter real gm_05 = 11.023e-3 from [0:inf);
-parameter real gm_06 = 13.076e-3 from [0:inf);
-parameter real gm_07 = 15.084e-3 from [0:inf);
-parameter real gm_08 = 17.048e-3 from [0:inf);
-parameter real gm_09 = 18.968e-3 from [0:inf);
-parameter real gm_10 = 20.848e-3 from [0:inf);
-parameter real gm_11 = 22.687e-3 from [0:inf);
-parameter real gm_12 = 24.488e-3 from [0:inf);
-parameter real tau_00 = 90.525e-15;               // s
-parameter real tau_01 = 90.525e-15;
-parameter real tau_02 = 91.566e-15;
-parameter real tau_03 = 91.489e-15;
-parameter real tau_04 = 90.893e-15;
-parameter real tau_05 = 90.004e-15;
-parameter real tau_06 = 88.919e-15;
-parameter real tau_07 = 87.689e-15;
-parameter real tau_08 = 86.346e-15;
-parameter real tau_09 = 84.907e-15;
-parameter real tau_10 = 83.386e-15;
-parameter real tau_11 = 81.793e-15;
-parameter real tau_12 = 80.135e-15;
+parameter real gm_01 = 2.2185e-3 from [0:inf);
+parameter real gm_02 = 4.3834e-3 from [0:inf);
+parameter real gm_03 = 6.4971e-3 from [0:inf);
+parameter real gm_04 = 8.5614e-3 from [0:inf);
+parameter real gm_05 = 10.578e-3 from [0:inf);
+parameter real gm_06 = 12.55e-3 from [0:inf);
+parameter real gm_07 = 14.477e-3 from [0:inf);
+parameter real gm_08 = 16.362e-3 from [0:inf);
+parameter real gm_09 = 18.206e-3 from [0:inf);
+parameter real gm_10 = 20.01e-3 from [0:inf);
+parameter real gm_11 = 21.776e-3 from [0:inf);
+parameter real gm_12 = 23.505e-3 from [0:inf);
+parameter real tau_00 = 124.75e-15;               // s
+parameter real tau_01 = 124.75e-15;
+parameter real tau_02 = 122.35e-15;
+parameter real tau_03 = 121.73e-15;
+parameter real tau_04 = 121.28e-15;
+parameter real tau_05 = 120.8e-15;
+parameter real tau_06 = 120.26e-15;
+parameter real tau_07 = 119.62e-15;
+parameter real tau_08 = 118.91e-15;
+parameter real tau_09 = 118.12e-15;
+parameter real tau_10 = 117.25e-15;
+parameter real tau_11 = 116.31e-15;
+parameter real tau_12 = 115.31e-15;
 
 // VECTOR CELL INPUT
 // Conductance and capacitance of a cell's input at each DAC magnitude, both tails on the DAC.
-parameter real g_in_00 = 226.43e-6 from [0:inf); // S
-parameter real g_in_01 = 226.43e-6 from [0:inf);
-parameter real g_in_02 = 226.43e-6 from [0:inf);
-parameter real g_in_03 = 226.42e-6 from [0:inf);
-parameter real g_in_04 = 226.41e-6 from [0:inf);
-parameter real g_in_05 = 226.4e-6 from [0:inf);
-parameter real g_in_06 = 226.39e-6 from [0:inf);
-parameter real g_in_07 = 226.37e-6 from [0:inf);
-parameter real g_in_08 = 226.35e-6 from [0:inf);
-parameter real g_in_09 = 226.32e-6 from [0:inf);
-parameter real g_in_10 = 226.3e-6 from [0:inf);
-parameter real g_in_11 = 226.27e-6 from [0:inf);
-parameter real g_in_12 = 226.24e-6 from [0:inf);
-parameter real g_in_13 = 226.2e-6 from [0:inf);
-parameter real g_in_14 = 226.16e-6 from [0:inf);
-parameter real g_in_15 = 226.12e-6 from [0:inf);
-parameter real g_in_16 = 226.08e-6 from [0:inf);
-parameter real g_in_17 = 226.03e-6 from [0:inf);
-parameter real g_in_18 = 225.98e-6 from [0:inf);
-parameter real g_in_19 = 225.93e-6 from [0:inf);
-parameter real g_in_20 = 225.87e-6 from [0:inf);
-parameter real g_in_21 = 225.81e-6 from [0:inf);
-parameter real g_in_22 = 225.74e-6 from [0:inf);
-parameter real g_in_23 = 225.67e-6 from [0:inf);
-parameter real g_in_24 = 225.6e-6 from [0:inf);
-parameter real g_in_25 = 225.52e-6 from [0:inf);
-parameter real g_in_26 = 225.44e-6 from [0:inf);
-parameter real g_in_27 = 225.35e-6 from [0:inf);
-parameter real g_in_28 = 225.26e-6 from [0:inf);
-parameter real g_in_29 = 225.16e-6 from [0:inf);
-parameter real g_in_30 = 225.05e-6 from [0:inf);
-parameter real g_in_31 = 225.08e-6 from [0:inf);
-parameter real c_in_00 = 108.39e-15 from [0:inf);  // F
-parameter real c_in_01 = 108.39e-15 from [0:inf);
-parameter real c_in_02 = 108.39e-15 from [0:inf);
-parameter real c_in_03 = 108.38e-15 from [0:inf);
-parameter real c_in_04 = 108.38e-15 from [0:inf);
-parameter real c_in_05 = 108.37e-15 from [0:inf);
-parameter real c_in_06 = 108.36e-15 from [0:inf);
-parameter real c_in_07 = 108.35e-15 from [0:inf);
-parameter real c_in_08 = 108.34e-15 from [0:inf);
-parameter real c_in_09 = 108.33e-15 from [0:inf);
-parameter real c_in_10 = 108.32e-15 from [0:inf);
-parameter real c_in_11 = 108.3e-15 from [0:inf);
-parameter real c_in_12 = 108.28e-15 from [0:inf);
-parameter real c_in_13 = 108.26e-15 from [0:inf);
-parameter real c_in_14 = 108.24e-15 from [0:inf);
-parameter real c_in_15 = 108.22e-15 from [0:inf);
-parameter real c_in_16 = 108.19e-15 from [0:inf);
-parameter real c_in_17 = 108.17e-15 from [0:inf);
-parameter real c_in_18 = 108.14e-15 from [0:inf);
-parameter real c_in_19 = 108.1e-15 from [0:inf);
-parameter real c_in_20 = 108.07e-15 from [0:inf);
-parameter real c_in_21 = 108.03e-15 from [0:inf);
-parameter real c_in_22 = 107.98e-15 from [0:inf);
-parameter real c_in_23 = 107.93e-15 from [0:inf);
-parameter real c_in_24 = 107.88e-15 from [0:inf);
-parameter real c_in_25 = 107.82e-15 from [0:inf);
-parameter real c_in_26 = 107.75e-15 from [0:inf);
-parameter real c_in_27 = 107.67e-15 from [0:inf);
-parameter real c_in_28 = 107.57e-15 from [0:inf);
-parameter real c_in_29 = 107.45e-15 from [0:inf);
-parameter real c_in_30 = 107.26e-15 from [0:inf);
-parameter real c_in_31 = 105.26e-15 from [0:inf);
+parameter real g_in_00 = 208.8e-6 from [0:inf);  // S
+parameter real g_in_01 = 208.8e-6 from [0:inf);
+parameter real g_in_02 = 208.8e-6 from [0:inf);
+parameter real g_in_03 = 208.79e-6 from [0:inf);
+parameter real g_in_04 = 208.78e-6 from [0:inf);
+parameter real g_in_05 = 208.77e-6 from [0:inf);
+parameter real g_in_06 = 208.76e-6 from [0:inf);
+parameter real g_in_07 = 208.74e-6 from [0:inf);
+parameter real g_in_08 = 208.72e-6 from [0:inf);
+parameter real g_in_09 = 208.7e-6 from [0:inf);
+parameter real g_in_10 = 208.68e-6 from [0:inf);
+parameter real g_in_11 = 208.65e-6 from [0:inf);
+parameter real g_in_12 = 208.62e-6 from [0:inf);
+parameter real g_in_13 = 208.59e-6 from [0:inf);
+parameter real g_in_14 = 208.55e-6 from [0:inf);
+parameter real g_in_15 = 208.51e-6 from [0:inf);
+parameter real g_in_16 = 208.47e-6 from [0:inf);
+parameter real g_in_17 = 208.43e-6 from [0:inf);
+parameter real g_in_18 = 208.38e-6 from [0:inf);
+parameter real g_in_19 = 208.33e-6 from [0:inf);
+parameter real g_in_20 = 208.28e-6 from [0:inf);
+parameter real g_in_21 = 208.22e-6 from [0:inf);
+parameter real g_in_22 = 208.16e-6 from [0:inf);
+parameter real g_in_23 = 208.1e-6 from [0:inf);
+parameter real g_in_24 = 208.03e-6 from [0:inf);
+parameter real g_in_25 = 207.96e-6 from [0:inf);
+parameter real g_in_26 = 207.88e-6 from [0:inf);
+parameter real g_in_27 = 207.8e-6 from [0:inf);
+parameter real g_in_28 = 207.71e-6 from [0:inf);
+parameter real g_in_29 = 207.62e-6 from [0:inf);
+parameter real g_in_30 = 207.51e-6 from [0:inf);
+parameter real g_in_31 = 207.52e-6 from [0:inf);
+parameter real c_in_00 = 175.14e-15 from [0:inf);  // F
+parameter real c_in_01 = 175.14e-15 from [0:inf);
+parameter real c_in_02 = 175.14e-15 from [0:inf);
+parameter real c_in_03 = 175.14e-15 from [0:inf);
+parameter real c_in_04 = 175.13e-15 from [0:inf);
+parameter real c_in_05 = 175.13e-15 from [0:inf);
+parameter real c_in_06 = 175.12e-15 from [0:inf);
+parameter real c_in_07 = 175.11e-15 from [0:inf);
+parameter real c_in_08 = 175.1e-15 from [0:inf);
+parameter real c_in_09 = 175.09e-15 from [0:inf);
+parameter real c_in_10 = 175.08e-15 from [0:inf);
+parameter real c_in_11 = 175.06e-15 from [0:inf);
+parameter real c_in_12 = 175.04e-15 from [0:inf);
+parameter real c_in_13 = 175.03e-15 from [0:inf);
+parameter real c_in_14 = 175.01e-15 from [0:inf);
+parameter real c_in_15 = 174.99e-15 from [0:inf);
+parameter real c_in_16 = 174.96e-15 from [0:inf);
+parameter real c_in_17 = 174.94e-15 from [0:inf);
+parameter real c_in_18 = 174.91e-15 from [0:inf);
+parameter real c_in_19 = 174.88e-15 from [0:inf);
+parameter real c_in_20 = 174.84e-15 from [0:inf);
+parameter real c_in_21 = 174.81e-15 from [0:inf);
+parameter real c_in_22 = 174.76e-15 from [0:inf);
+parameter real c_in_23 = 174.72e-15 from [0:inf);
+parameter real c_in_24 = 174.67e-15 from [0:inf);
+parameter real c_in_25 = 174.61e-15 from [0:inf);
+parameter real c_in_26 = 174.55e-15 from [0:inf);
+parameter real c_in_27 = 174.47e-15 from [0:inf);
+parameter real c_in_28 = 174.38e-15 from [0:inf);
+parameter real c_in_29 = 174.27e-15 from [0:inf);
+parameter real c_in_30 = 174.09e-15 from [0:inf);
+parameter real c_in_31 = 172.26e-15 from [0:inf);
 
 // DAC
 parameter real dac_chosen = 774.21e-6 from [0:inf); // A, half 1 of all five bits, always on the chosen pair
@@ -134,10 +134,10 @@ parameter real dac_half_3 = 199.73e-6 from [0:inf);
 parameter real dac_half_4 = 399.45e-6 from [0:inf);
 
 // SUMMING NODE AND OUTPUT STAGE INTO THE COMBINER PAIR
-parameter real r_sum = 269.21 from (0:inf);       // ohm
-parameter real c_sum = 197.44e-15 from [0:inf);   // F
-parameter real gain_out = 2.1676;                 // output over summing voltage at low frequency
-parameter real tau_out = 14.578e-12;              // s, pole of the output stage
+parameter real r_sum = 269.13 from (0:inf);       // ohm
+parameter real c_sum = 290.42e-15 from [0:inf);   // F
+parameter real gain_out = 2.1493;                 // output over summing voltage at low frequency
+parameter real tau_out = 17.923e-12;              // s, pole of the output stage
 
 // STATE CODE
 (* type="instance" *) parameter integer i_sign = 0 from [0:1];
