@@ -74,16 +74,13 @@ How it was run
         --corner CROSSINGS --samples 0 -j 2 --out build/crossings
     signoff sim benches/crossings.toml wakeup --corner CROSSINGS --at state=0 -j 2 --out build/crossings_wakeup
 
-with the six crossings above in place of CROSSINGS. The figures below come from the same commands, run in three
-parts on the tree after VB_RF was referred to VDDA and the filter was redrawn with every device unturned:
-``vector_dac level_shift_switch bias_dc bias_pd bias_wake`` (which do not include the filter) before the new
-filter layout was merged, and ``rf_chain powerdown states`` and then ``wakeup`` after it. The three parts took
-11 minutes on three cores for the benches that carry the macro, most of it the six wake-up runs. The filter is
-simulated from its extracted layout (C only) and every other block from its schematic with estimated wire
-loads. The benches cover the buffer, filter, vector cells and output stage (``rf_chain``), the DAC with its
-vector cell (``vector_dac``), the level shifter (``level_shift_switch``), the bias block (``bias_dc``,
-``bias_pd``, ``bias_wake``) and the macro's own shortest rows (``states`` without mismatch, ``powerdown``), and
-the wake-up bench at state 0 adds the npn13G2 stress after PD falls. Mismatch, the switching, noise and
+with the six crossings above in place of CROSSINGS. The figures below come from ``make crossings JOBS=3`` on the
+tree with the buffer, filter, vector cells and output stage drawn, each simulated from its extracted layout
+(C only) with estimated loads on the routes between them, and the DAC arrays, level shifters and bias block from
+their schematics with estimated wire loads. The benches cover the buffer, filter, vector cells and output stage
+(``rf_chain``), the DAC with its vector cell (``vector_dac``), the level shifter (``level_shift_switch``), the
+bias block (``bias_dc``, ``bias_pd``, ``bias_wake``) and the macro's own shortest rows (``states`` without
+mismatch, ``powerdown``), and the wake-up bench at state 0 adds the npn13G2 stress after PD falls. Mismatch, the switching, noise and
 compression benches were not run at the crossings.
 
 Results
@@ -105,28 +102,28 @@ budget or the model limit that the figure is held to in the architecture.
      - fast_devices_slow_passives_low_supply
    * - RMS phase error, 64 states (deg)
      - 2.5
-     - 0.51
-     - 0.65
+     - 0.50
+     - 0.64
      - 0.56
      - 0.47
-     - 0.51
+     - 0.50
      - 0.48
    * - RMS amplitude error, 64 states (dB)
      - 0.5
      - 0.074
-     - 0.089
-     - 0.083
+     - 0.088
+     - 0.082
      - 0.071
      - 0.074
      - 0.072
    * - Mean gain at 2.45 GHz (dB)
      - 6 min
-     - 14.6
-     - 14.3
-     - 12.4
-     - 16.4
-     - 14.6
-     - 15.9
+     - 12.0
+     - 11.9
+     - 10.0
+     - 13.8
+     - 12.0
+     - 13.3
    * - Active power, worst state (mW)
      - 30 (tt)
      - 19.8
@@ -145,12 +142,12 @@ budget or the model limit that the figure is held to in the architecture.
      - 1.37
    * - Wake-up to 0.2 dB and 1 degree, state 0 (ns)
      - 500
-     - 79.5
-     - 74.9
-     - 79.5
-     - 74.7
-     - 79.6
-     - 74.4
+     - 80.1
+     - 75.0
+     - 79.9
+     - 75.0
+     - 80.2
+     - 74.5
    * - Highest npn13G2 VCE while conducting, wake-up (V)
      - 1.5
      - 1.35
@@ -164,33 +161,33 @@ budget or the model limit that the figure is held to in the architecture.
      - 0.46
      - 0.24
      - 0.45
-     - 0.24
+     - 0.25
      - 0.46
      - 0.24
    * - Filter I/Q phase error, worst in band (deg)
      - 1.6
-     - 0.51
-     - 0.73
-     - 0.55
+     - 0.52
+     - 0.74
+     - 0.56
      - 0.38
-     - 0.51
+     - 0.52
      - 0.44
    * - Filter I/Q gain error, worst in band (dB)
      - 0.2
-     - 0.03
-     - 0.13
+     - 0.02
+     - 0.12
      - 0.10
-     - 0.03
-     - 0.03
+     - 0.02
+     - 0.02
      - 0.03
    * - Chain gain, state 8 (dB)
      -
-     - 14.5
-     - 14.3
-     - 12.5
-     - 16.3
-     - 14.5
-     - 16.0
+     - 11.9
+     - 11.9
+     - 10.0
+     - 13.7
+     - 11.9
+     - 13.4
    * - Buffer collector-emitter voltage, settled (V)
      - 1.5 (model 1.6)
      - 1.35
@@ -209,11 +206,11 @@ budget or the model limit that the figure is held to in the architecture.
      - 0.43
    * - Output common mode (V)
      - 1.5 to VDDA - 0.3
-     - 2.17
+     - 2.18
      - 1.85
      - 2.01
      - 1.98
-     - 2.17
+     - 2.18
      - 1.74
    * - DAC unit current (uA)
      -
@@ -242,7 +239,7 @@ budget or the model limit that the figure is held to in the architecture.
    * - DAC cascode margin to saturation there (V)
      - 0
      - 0.53
-     - 0.07
+     - 0.06
      - 0.30
      - 0.29
      - 0.53
@@ -314,7 +311,7 @@ benches carry is met at all six, the two npn13G2 stress rows included.
   40 mV under the 1.5 V rule. The drop that sets VB_RF is twice the load drop and both follow the slow rppd, so
   their difference grows with the resistors while the fast HBT's VBE is small. The same crossing puts the
   buffer's tail node at 0.43 V, the lowest in the macro. A tail unit keeps 95 % of its current at 0.5 V of drain
-  there (``bias_dc``), and the chain gain is 16.0 dB.
+  there (``bias_dc``), and the chain gain is 13.4 dB.
 - The level shifters flip both ways at slow_cold_high_supply_low_logic, with 1.84 ns for the slowest edge and
   the tails settled to 1 % in 2.2 ns. Apart from the level shifter, that crossing gives the figures of
   slow_cold_high_supply exactly, because VDDL reaches nothing else of the analog core.

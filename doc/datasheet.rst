@@ -10,7 +10,7 @@ analog current.
 - 2.3 to 2.7 GHz, 64 states, untrimmed
 - RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.98 degrees and
   0.124 dB over the corners with mismatch
-- 14.6 dB voltage gain at 2.45 GHz into the combiner pair
+- 12.1 dB voltage gain at 2.45 GHz into the combiner pair
 - 22.2 mW from a 2.5 V analog and a 1.2 V logic supply
 - at most 2.3 uA with PD high, and settled within 81 ns after PD falls
 
@@ -141,8 +141,10 @@ so it saturates when PD opens IREF.
 Electrical characteristics
 --------------------------
 
-Every figure comes from transistors. The polyphase filter is simulated from its extracted layout
-(capacitance only), and every other block from its schematic with estimated wire loads. Typical figures are
+Every figure comes from transistors. The buffer, the polyphase filter, both vector cells and the output stage
+are simulated from their extracted layouts (capacitance only), with estimated loads on the routes between them.
+The DAC arrays, level shifters and bias block are simulated from their schematics with estimated wire loads, and
+the decoder, where a run includes it, as its routed netlist of the kit's cells. Typical figures are
 at tt without mismatch. Min and max are the extremes over the tt, slow_cold and fast_hot corners, over the ten
 fixed-seed mismatch samples of each corner where the conditions say so, and over the six crossings of the
 operating conditions in ``doc/crossings.rst`` where the Run column holds X. The other rows were not run at the
@@ -191,7 +193,7 @@ crossings.
      - no mismatch
      - 0.069
      - 0.069
-     - 0.093
+     - 0.091
      - dB
      - A, X
    * - RMS amplitude error, worst frequency
@@ -203,9 +205,9 @@ crossings.
      - B
    * - Mean voltage gain, input pins to combiner input
      - 2.45 GHz, no mismatch
-     - 12.4
-     - 14.6
-     - 16.4
+     - 9.96
+     - 12.1
+     - 13.8
      - dB
      - A, X
    * - Mean voltage gain, input pins to combiner input
@@ -217,16 +219,16 @@ crossings.
      - B
    * - Mean voltage gain, input pins to combiner input
      - 2.3 GHz, no mismatch
-     - 14.8
-     - 15.2
-     - 15.2
+     - 12.4
+     - 12.8
+     - 12.9
      - dB
      - A
    * - Mean voltage gain, input pins to combiner input
      - 2.7 GHz, no mismatch
-     - 13.3
-     - 13.8
-     - 13.9
+     - 10.5
+     - 11.0
+     - 11.2
      - dB
      - A
    * - Active power, worst state
@@ -274,15 +276,15 @@ crossings.
    * - VDDA and IREF current, PD high
      -
      - 1.37
-     - 1.93
+     - 1.94
      - 2.21
      - uA
      - C, X
    * - Wake-up to 0.2 dB and 1 degree after PD falls
      - states 0 and 8
-     - 74.3
-     - 75.6
-     - 80.6
+     - 74.4
+     - 76.2
+     - 80.9
      - ns
      - A, D, X
    * - Highest npn13G2 VCE while it carries more than a tenth of its settled current
@@ -308,16 +310,16 @@ crossings.
      - E
    * - Noise figure, from .noise, referred to 290 K
      - 2.45 GHz, state 0
-     - 13.8
-     - 14.1
-     - 14.5
+     - 14.2
+     - 14.4
+     - 14.8
      - dB
      - C
    * - Input 1 dB compression, available power
      - 2.45 GHz, state 8
-     - -23.9
      - -23.4
-     - -22.5
+     - -22.6
+     - -21.6
      - dBm
      - C
    * - Output common mode
@@ -329,9 +331,9 @@ crossings.
      - C, X
    * - Filter I/Q phase error, worst frequency
      - no mismatch
-     - 0.15
-     - 0.15
-     - 0.80
+     - 0.16
+     - 0.16
+     - 0.81
      - deg
      - C, X
 
@@ -361,6 +363,21 @@ The IREF pin sits at 1.111 V at tt, 1.161 V at slow_cold and 1.098 V at fast_hot
 With PD high an sg13_hv NMOS in the bias block opens the pin, which then rises as far as the reference drives
 it (to VDDA in the benches).
 
+Every run was made on the tree with the buffer, filter, vector cells and output stage drawn and extracted:
+
+- A: ``make figures`` (``python3 -m phaseshifter.figures``), which runs the states bench at the three corners
+  and the wake-up bench at tt (states 0 and 8) without mismatch.
+- B: the ``signoff run`` of a fresh-clone ``.ci/run``, whose states bench runs ten mismatch samples at each
+  corner.
+- C: ``signoff sim signoff/phaseshifter.toml noise powerdown rf_chain compression --corner tt,slow_cold,fast_hot
+  --samples 0``.
+- D: ``signoff sim signoff/phaseshifter.toml wakeup --corner slow_cold,fast_hot --at state=0,8 --samples 0``.
+- E: the switching bench in that ``signoff run`` (0 state faults at every corner).
+- F: that ``signoff run`` for the decoder's RTL bench, its gate-level run and its flow.
+- G: ``make ports``, which runs the ports and supplies benches at the three corners and at the six crossings
+  without mismatch.
+- X: ``make crossings`` (``doc/crossings.rst``), and for the rows of run G the crossings of ``make ports``.
+
 Port impedances
 ~~~~~~~~~~~~~~~
 
@@ -380,54 +397,41 @@ the output stage comes after the summing node. The range is over the three corne
      - X range (ohm)
    * - Input, RFIN_P to RFIN_N
      - 2.3
-     - 2322 - j1722
-     - 2180 to 2462
-     - -1949 to -1504
+     - 1134 - j1718
+     - 1070 to 1195
+     - -1852 to -1592
    * - Input, RFIN_P to RFIN_N
      - 2.45
-     - 2226 - j1744
-     - 2099 to 2349
-     - -1969 to -1533
+     - 1042 - j1674
+     - 978 to 1104
+     - -1798 to -1556
    * - Input, RFIN_P to RFIN_N
      - 2.7
-     - 2071 - j1768
-     - 1958 to 2169
-     - -1987 to -1571
+     - 909 - j1599
+     - 847 to 972
+     - -1708 to -1494
    * - Output, OUT_P to OUT_N
      - 2.3
-     - 521 - j75
-     - 474 to 570
-     - -92.0 to -60.2
+     - 514 - j97
+     - 468 to 562
+     - -118.1 to -79.0
    * - Output, OUT_P to OUT_N
      - 2.45
-     - 519 - j79
-     - 472 to 568
-     - -95.7 to -63.0
+     - 512 - j102
+     - 466 to 558
+     - -123.5 to -82.8
    * - Output, OUT_P to OUT_N
      - 2.7
-     - 515 - j84
-     - 469 to 563
-     - -101.8 to -67.5
+     - 507 - j110
+     - 462 to 553
+     - -132.3 to -89.0
 
-At 2.45 GHz the input is 3.59 kohm in parallel with 14.2 fF at tt (3.23 to 4.00 kohm and 13.2 to 15.1 fF over
-the corners and crossings), so the 100 ohm source sees an open circuit within 0.3 dB. The output is 531 ohm in
-parallel with 18.5 fF at tt (481 to 583 ohm and 17.5 to 19.4 fF), set by the output stage's rppd loads. The
-combiner pair's input adds its own load to that, and every gain figure above includes it.
-
-Every run was made on the tree after the buffer's base bias was referred to VDDA and the filter was redrawn:
-
-- A: ``make figures`` (``python3 -m phaseshifter.figures``), which runs the states bench at the three corners
-  and the wake-up bench at tt (states 0 and 8) without mismatch.
-- B: the ``signoff run`` of a fresh-clone ``.ci/run``, whose states bench runs ten mismatch samples at each
-  corner.
-- C: ``signoff sim signoff/phaseshifter.toml noise powerdown rf_chain compression --corner tt,slow_cold,fast_hot
-  --samples 0``.
-- D: ``signoff sim signoff/phaseshifter.toml wakeup --corner slow_cold,fast_hot --at state=0,8 --samples 0``.
-- E: the switching bench in that ``signoff run`` (0 state faults at every corner).
-- F: that ``signoff run`` for the decoder's RTL bench, its gate-level run and its flow.
-- G: ``make ports``, which runs the ports and supplies benches at the three corners and at the six crossings
-  without mismatch.
-- X: ``make crossings`` (``doc/crossings.rst``), and for the rows of run G the crossings of ``make ports``.
+At 2.45 GHz the input is 3.73 kohm in parallel with 28.0 fF at tt (3.37 to 4.14 kohm and 27.0 to 28.9 fF over
+the corners and crossings), so the pins take 0.21 to 0.26 dB less than the open-circuit voltage of the 100 ohm
+source. Most of the capacitance is the bottom plates of the buffer's coupling capacitors, which face the pins so
+that they load the source and not the bases. The output is 532 ohm in parallel with 24.4 fF at tt (481 to 585 ohm
+and 23.3 to 25.4 fF), set by the output stage's rppd loads. The combiner pair's input adds its own load to that,
+and every gain figure above includes it.
 
 Corners
 ~~~~~~~
@@ -494,8 +498,9 @@ The drawn polyphase filter, DRC clean and LVS matched in the signoff run of its 
 Drawn blocks
 ------------
 
-The polyphase filter and the decoder are drawn. The other analog blocks are schematics with estimated wire
-loads, so the macro has no outline yet.
+The signal path (buffer, polyphase filter, vector cell and output stage) and the decoder are drawn, each as a
+cell of its own. The DAC arrays, level shifters and bias block are schematics with estimated wire loads, and
+the core is not assembled yet, so the macro has no outline. The vector cell is placed twice.
 
 .. list-table::
    :header-rows: 1
@@ -504,10 +509,22 @@ loads, so the macro has no outline yet.
      - Size
      - Area
      - Source
+   * - rf_buffer, the input buffer
+     - 95.1 by 54.6 um
+     - 5,196 um2
+     - ``make layout``, DRC and LVS in ``signoff run signoff/rf_buffer.toml`` (run B)
    * - ppf, the polyphase filter
      - 195.0 by 76.5 um
      - 14,914 um2
      - ``make layout``, DRC and LVS in ``signoff run signoff/ppf.toml`` (run B)
+   * - vector_cell, one of two
+     - 89.9 by 78.0 um
+     - 7,011 um2
+     - ``make layout``, DRC and LVS in ``signoff run signoff/vector_cell.toml`` (run B)
+   * - output_stage
+     - 115.7 by 73.4 um
+     - 8,494 um2
+     - ``make layout``, DRC and LVS in ``signoff run signoff/output_stage.toml`` (run B)
    * - phase_decoder, 112 cells
      - 103 by 103 um
      - 1410 um2 of cells
@@ -549,7 +566,7 @@ Timing
      - ns
    * - Output settled after PD falls
      -
-     - 80.6
+     - 80.9
      - ns
 
 The register loads STATE on the rising edge of STROBE, and all twelve DAC code bits change together on that
@@ -575,7 +592,7 @@ Power-down and wake-up
 
 With PD high the bias block opens IREF and pulls every mirror's gate or base to its off rail, so the macro draws
 no current from the reference. The state register on VDDL keeps its value, and the macro wakes at the state last
-loaded. The VDDA current in power-down is 1.84 to 1.93 uA over the corners (run C) and 1.37 to 2.21 uA over
+loaded. The VDDA current in power-down is 1.84 to 1.94 uA over the corners (run C) and 1.37 to 2.21 uA over
 the crossings (run X), counted at the VDDA pin plus IREF.
 
 The buffer's base bias VB_RF hangs 0.9 V below VDDA from an rppd and a sink on the tail mirror. With PD high
@@ -583,8 +600,8 @@ the sink is off and the buffer's bases rise to VDDA with its collectors, so no n
 than 0.46 V between collector and emitter in power-down. After PD falls no npn13G2 carries more than a tenth of
 its settled current above 1.46 V (runs A, D and X).
 
-After PD falls the output is within 0.2 dB and 1 degree of its settled value in 74.3 to 80.6 ns over the
-corners (runs A and D), and within 74.4 to 79.6 ns at state 0 over the crossings. The slowest path is the DAC
+After PD falls the output is within 0.2 dB and 1 degree of its settled value in 74.4 to 80.9 ns over the
+corners (runs A and D), and within 74.5 to 80.2 ns at state 0 over the crossings. The slowest path is the DAC
 gate lines, which start from VSS and charge the gate capacitance of both arrays. ``doc/blocks.rst`` gives the
 settling of the DAC full scale after PD falls (bias_wake block bench).
 
@@ -618,8 +635,8 @@ peak of the array factor, with no element pattern. The pointing error is the dis
 shifter in every channel points the beam, worst over 2.3 to 2.7 GHz and the steering angles.
 
 ``make beam`` runs the model alone at each corner (``model_band``) and the states bench with four mismatch
-samples at each corner (``--samples 4``, the same seeds at every corner), with the filter extracted and the other
-blocks schematic, and ``python3 -m phaseshifter.beam_records`` makes every case from them. With four samples,
+samples at each corner (``--samples 4``, the same seeds at every corner), with the buffer, filter, vector cells
+and output stage extracted, and ``python3 -m phaseshifter.beam_records`` makes every case from them. With four samples,
 each sample feeds one element, and the table gives the worst of the 24 ways to place them.
 
 .. list-table::
@@ -638,25 +655,26 @@ each sample feeds one element, and the table gives the worst of the 24 ways to p
      - 0.17
      - 0.34
    * - Four mismatch samples on transistors, as simulated
-     - 0.75
-     - 0.80
-     - 0.83
+     - 0.41
+     - 0.46
+     - 0.55
    * - The same four samples, each channel calibrated once at 2.45 GHz
-     - 0.32
-     - 0.34
-     - 0.44
+     - 0.22
+     - 0.24
+     - 0.38
 
-The worst case is 0.83 degrees, at fast_hot, 2.3 GHz and 59.5 degrees, with the four mismatch samples as the
+The worst case is 0.55 degrees, at fast_hot, 2.3 GHz and -56.5 degrees, with the four mismatch samples as the
 four channels and no calibration. Most of it comes from the channels' own offsets, which shift every state of a
-channel alike. At 2.45 GHz the phases of the four samples' state 0 spread over 2.0 to 2.4 degrees, depending on
-the corner, and their mean gains over 0.17 dB. With each channel divided by one complex number at 2.45 GHz (its
-state 0 phase and its mean gain), which is the calibration an array makes of its channels, the worst falls to
-0.44 degrees, and what remains is each channel's own spread over the states and its drift over the band. The
+channel alike. At 2.45 GHz the phases of the four samples' state 0 spread over 0.86 to 1.12 degrees, depending
+on the corner, and their mean gains over 0.22 to 0.25 dB. With each channel divided by one complex number at
+2.45 GHz (its state 0 phase and its mean gain), which is the calibration an array makes of its channels, the
+worst falls to 0.38 degrees, and what remains is each channel's own spread over the states and its drift over the band. The
 model holds no I/Q imbalance, so the mismatched channels come from the transistors' own sweeps and never from
 the model. The exact 6-bit shifter itself squints by up to 8.5 degrees at the band edges, because a phase
-shifter holds its phase rather than its delay across the band. These figures come from ``make beam JOBS=4``
-(through ``make figures``) on the tree after the buffer's base bias was referred to VDDA and the filter was
-redrawn.
+shifter holds its phase rather than its delay across the band. These figures come from ``make beam JOBS=3``
+(through ``make figures``) on the tree with the signal path drawn. With only the filter drawn the four samples
+gave 0.75 to 0.83 degrees. The vector cells' transistors are now eight separate devices each instead of four,
+which lowers their offsets, but no run has separated that from the other changes of the drawn signal path.
 
 ``doc/beam.txt`` lists every case with the frequency, the angle and the order of the samples where it is worst,
 and ``python3 -m phaseshifter.beam PHASORS --table FILE --plot FILE`` repeats the single-set calculation on any
@@ -719,8 +737,8 @@ In ngspice, after ``openvaf model/phaseshifter.va -o phaseshifter.osdi``, each s
     Nstate0 rfin_p rfin_n out_p0 out_n0 shifter i_sign=0 i_mag=31 q_sign=0 q_mag=0
     Nstate8 rfin_p rfin_n out_p8 out_n8 shifter i_sign=0 i_mag=22 q_sign=0 q_mag=22
 
-With the defaults, an AC point at 2.45 GHz gives 14.65 dB for both states and 44.9 degrees from state 0 to
-state 8, which is what this example printed when it was run on the committed source. The model has no DC
+With the defaults, an AC point at 2.45 GHz gives 12.13 dB for state 0, 12.12 dB for state 8 and 44.9 degrees
+from state 0 to state 8, which is what this example printed when it was run on the committed source. The model has no DC
 operating point, no power-down, no noise and no compression, and one parameter set serves I and Q, so it holds
 no mismatch. The longer records that it carries (the beam calculation above, and the RMS errors from 2.0 to
 3.0 GHz and from -20 to 85 C) are in ``doc/model.rst``.

@@ -81,12 +81,12 @@ chain, and `doc/blocks.rst` gives its spread and the block figures. The drawn fi
 `doc/model.rst` and the decoder with its flow and the top cell in `doc/decoder.rst`. Everything not met or not
 built yet is listed in `signoff/pending`, which CI prints.
 
-Run time of one bench on one core at tt (`signoff sim -j 1 signoff/phaseshifter.toml BENCH --corner tt`, extracted
-filter):
+Run time of one bench on one core at tt (`signoff sim -j 1 signoff/phaseshifter.toml BENCH --corner tt`). The states
+bench was measured with the signal path drawn and extracted, and the others with only the filter extracted:
 
 | Bench | Target | Measured |
 |---|---|---|
-| states | 60 s | 45 s, alone on the machine |
+| states | 60 s | 48 s, alone on the machine (63 s before the deck took KLU) |
 | switching, through the top cell | | 8 min 52 s, alone on the machine |
 | wakeup, one state | 5 min | 4 min 46 s to 5 min 2 s, beside other simulations |
 | model, with the transistors' 64 states | 3 min | 1 min 1 s, alone on the machine |
@@ -110,8 +110,8 @@ analog core.
 
 ```
 make          # the 64-state sweep at tt: RMS phase and amplitude error, mean gain and power
-make layout   # the drawn filter, build/layout/ppf.gds
-make picture  # doc/ppf_layout.png from that GDS
+make layout   # the drawn blocks (filter, buffer, vector cell, output stage), build/layout/CELL.gds
+make picture  # doc/CELL_layout.png from each GDS
 make decoder  # the decoder through the stock OpenROAD flow, and its routed netlist as SPICE in build/decoder
 make model    # the Verilog-A model against the transistors at tt; phasors in build/model_tt/spec/model/tt/
 make beam     # beam pointing error at every corner, model and four mismatch samples, doc/beam.txt and doc/beam.png
@@ -134,7 +134,7 @@ the three corners and over -20 to 85 C at tt (`doc/model.rst`). None of these is
 The project needs:
 - `signoff`, the sign-off command installed on the design machine. It runs the benches over the corners and mismatch and holds each figure to the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- KLayout with its Python module, which draws the filter from the kit's PCells (`KLAYOUT_PATH` is set by the Makefile). signoff's own DRC and LVS use the kit's KLayout deck, Magic and Netgen.
+- KLayout with its Python module, which draws the filter, the buffer, the vector cell and the output stage from the kit's PCells and npn13G2 cell (`KLAYOUT_PATH` is set by the Makefile). signoff's own DRC and LVS use the kit's KLayout deck, Magic and Netgen.
 - OpenVAF (`openvaf`), which compiles `model/phaseshifter.va` for ngspice.
 - Icarus Verilog (`iverilog`, `vvp`) for the decoder's RTL bench, and Yosys with read_slang and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for its flow.
 - `patch`, with which signoff plants the faults of `tests/faults/` in a copy of the tree.
@@ -146,18 +146,18 @@ The project needs:
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one subcircuit a file: the leaf cells rf_buffer, ppf, vector_cell, dac_array, level_shift, output_stage and bias, and the parents current_dac, phaseshifter_core and phaseshifter_top |
+| `circuit/` | one subcircuit a file: the leaf cells rf_buffer, ppf, vector_cell, dac_array, level_shift, output_stage and bias, the estimated routes between them (route_loads), and the parents current_dac, phaseshifter_core and phaseshifter_top |
 | `benches/` | the macro's ngspice decks (states, switching, powerdown, wakeup, noise, compression, and ports and supplies for the datasheet), the filter's quadrature bench, the decoder's RTL testbench and vectors, bench cells (PTAT reference, combiner pair), block benches and the crossings configuration |
 | `rtl/` | the phase-state decoder |
 | `flow/` | the decoder's flow settings, constraints and per-corner timing script |
 | `model/` | the Verilog-A model of the macro |
 | `phaseshifter/` | the code table, the RMS error extraction, the phasor measurements and post scripts, the model bench, its fits and the writer of its defaults, the decoder and flow benches, the routed netlist's conversion to SPICE, the beam calculation and the datasheet's figures |
-| `layout/` | the klayout.db script that draws the polyphase filter, and the script that pictures it |
-| `signoff/` | the macro's configuration and the drawn filter's (`ppf.toml`), the macro's bench and cell lists (also included by `benches/crossings.toml`), the copy of the locked limits, and the pending list |
-| `doc/` | the datasheet, the design review table, the notes on design failures, block results, the filter layout, the crossings, the model and the decoder |
+| `layout/` | one klayout.db script a drawn block (ppf, rf_buffer, vector_cell, output_stage), their few shared helpers (`drawing.py`), and the script that pictures them |
+| `signoff/` | the macro's configuration and one for each drawn block (`ppf.toml`, `rf_buffer.toml`, `vector_cell.toml`, `output_stage.toml`), the macro's bench and cell lists (also included by `benches/crossings.toml`), the copy of the locked limits, and the pending list |
+| `doc/` | the datasheet, the design review table, the notes on design failures, block results, one note a drawn block, the crossings, the model and the decoder |
 | `tests/` | pytest cases of the product code, and the planted faults (`tests/faults/`) |
 
-`circuit/dac_array.sp`, the `benches/*.inc` files and `benches/decoder/vectors.hex` are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. `doc/ppf_layout.png` is drawn from the built GDS by `layout/plot.py` (`make picture`). `doc/beam.txt` and `doc/beam.png` are written by `python3 -m phaseshifter.beam_records` (`make beam`), and the other PNGs in `doc/` by `python3 -m phaseshifter.figures` (`make figures`); neither is checked in CI, because both need simulations. The defaults of
+`circuit/dac_array.sp`, the `benches/*.inc` files and `benches/decoder/vectors.hex` are generated (`circuit/dac_array.py`, `python3 -m phaseshifter.decks`), and a test checks that the committed copies match their generators. The `doc/*_layout.png` pictures are drawn from the built GDS files by `layout/plot.py` (`make picture`). `doc/beam.txt` and `doc/beam.png` are written by `python3 -m phaseshifter.beam_records` (`make beam`), and the other PNGs in `doc/` by `python3 -m phaseshifter.figures` (`make figures`); neither is checked in CI, because both need simulations. The defaults of
 `model/phaseshifter.va` are written by `python3 -m phaseshifter.model_defaults` from the model bench's fit at tt
 (`make model-defaults`). A test checks that the source holds every parameter once and rewrites to itself, but not
 that its defaults equal a fit, which needs a simulation.
