@@ -129,6 +129,27 @@ class Drawing:
         self.top.shapes(self.layout.layer(number, 2)).insert(shape)
         self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(name, shape.center().x, shape.center().y))
 
+    def npn(self, x, y):
+        # the kit's npn13G2 cell, with contacts on its substrate ring that join a row's VSS mesh
+        self.place(self.kit_cell("npn13G2"), x, y)
+        for index in range(14):
+            self.square("Cont", x - 2.6 + index * 0.4, y - 2.88, 0.16)
+            self.square("Cont", x - 2.6 + index * 0.4, y + 3.33, 0.16)
+            self.square("Cont", x - 2.9, y - 2.5 + index * 0.42, 0.16)
+            self.square("Cont", x + 2.9, y - 2.5 + index * 0.42, 0.16)
+        self.box("Metal1", x - 3.35, y - 3.1, x + 3.35, y - 2.66)
+        self.box("Metal1", x - 3.35, y + 3.11, x + 3.35, y + 3.55)
+        self.box("Metal1", x - 3.12, y - 3.1, x - 2.68, y + 3.55)
+        self.box("Metal1", x + 2.68, y - 3.1, x + 3.12, y + 3.55)
+
+    def npn_dummy(self, x, y, ring=-2.88):
+        # collector, base and emitter shorted on Metal2 and tied to the substrate ring
+        self.box("Metal2", x - 0.925, y - 1.26, x + 0.925, y + 1.25)
+        self.square("Via1", x, y + 1.13, CUT)
+        self.square("Via1", x, y - 1.14, CUT)
+        self.wire("Metal2", x, y, x, y + ring, 0.4)
+        self.square("Via1", x, y + ring, CUT)
+
     def write(self):
         # CELL_GDS in the environment (PPF_GDS for the filter) moves the output
         path = os.environ.get(self.name.upper() + "_GDS", os.path.join(ROOT, "build", "layout", self.name + ".gds"))

@@ -131,7 +131,7 @@ assert DROP_W / 2 + 1.0 < SPINES["collector"] - LOAD_W / 2
 drawing = Drawing("rf_buffer")
 box, square, wire, place = drawing.box, drawing.square, drawing.wire, drawing.place
 via, stack, label, pcell = drawing.via, drawing.stack, drawing.label, drawing.pcell
-npn = drawing.kit_cell("npn13G2")
+npn_cell, npn_dummy = drawing.npn, drawing.npn_dummy
 
 
 # TRACKS
@@ -174,30 +174,6 @@ ROW_PAIRS = [pairs(row) for row in range(len(ROWS))]
 
 
 # TRANSISTORS
-
-def npn_cell(x, y):
-    place(npn, x, y)
-
-    # substrate ring contacts, which also join the rows' VSS mesh
-    for index in range(14):
-        square("Cont", x - 2.6 + index * 0.4, y - 2.88, 0.16)
-        square("Cont", x - 2.6 + index * 0.4, y + 3.33, 0.16)
-        square("Cont", x - 2.9, y - 2.5 + index * 0.42, 0.16)
-        square("Cont", x + 2.9, y - 2.5 + index * 0.42, 0.16)
-    box("Metal1", x - 3.35, y - 3.1, x + 3.35, y - 2.66)
-    box("Metal1", x - 3.35, y + 3.11, x + 3.35, y + 3.55)
-    box("Metal1", x - 3.12, y - 3.1, x - 2.68, y + 3.55)
-    box("Metal1", x + 2.68, y - 3.1, x + 3.12, y + 3.55)
-
-
-def npn_dummy(x, y):
-    # collector, base and emitter shorted on Metal2 and tied to the substrate ring
-    box("Metal2", x - 0.925, y - 1.26, x + 0.925, y + 1.25)
-    square("Via1", x, y + 1.13, CUT)
-    square("Via1", x, y - 1.14, CUT)
-    wire("Metal2", x, y, x, y - 2.88, 0.4)
-    square("Via1", x, y - 2.88, CUT)
-
 
 def transistor(letter, side, row):
     x, y = side * ACTIVE_X, ROWS[row]
