@@ -150,6 +150,28 @@ class Drawing:
         self.wire("Metal2", x, y, x, y + ring, 0.4)
         self.square("Via1", x, y + ring, CUT)
 
+    def guard_ring(self, x, bottom, top):
+        # VSS ring from -x to x, its contacts counted from the axis and from the ring's middle so that
+        # both sides of the cell match
+        for name, width in (("Activ", 0.5), ("pSD", 0.9), ("Metal1", 0.44), ("Metal2", 0.44)):
+            self.wire(name, -x, bottom, x, bottom, width)
+            self.wire(name, -x, top, x, top, width)
+            self.wire(name, -x, bottom, -x, top, width)
+            self.wire(name, x, bottom, x, top, width)
+        reach = int((x - 0.6) / 0.5)
+        for index in range(-reach, reach + 1):
+            for y in (bottom, top):
+                self.square("Cont", index * 0.5, y, 0.16)
+                if index % 4 == 0:
+                    self.square("Via1", index * 0.5, y, CUT)
+        middle = (bottom + top) / 2
+        reach = int(((top - bottom) / 2 - 0.6) / 0.5)
+        for index in range(-reach, reach + 1):
+            for side in (-x, x):
+                self.square("Cont", side, middle + index * 0.5, 0.16)
+                if index % 4 == 0:
+                    self.square("Via1", side, middle + index * 0.5, CUT)
+
     def write(self):
         # CELL_GDS in the environment (PPF_GDS for the filter) moves the output
         path = os.environ.get(self.name.upper() + "_GDS", os.path.join(ROOT, "build", "layout", self.name + ".gds"))

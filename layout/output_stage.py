@@ -273,28 +273,6 @@ def loads(side):
     return load
 
 
-# RING
-
-def guard_ring():
-    for name, width in (("Activ", 0.5), ("pSD", 0.9), ("Metal1", 0.44), ("Metal2", 0.44)):
-        wire(name, -RING_X, RING_BOTTOM, RING_X, RING_BOTTOM, width)
-        wire(name, -RING_X, RING_TOP, RING_X, RING_TOP, width)
-        wire(name, -RING_X, RING_BOTTOM, -RING_X, RING_TOP, width)
-        wire(name, RING_X, RING_BOTTOM, RING_X, RING_TOP, width)
-    for index in range(int((2 * RING_X - 1.2) / 0.5)):
-        x = -RING_X + 0.6 + index * 0.5
-        for y in (RING_BOTTOM, RING_TOP):
-            square("Cont", x, y, 0.16)
-            if index % 4 == 0:
-                square("Via1", x, y, CUT)
-    for index in range(int((RING_TOP - RING_BOTTOM - 1.2) / 0.5)):
-        y = RING_BOTTOM + 0.6 + index * 0.5
-        for x in (-RING_X, RING_X):
-            square("Cont", x, y, 0.16)
-            if index % 4 == 0:
-                square("Via1", x, y, CUT)
-
-
 # DRAW
 
 array()
@@ -332,7 +310,7 @@ for y in (SUPPLY_LINE, supply_bottom):
     square("TopVia1", 0.0, y, 0.42)
 box("TopMetal1", -1.0, supply_bottom - 1.0, 1.0, SUPPLY_LINE + 1.0)
 
-guard_ring()
+drawing.guard_ring(RING_X, RING_BOTTOM, RING_TOP)
 
 # PORTS
 

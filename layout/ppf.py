@@ -367,28 +367,6 @@ def capacitor_unit(x, side, stage, phase):
         riser(x - side * TAB, start, OUTPUT, STAGE2[phase])
 
 
-# RING
-
-def guard_ring():
-    for name, width in (("Activ", 0.5), ("pSD", 0.9), ("Metal1", 0.44), ("Metal2", 0.44)):
-        wire(name, -RING_X, -RING_Y, RING_X, -RING_Y, width)
-        wire(name, -RING_X, RING_Y, RING_X, RING_Y, width)
-        wire(name, -RING_X, -RING_Y, -RING_X, RING_Y, width)
-        wire(name, RING_X, -RING_Y, RING_X, RING_Y, width)
-    for index in range(int((2 * RING_X - 1.2) / 0.5)):
-        x = -RING_X + 0.6 + index * 0.5
-        for y in (-RING_Y, RING_Y):
-            square("Cont", x, y, 0.16)
-            if index % 4 == 0:
-                square("Via1", x, y, CUT)
-    for index in range(int((2 * RING_Y - 1.2) / 0.5)):
-        y = -RING_Y + 0.6 + index * 0.5
-        for x in (-RING_X, RING_X):
-            square("Cont", x, y, 0.16)
-            if index % 4 == 0:
-                square("Via1", x, y, CUT)
-
-
 # DRAW
 
 for side in (-1, 1):
@@ -421,7 +399,7 @@ for tracks in (AXIS, OUTPUT, INPUT):
 wire("Metal3", -RING_X, SHIELD, RING_X, SHIELD, EMITTER_WIRE)
 for side in (-1, 1):
     square("Via2", side * RING_X, SHIELD, CUT)
-guard_ring()
+drawing.guard_ring(RING_X, -RING_Y, RING_Y)
 
 # PORTS
 

@@ -299,30 +299,6 @@ def degeneration(side, drain):
     return upper
 
 
-# RING
-
-def guard_ring():
-    for name, width in (("Activ", 0.5), ("pSD", 0.9), ("Metal1", 0.44), ("Metal2", 0.44)):
-        wire(name, -RING_X, RING_BOTTOM, RING_X, RING_BOTTOM, width)
-        wire(name, -RING_X, RING_TOP, RING_X, RING_TOP, width)
-        wire(name, -RING_X, RING_BOTTOM, -RING_X, RING_TOP, width)
-        wire(name, RING_X, RING_BOTTOM, RING_X, RING_TOP, width)
-    # contacts counted from the axis and from the ring's middle, so that both sides match
-    reach = int((RING_X - 0.6) / 0.5)
-    for index in range(-reach, reach + 1):
-        for y in (RING_BOTTOM, RING_TOP):
-            square("Cont", index * 0.5, y, 0.16)
-            if index % 4 == 0:
-                square("Via1", index * 0.5, y, CUT)
-    middle = (RING_BOTTOM + RING_TOP) / 2
-    reach = int(((RING_TOP - RING_BOTTOM) / 2 - 0.6) / 0.5)
-    for index in range(-reach, reach + 1):
-        for x in (-RING_X, RING_X):
-            square("Cont", x, middle + index * 0.5, 0.16)
-            if index % 4 == 0:
-                square("Via1", x, middle + index * 0.5, CUT)
-
-
 # DRAW
 
 for side, column in COLUMNS.items():
@@ -353,7 +329,7 @@ for side in (-1, 1):
 
 # VB_RF along the bottom between the two bias resistors
 wire("Metal3", -BIAS_X, bias_y, BIAS_X, bias_y)
-guard_ring()
+drawing.guard_ring(RING_X, RING_BOTTOM, RING_TOP)
 
 # PORTS
 

@@ -247,28 +247,6 @@ def coupling(side):
     return origin - 0.28
 
 
-# RING
-
-def guard_ring():
-    for name, width in (("Activ", 0.5), ("pSD", 0.9), ("Metal1", 0.44), ("Metal2", 0.44)):
-        wire(name, -RING_X, RING_BOTTOM, RING_X, RING_BOTTOM, width)
-        wire(name, -RING_X, RING_TOP, RING_X, RING_TOP, width)
-        wire(name, -RING_X, RING_BOTTOM, -RING_X, RING_TOP, width)
-        wire(name, RING_X, RING_BOTTOM, RING_X, RING_TOP, width)
-    for index in range(int((2 * RING_X - 1.2) / 0.5)):
-        x = -RING_X + 0.6 + index * 0.5
-        for y in (RING_BOTTOM, RING_TOP):
-            square("Cont", x, y, 0.16)
-            if index % 4 == 0:
-                square("Via1", x, y, CUT)
-    for index in range(int((RING_TOP - RING_BOTTOM - 1.2) / 0.5)):
-        y = RING_BOTTOM + 0.6 + index * 0.5
-        for x in (-RING_X, RING_X):
-            square("Cont", x, y, 0.16)
-            if index % 4 == 0:
-                square("Via1", x, y, CUT)
-
-
 # DRAW
 
 for row, y in enumerate(ROWS):
@@ -295,7 +273,7 @@ spines()
 
 ends = [coupling(side) for side in (-1, 1)]
 wire("Metal1", -RES_X, ends[0], RES_X, ends[1])
-guard_ring()
+drawing.guard_ring(RING_X, RING_BOTTOM, RING_TOP)
 
 # PORTS
 
