@@ -1,11 +1,14 @@
 Block results
 =============
 
-Each block bench loads its block with the next stage and runs without mismatch. The polyphase filter is drawn,
-so every bench that holds it (``rf_chain`` and ``offsets`` here) simulates its extracted layout (C only), and
-every other block is simulated from its schematic with estimated wire loads. The figures below come from
+Each block bench loads its block with the next stage and runs without mismatch. The figures below come from
 ``make blocks``, which runs ``signoff sim signoff/phaseshifter.toml BENCH --corner CORNER`` for each bench and
-corner, on the tree that this note was written with.
+corner, on the tree before the buffer, vector cells and output stage were drawn. There the polyphase filter was
+the one drawn block, so every bench that holds it (``rf_chain`` and ``offsets`` here) simulated its extracted
+layout (C only), and every other block was simulated from its schematic with estimated wire loads. Neither
+``make blocks`` nor ``make offsets`` has been rerun with the signal path drawn. The chain bench's figures with
+it drawn are those of the datasheet (run C) and of ``doc/crossings.rst``, and each drawn block's own note gives
+what its extraction moved.
 
 Signal chain (``rf_chain``)
 ---------------------------

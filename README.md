@@ -56,6 +56,9 @@ Each figure stands in one document, which the last column names.
 | The same bench on the routed gate netlist (project rows) | 0, at least 64, 0 | met | `doc/decoder.rst`, Gate-level testbench |
 | Decoder through the stock OpenROAD flow: violations, worst setup and hold slack at slow and fast with 5% derate | 0, at least 0 ns | met | `doc/decoder.rst`, Flow |
 | Filter I/Q phase error, worst of 2.3 to 2.7 GHz (`signoff/ppf.toml`) | at most 1.6 deg | met | `doc/ppf_layout.rst` |
+| Buffer gain into the filter at 2.45 GHz, extracted buffer (`signoff/rf_buffer.toml`) | at least -9.5 dB | met | `doc/rf_buffer_layout.rst` |
+| Vector cell output at magnitude 0 against magnitude 31, 10 samples, extracted cell (`signoff/vector_cell.toml`; the locked row at tt, a project row at every corner) | at most -40 dB | met | `doc/vector_cell_layout.rst` |
+| Output stage gain into the combiner pair at 2.45 GHz, extracted stage (`signoff/output_stage.toml`) | at least 5.5 dB | met | `doc/output_stage_layout.rst` |
 
 All four planted faults are caught in that run: the DAC with bits 3 and 4 exchanged fails the typical function
 row (and failed the function row at every corner in the earlier runs), the DAC's top bit drawn at bit 3's size
@@ -75,10 +78,14 @@ brought the noise figure under its stretch row. A review of the built macro then
 from a drop above ground to a drop below VDDA, so that no npn13G2 sees more than its VCE rule in power-down or
 while it wakes, redrew the filter with every device unturned and its capacitor units in common centroid, ran the
 decoder's bench on its routed netlist, and made the switching transient end in a reset (design review R15 to
-R26, `doc/design_review.rst`). The offsets bench (`make offsets`) shows what is left of the offsets along the
-chain, and `doc/blocks.rst` gives its spread and the block figures. The drawn filter is described in
-`doc/ppf_layout.rst`, the crossings of the specification's ranges in `doc/crossings.rst`, the model in
-`doc/model.rst` and the decoder with its flow and the top cell in `doc/decoder.rst`. Everything not met or not
+R26, `doc/design_review.rst`). The signal path was drawn next: the buffer, the vector cell and the output stage
+each have a layout script and a configuration of their own, and every macro row simulates them extracted, with
+the routes between the blocks as one include of estimated wire loads (design review R27 and R28). The offsets
+bench (`make offsets`) shows what is left of the offsets along the chain, and `doc/blocks.rst` gives its spread
+and the block figures. The drawn blocks are described in `doc/ppf_layout.rst`, `doc/rf_buffer_layout.rst`,
+`doc/vector_cell_layout.rst` and `doc/output_stage_layout.rst`, the crossings of the specification's ranges in
+`doc/crossings.rst`, the model in `doc/model.rst` and the decoder with its flow and the top cell in
+`doc/decoder.rst`. Everything not met or not
 built yet is listed in `signoff/pending`, which CI prints.
 
 Run time of one bench on one core at tt (`signoff sim -j 1 signoff/phaseshifter.toml BENCH --corner tt`). The states
