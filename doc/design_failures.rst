@@ -196,3 +196,13 @@ from a poor start, and a scan over one period around the steering angle missed t
 states reversed. It now takes the highest interior peak over visible space. Peaks at the edge are left out,
 because at 2.7 GHz and -60 degrees the grating lobe entering from endfire comes within 0.07 dB of the main beam
 without peaking.
+
+Vector cell collectors loaded by their own tracks
+-------------------------------------------------
+
+The first layout of the vector cell ran both collector tracks along every row of its array, so each collector
+net carried 140.6 fF of extracted capacitance against 46.9 fF on the schematic, and the cell's gain into the
+summing load fell by about 2.4 dB. Each half row now carries one collector net, which brings each collector to
+83.9 fF (``doc/vector_cell_layout.rst``). The summing node is still the most heavily loaded node that the
+drawn signal path added. With all four blocks extracted the macro's mean gain at tt is 12.1 dB against 14.6 dB
+with only the filter drawn, and the gain row keeps more than 5 dB of margin at every corner.

@@ -157,6 +157,5 @@ alone, and with the split and without the wire loads:
      - 371.4
 
 The split moves no figure by more than 0.005 dB or 1% of the noise resistance. Without the wire loads the
-schematic chain reads 0.33 dB high, because the summing nodes lose 14 fF each. A macro row that still simulates
-the schematic stage therefore reads high until it uses the extracted stage, which carries 19.2 fF on each
-summing node.
+schematic chain reads 0.33 dB high, because the summing nodes lose 14 fF each. Every macro row simulates the
+extracted stage, which carries 19.2 fF on each summing node.

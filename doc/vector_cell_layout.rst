@@ -106,8 +106,8 @@ vector_gm bench on the extracted cell at tt (a scratch copy of the configuration
 collector sees 83.9 fF in differential mode at 16 units against 46.9 fF on the schematic, Gm at 31 units falls
 from 24.57 to 23.53 mS (the base wiring loads the coupling capacitors), and the phase into the 290 ohm load at 16
 units moves from -11.9 to -20.6 degrees. A first arrangement, with both collector tracks in every row, gave 140.6
-fF, because OUTP and OUTN then ran side by side over the whole array. The macro rows will see this once the cell
-is drawn in them.
+fF, because OUTP and OUTN then ran side by side over the whole array. Every macro row now simulates the extracted
+cell with this load.
 
 Splitting the transistors to Nx = 1
 -----------------------------------
