@@ -8,8 +8,8 @@ drives the combiner's input pair. A 6-bit state is loaded on the rising edge of 
 analog current.
 
 - 2.3 to 2.7 GHz, 64 states, untrimmed
-- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.98 degrees and
-  0.124 dB over the corners with mismatch
+- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.76 degrees and
+  0.109 dB over the corners with mismatch
 - 12.1 dB voltage gain at 2.45 GHz into the combiner pair
 - 22.2 mW from a 2.5 V analog and a 1.2 V logic supply
 - at most 2.3 uA with PD high, and settled within 81 ns after PD falls
@@ -184,9 +184,9 @@ crossings.
      - A, X
    * - RMS phase error, worst frequency
      - with mismatch
-     - 0.44
+     - 0.42
      -
-     - 0.98
+     - 0.76
      - deg
      - B
    * - RMS amplitude error, worst frequency
@@ -198,9 +198,9 @@ crossings.
      - A, X
    * - RMS amplitude error, worst frequency
      - with mismatch
-     - 0.069
+     - 0.067
      -
-     - 0.124
+     - 0.109
      - dB
      - B
    * - Mean voltage gain, input pins to combiner input
@@ -212,9 +212,9 @@ crossings.
      - A, X
    * - Mean voltage gain, input pins to combiner input
      - 2.45 GHz, with mismatch
-     - 14.0
+     - 11.4
      -
-     - 14.9
+     - 12.4
      - dB
      - B
    * - Mean voltage gain, input pins to combiner input

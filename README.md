@@ -20,19 +20,18 @@ The top cell `phaseshifter_top` joins the routed decoder to the analog core `pha
 
 ## Results
 
-The polyphase filter is drawn, and every macro row simulates its extracted layout (capacitance only). Every
-other analog block is simulated from its schematic with estimated wire loads, and the decoder as its routed
-netlist of the kit's standard cells, in transistors. The rows are those of the `signoff run
-signoff/phaseshifter.toml` that `.ci/run` made in a fresh clone of this tree (commit "Open items: the mended plan
-and tool-note rows go; the DAC array, level shifter and bias block listed as parts not built yet"; after it, one
-commit changes an import in `phaseshifter/model_defaults.py`, whose tests pass, and the others change documents
-only), and the filter's own row is from `signoff run signoff/ppf.toml` in the same run. Both ended in `SIGNOFF
-PASS`. That `.ci/run` took 17 min 28 s on 8 cores and 75 CPU-minutes (user time), the four planted faults
-included, on a machine that ran nothing else. The three runs before it, on the tree before the datasheet's
-revision, gave the same figures in 147, 138 and 174 CPU-minutes (35 min 25 s, 34 min 32 s and 44 min 25 s), and
-the last two of them ran the DAC bit fault at all three corners of the function row. This run ran the same
-benches in about half their user time, so most of the difference lies in the load of the machine at the time
-and not in the tree.
+The buffer, the polyphase filter, the vector cell and the output stage are drawn, and every macro row simulates
+their extracted layouts (capacitance only), with the routes between them as estimated wire loads. The DAC
+arrays, level shifters and bias block are simulated from their schematics with estimated wire loads, and the
+decoder as its routed netlist of the kit's standard cells, in transistors. The rows are those of the `signoff
+run` of each configuration in `signoff/` that `.ci/run` made in a fresh clone of this tree (commit "One guard
+ring in the shared layout module, with its contacts counted from the axis so that both halves of every cell
+match"; the commits after it change documents only). All five ended in `SIGNOFF PASS`: the macro
+(`phaseshifter.toml`) and the four drawn blocks (`ppf.toml`, `rf_buffer.toml`, `vector_cell.toml`,
+`output_stage.toml`). That `.ci/run` took 19 min 42 s on 8 cores and 88 CPU-minutes (user time), the four planted
+faults included, on a machine that ran nothing else. The run before the signal path was drawn took 17 min 28 s
+and 75 CPU-minutes on the same machine. The three before that took 138 to 174 CPU-minutes for the same
+benches, with the machine's load at the time not recorded.
 
 Each figure stands in one document, which the last column names.
 
