@@ -150,6 +150,16 @@ class Drawing:
         self.wire("Metal2", x, y, x, y + ring, 0.4)
         self.square("Via1", x, y + ring, CUT)
 
+    def mos_strips(self, strips, bottom, drain):
+        # a kit MOS's diffusion strips, the sources down from the fingers' bottom edge to a VSS bar and
+        # the drains on pads with a Via1 at the drain height
+        for index, x in enumerate(strips):
+            if index % 2 == 0:
+                self.box("Metal1", x - 0.08, bottom, x + 0.08, bottom - 0.6)
+            else:
+                self.box("Metal1", x - 0.145, drain - 0.195, x + 0.145, drain + 0.195)
+                self.square("Via1", x, drain, CUT)
+
     def guard_ring(self, x, bottom, top):
         # VSS ring from -x to x, its contacts counted from the axis and from the ring's middle so that
         # both sides of the cell match

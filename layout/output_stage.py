@@ -227,12 +227,7 @@ def tail_half(left):
 
     # sources down to the VSS bar, drains up to the drain bar
     drain = TAIL_BOTTOM + finger / 2
-    for index, x in enumerate(strips):
-        if index % 2 == 0:
-            box("Metal1", x - 0.08, TAIL_BOTTOM, x + 0.08, TAIL_BOTTOM - 0.6)
-        else:
-            box("Metal1", x - 0.145, drain - 0.195, x + 0.145, drain + 0.195)
-            square("Via1", x, drain, CUT)
+    drawing.mos_strips(strips, TAIL_BOTTOM, drain)
     return strips, finger
 
 

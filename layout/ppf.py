@@ -258,13 +258,9 @@ def tail(name, kind, left, row):
 
     # sources down to the row's VSS bar, drains to the pair's emitter wire
     drain = row + EMITTER[kind]
-    for index, x in enumerate(strips):
-        if index % 2 == 0:
-            box("Metal1", x - 0.08, bottom, x + 0.08, bottom - 0.6)
-        else:
-            box("Metal1", x - 0.145, drain - 0.195, x + 0.145, drain + 0.195)
-            square("Via1", x, drain, CUT)
-            square("Via2", x, drain, CUT)
+    drawing.mos_strips(strips, bottom, drain)
+    for x in strips[1::2]:
+        square("Via2", x, drain, CUT)
     box("Metal2", strips[1] - 0.2, drain - 0.2, strips[-2] + 0.2, drain + 0.2)
     return max(abs(strips[1]), abs(strips[-2]))
 

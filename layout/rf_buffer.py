@@ -279,12 +279,7 @@ def tail():
     box("ThickGateOx", left - 0.27, TAIL_BOTTOM - 0.52, right + 0.34, gate + 0.7)
 
     drain = TAIL_BOTTOM + FINGER / 2
-    for index, x in enumerate(strips):
-        if index % 2 == 0:
-            box("Metal1", x - 0.08, TAIL_BOTTOM, x + 0.08, TAIL_BOTTOM - 0.6)
-        else:
-            box("Metal1", x - 0.145, drain - 0.195, x + 0.145, drain + 0.195)
-            square("Via1", x, drain, CUT)
+    drawing.mos_strips(strips, TAIL_BOTTOM, drain)
     box("Metal2", strips[1] - 0.2, drain - 0.2, strips[-2] + 0.2, drain + 0.2)
     box("Metal1", first, TAIL_BOTTOM - 0.3, right, TAIL_BOTTOM - 0.655)
     return right, gate, drain
