@@ -30,9 +30,9 @@ only). All five ended in `SIGNOFF PASS`: the macro (`phaseshifter.toml`) and the
 `rf_buffer.toml`, `vector_cell.toml`, `output_stage.toml`). That `.ci/run` took 23 min 54 s on 8 cores and
 106 CPU-minutes (user time), the four planted faults included, with nothing else running on the machine. An
 earlier one on the tree before the last layout commit, which draws the same GDS, gave the same figures in
-19 min 42 s and 88 CPU-minutes, so the CPU time of the same work differed by a fifth between the two runs. The run before the
-signal path was drawn took 17 min 28 s and 75 CPU-minutes, and the three before that 138 to 174 CPU-minutes for
-the same benches, with the machine's load at the time not recorded.
+19 min 42 s and 88 CPU-minutes, so the CPU time of the same work differed by a fifth between the two runs. The
+run before the signal path was drawn took 17 min 28 s and 75 CPU-minutes, and the three before that 138 to 174
+CPU-minutes for the same benches, with the machine's load at the time not recorded.
 
 Each figure stands in one document, which the last column names.
 
