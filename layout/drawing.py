@@ -160,6 +160,20 @@ class Drawing:
                 self.box("Metal1", x - 0.145, drain - 0.195, x + 0.145, drain + 0.195)
                 self.square("Via1", x, drain, CUT)
 
+    def strapped_nmos(self, width, length, fingers, left, bottom, drain):
+        # the kit's nmosHV with its gate strap beyond the fingers and its strips drawn out, returned
+        # from left to right
+        self.place(self.pcell("nmosHV", w=um(width), l=um(length), ng=str(fingers)), left, bottom)
+        finger = width / fingers
+        pitch = length + 0.38
+        strips = [left + 0.15 + index * pitch for index in range(fingers + 1)]
+        right = strips[-1] + 0.08
+        self.box("GatPoly", left + 0.34, bottom + finger + 0.18, right - 0.34, bottom + finger + 0.58)
+        for index in range(fingers):
+            self.square("Cont", left + 0.34 + length / 2 + index * pitch, bottom + finger + 0.38, 0.16)
+        self.mos_strips(strips, bottom, drain)
+        return strips
+
     def guard_ring(self, x, bottom, top):
         # VSS ring from -x to x, its contacts counted from the axis and from the ring's middle so that
         # both sides of the cell match

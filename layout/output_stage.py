@@ -213,22 +213,10 @@ def summing(side):
 
 
 def tail_half(left):
-    cell = pcell("nmosHV", w=um(TAIL_W), l=um(TAIL_L), ng=str(TAIL_FINGERS))
-    finger = TAIL_W / TAIL_FINGERS
-    pitch = TAIL_L + 0.38
-    place(cell, left, TAIL_BOTTOM)
-    strips = [left + 0.15 + index * pitch for index in range(TAIL_FINGERS + 1)]
-    right = strips[-1] + 0.08
-
-    # gate strap beyond the fingers, under the gate line
-    box("GatPoly", left + 0.34, TAIL_BOTTOM + finger + 0.18, right - 0.34, TAIL_BOTTOM + finger + 0.58)
-    for index in range(TAIL_FINGERS):
-        square("Cont", left + 0.34 + TAIL_L / 2 + index * pitch, TAIL_BOTTOM + finger + 0.38, 0.16)
-
     # sources down to the VSS bar, drains up to the drain bar
+    finger = TAIL_W / TAIL_FINGERS
     drain = TAIL_BOTTOM + finger / 2
-    drawing.mos_strips(strips, TAIL_BOTTOM, drain)
-    return strips, finger
+    return drawing.strapped_nmos(TAIL_W, TAIL_L, TAIL_FINGERS, left, TAIL_BOTTOM, drain), finger
 
 
 def tail():

@@ -242,23 +242,10 @@ def column(x, phase):
 
 
 def tail(name, kind, left, row):
-    width, length, fingers = tail_size(name)
-    cell = pcell("nmosHV", w=um(width), l=um(length), ng=str(fingers))
-    finger = width / fingers
-    pitch = length + 0.38
-    bottom = row - finger / 2
-    place(cell, left, bottom)
-    strips = [left + 0.15 + index * pitch for index in range(fingers + 1)]
-    right = strips[-1] + 0.08
-
-    # gate strap beyond the fingers, under the gate line
-    box("GatPoly", left + 0.34, bottom + finger + 0.18, right - 0.34, bottom + finger + 0.58)
-    for index in range(fingers):
-        square("Cont", left + 0.34 + length / 2 + index * pitch, bottom + finger + 0.38, 0.16)
-
     # sources down to the row's VSS bar, drains to the pair's emitter wire
+    width, length, fingers = tail_size(name)
     drain = row + EMITTER[kind]
-    drawing.mos_strips(strips, bottom, drain)
+    strips = drawing.strapped_nmos(width, length, fingers, left, row - width / fingers / 2, drain)
     for x in strips[1::2]:
         square("Via2", x, drain, CUT)
     box("Metal2", strips[1] - 0.2, drain - 0.2, strips[-2] + 0.2, drain + 0.2)
