@@ -174,6 +174,17 @@ class Drawing:
         self.mos_strips(strips, bottom, drain)
         return strips
 
+    def top_plate_tap(self, x, edge, outward):
+        # TopMetal1 tab beyond a cmim's edge over a Metal5 island, so that the top plate is reached
+        # from Metal4 at the returned height
+        centre = edge + outward * 1.2
+        self.box("TopMetal1", x - 1.0, edge - outward * 1.0, x + 1.0, edge + outward * 1.9)
+        self.square("Metal5", x, centre, 1.0)
+        self.square("TopVia1", x, centre, 0.42)
+        self.square("Via4", x, centre, CUT)
+        self.square("Metal4", x, centre, 0.5)
+        return centre
+
     def guard_ring(self, x, bottom, top):
         # VSS ring from -x to x, its contacts counted from the axis and from the ring's middle so that
         # both sides of the cell match

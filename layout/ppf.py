@@ -145,6 +145,7 @@ def clear_of_swaps(x, margin):
 drawing = Drawing("ppf")
 box, square, wire, place = drawing.box, drawing.square, drawing.wire, drawing.place
 via, stack, label, pcell = drawing.via, drawing.stack, drawing.label, drawing.pcell
+top_plate_tap = drawing.top_plate_tap
 npn_cell, npn_dummy = drawing.npn, drawing.npn_dummy
 
 
@@ -310,17 +311,6 @@ def common_mode(name, sign):
 
 
 # CAPACITORS
-
-def top_plate_tap(x, edge, outward):
-    # TopMetal1 tab beyond the unit over a Metal5 island, so that the top plate is reached from Metal4
-    centre = edge + outward * 1.2
-    box("TopMetal1", x - 1.0, edge - outward * 1.0, x + 1.0, edge + outward * 1.9)
-    square("Metal5", x, centre, 1.0)
-    square("TopVia1", x, centre, 0.42)
-    square("Via4", x, centre, CUT)
-    square("Metal4", x, centre, 0.5)
-    return centre
-
 
 def bottom_plate_tap(x, edge, outward):
     centre = edge + outward * 1.2

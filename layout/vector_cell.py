@@ -222,22 +222,12 @@ def spines():
 
 # COUPLING AND BIAS
 
-def top_plate_tap(x, edge):
-    # TopMetal1 tab beyond the cap over a Metal5 island, so that the top plate is reached from Metal4
-    centre = edge + 1.2
-    box("TopMetal1", x - 1.0, edge - 1.0, x + 1.0, edge + 1.9)
-    square("Metal5", x, centre, 1.0)
-    square("TopVia1", x, centre, 0.42)
-    square("Via4", x, centre, CUT)
-    square("Metal4", x, centre, 0.5)
-
-
 def coupling(side):
     base = "BP" if side < 0 else "BN"
     inner = CAP_OUTER - CAP_L - 1.2
     left = -CAP_OUTER + 0.6 if side < 0 else inner + 0.6
     place(pcell("cmim", w=um(CAP_W), l=um(CAP_L)), left, CAP_TOP - 0.6 - CAP_L)
-    top_plate_tap(spine(base, side), CAP_TOP)
+    drawing.top_plate_tap(spine(base, side), CAP_TOP, 1)
 
     # base resistor beside the axis, its base end level with the top plate tab
     origin = TAB_Y - RES_L - 0.28
