@@ -179,11 +179,15 @@ class Drawing:
         # from Metal4 at the returned height
         centre = edge + outward * 1.2
         self.box("TopMetal1", x - 1.0, edge - outward * 1.0, x + 1.0, edge + outward * 1.9)
-        self.square("Metal5", x, centre, 1.0)
-        self.square("TopVia1", x, centre, 0.42)
-        self.square("Via4", x, centre, CUT)
-        self.square("Metal4", x, centre, 0.5)
+        self.island(x, centre)
         return centre
+
+    def island(self, x, y):
+        # Metal5 island under a TopMetal1 tab, taking it down to Metal4
+        self.square("Metal5", x, y, 1.0)
+        self.square("TopVia1", x, y, 0.42)
+        self.square("Via4", x, y, CUT)
+        self.square("Metal4", x, y, 0.5)
 
     def guard_ring(self, x, bottom, top):
         # VSS ring from -x to x, its contacts counted from the axis and from the ring's middle so that

@@ -181,10 +181,7 @@ def capacitor(side):
     place(pcell("cmim", w=um(CAP_W), l=um(CAP_L)), edge + side * 0.6 - (CAP_W if side < 0 else 0), -CAP_L / 2)
     island = edge - side * 1.2
     box("TopMetal1", edge + side * 1.0, FEED - 1.0, edge - side * 1.9, FEED + 1.0)
-    square("Metal5", island, FEED, 1.0)
-    square("TopVia1", island, FEED, 0.42)
-    square("Via4", island, FEED, CUT)
-    square("Metal4", island, FEED, 0.5)
+    drawing.island(island, FEED)
     square("Via3", island, FEED, CUT)
     square("Metal3", island, FEED, PAD)
 

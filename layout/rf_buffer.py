@@ -131,7 +131,7 @@ assert DROP_W / 2 + 1.0 < SPINES["collector"] - LOAD_W / 2
 drawing = Drawing("rf_buffer")
 box, square, wire, place = drawing.box, drawing.square, drawing.wire, drawing.place
 via, stack, label, pcell = drawing.via, drawing.stack, drawing.label, drawing.pcell
-npn_cell, npn_dummy = drawing.npn, drawing.npn_dummy
+npn_cell, npn_dummy, island = drawing.npn, drawing.npn_dummy, drawing.island
 
 
 # TRACKS
@@ -210,14 +210,6 @@ def resistor(name, x, bottom):
     w, l = size(name)
     place(pcell("rppd", w=um(w), l=um(l)), x - w / 2, bottom)
     return bottom - 0.28, bottom + l + 0.28
-
-
-def island(x, y):
-    # Metal5 island clear of the bottom plate, taking a top plate tab down to Metal4
-    square("Metal5", x, y, 1.0)
-    square("TopVia1", x, y, 0.42)
-    square("Via4", x, y, CUT)
-    square("Metal4", x, y, 0.5)
 
 
 def coupling(side):
