@@ -267,7 +267,7 @@ crossings.
      - pC
      - G, X
    * - IREF pin voltage
-     - PD low, IREF as in the operating conditions
+     - PD low, IREF as in the operating conditions; the three corners and the crossings only
      - 1.10
      - 1.11
      - 1.16
@@ -359,7 +359,10 @@ VDDA charge of a load comes from the level shifters and the DAC switches, and it
 delivers at rest in the same 25 ns.
 
 The IREF pin sits at 1.111 V at tt, 1.161 V at slow_cold and 1.098 V at fast_hot while PD is low, and within
-1.10 to 1.16 V at the crossings, so the PTAT reference must hold its current down to 1.16 V at its output.
+1.10 to 1.16 V at the crossings. A PTAT reference that holds its current down to 1.16 V at its output is
+enough at these corners and crossings only. The pin rises higher at 85 C with typical or slow MOS. With slow
+MOS at 85 C and VDDA at 2.375 V the macro does not sink the full PTAT current at any pin voltage below VDDA, so
+there the bias is set by the reference's output compliance.
 With PD high an sg13_hv NMOS in the bias block opens the pin, which then rises as far as the reference drives
 it (to VDDA in the benches).
 
