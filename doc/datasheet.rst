@@ -362,7 +362,9 @@ The IREF pin sits at 1.111 V at tt, 1.161 V at slow_cold and 1.098 V at fast_hot
 1.10 to 1.16 V at the crossings. A PTAT reference that holds its current down to 1.16 V at its output is
 enough at these corners and crossings only. The pin rises higher at 85 C with typical or slow MOS. With slow
 MOS at 85 C and VDDA at 2.375 V the macro does not sink the full PTAT current at any pin voltage below VDDA, so
-there the bias is set by the reference's output compliance.
+there the bias is set by the reference's output compliance. The last two statements come from DC sweeps of the
+pin voltage from a source, on the ports bench's circuit with PD low and state 0 (the bias block from its
+schematic), at tt and at ss MOS with wcs HBT and passives, at 85 C; the sweeps are not a bench of this tree.
 With PD high an sg13_hv NMOS in the bias block opens the pin, which then rises as far as the reference drives
 it (to VDDA in the benches).
 
