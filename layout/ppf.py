@@ -114,7 +114,13 @@ LOAD_Y = 10.8                                   # nearer end of a load body from
 COMMON_Y = LOAD_Y + LOAD_L + 0.28
 
 UNIT_W, UNIT_L = unit_size("C1A")
-CAP_PITCH = 12.0
+# The cmim's Metal5 bottom plate encloses the MIM by 0.6 um on every side, so a unit's plate is
+# 11.45 um square, and two side by side must be at least 0.6 um apart (M5.f: a line wider than
+# 10 um over a run of more than 10 um). A pitch of 12.1 um leaves 0.65 um and keeps the track
+# swaps, a quarter of the tracks' length from the centre, on the 5 nm grid.
+PLATE_ENCLOSURE, WIDE_PLATE_SPACE = 0.6, 0.6
+CAP_PITCH = 12.1
+assert CAP_PITCH - UNIT_W - 2 * PLATE_ENCLOSURE >= WIDE_PLATE_SPACE
 TAB = 1.2
 CAP_EDGE = 25.2                                 # bottom plates' edge nearer the axis
 
