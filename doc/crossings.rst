@@ -74,8 +74,8 @@ How it was run
         --corner CROSSINGS --samples 0 -j 2 --out build/crossings
     signoff sim benches/crossings.toml wakeup --corner CROSSINGS --at state=0 -j 2 --out build/crossings_wakeup
 
-with the six crossings above in place of CROSSINGS. The figures below come from ``make crossings JOBS=3`` on the
-tree with the buffer, filter, vector cells and output stage drawn, each simulated from its extracted layout
+with the six crossings above in place of CROSSINGS. The figures below come from these two commands, two
+simulations at a time, on the tree with the buffer, filter, vector cells and output stage drawn, each simulated from its extracted layout
 (C only) with estimated loads on the routes between them, and the DAC arrays, level shifters and bias block from
 their schematics with estimated wire loads. The benches cover the buffer, filter, vector cells and output stage
 (``rf_chain``), the DAC with its vector cell (``vector_dac``), the level shifter (``level_shift_switch``), the

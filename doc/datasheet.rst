@@ -221,7 +221,7 @@ crossings.
      - 2.3 GHz, no mismatch
      - 12.4
      - 12.8
-     - 12.9
+     - 12.8
      - dB
      - A
    * - Mean voltage gain, input pins to combiner input
@@ -402,7 +402,7 @@ the output stage comes after the summing node. The range is over the three corne
      - X range (ohm)
    * - Input, RFIN_P to RFIN_N
      - 2.3
-     - 1134 - j1718
+     - 1134 - j1719
      - 1070 to 1195
      - -1852 to -1592
    * - Input, RFIN_P to RFIN_N
@@ -427,7 +427,7 @@ the output stage comes after the summing node. The range is over the three corne
      - -123.5 to -82.8
    * - Output, OUT_P to OUT_N
      - 2.7
-     - 507 - j110
+     - 507 - j109
      - 462 to 553
      - -132.3 to -89.0
 
@@ -519,8 +519,8 @@ the core is not assembled yet, so the macro has no outline. The vector cell is p
      - 5,196 um2
      - ``make layout``, DRC and LVS in ``signoff run signoff/rf_buffer.toml`` (run B)
    * - ppf, the polyphase filter
-     - 195.0 by 76.5 um
-     - 14,914 um2
+     - 196.5 by 76.5 um
+     - 15,028 um2
      - ``make layout``, DRC and LVS in ``signoff run signoff/ppf.toml`` (run B)
    * - vector_cell, one of two
      - 89.9 by 78.0 um
@@ -660,25 +660,26 @@ each sample feeds one element, and the table gives the worst of the 24 ways to p
      - 0.17
      - 0.34
    * - Four mismatch samples on transistors, as simulated
-     - 0.41
      - 0.46
-     - 0.55
+     - 0.49
+     - 0.60
    * - The same four samples, each channel calibrated once at 2.45 GHz
-     - 0.22
-     - 0.24
+     - 0.26
+     - 0.26
      - 0.38
 
-The worst case is 0.55 degrees, at fast_hot, 2.3 GHz and -56.5 degrees, with the four mismatch samples as the
+The worst case is 0.60 degrees, at fast_hot, 2.3 GHz and -56.5 degrees, with the four mismatch samples as the
 four channels and no calibration. Most of it comes from the channels' own offsets, which shift every state of a
-channel alike. At 2.45 GHz the phases of the four samples' state 0 spread over 0.86 to 1.12 degrees, depending
-on the corner, and their mean gains over 0.22 to 0.25 dB. With each channel divided by one complex number at
+channel alike. At 2.45 GHz the phases of the four samples' state 0 spread over 1.04 to 1.28 degrees, depending
+on the corner, and their mean gains over 0.25 to 0.26 dB. With each channel divided by one complex number at
 2.45 GHz (its state 0 phase and its mean gain), which is the calibration an array makes of its channels, the
 worst falls to 0.38 degrees, and what remains is each channel's own spread over the states and its drift over the band. The
 model holds no I/Q imbalance, so the mismatched channels come from the transistors' own sweeps and never from
 the model. The exact 6-bit shifter itself squints by up to 8.5 degrees at the band edges, because a phase
-shifter holds its phase rather than its delay across the band. These figures come from ``make beam JOBS=3``
-(through ``make figures``) on the tree with the signal path drawn. With only the filter drawn the four samples
-gave 0.75 to 0.83 degrees. The vector cells' transistors are now eight separate devices each instead of four,
+shifter holds its phase rather than its delay across the band. These figures come from the commands of ``make beam``,
+run with up to five simulations at a time on the tree with the signal path drawn. A sample is one fixed seed, and which
+draw a device takes depends on where the extracted netlist lists it: a layout change that reorders a block's
+devices gives other samples from the same seeds. With only the filter drawn the four samples gave 0.75 to 0.83 degrees. The vector cells' transistors are now eight separate devices each instead of four,
 which lowers their offsets, but no run has separated that from the other changes of the drawn signal path.
 
 ``doc/beam.txt`` lists every case with the frequency, the angle and the order of the samples where it is worst,
@@ -742,7 +743,7 @@ In ngspice, after ``openvaf model/phaseshifter.va -o phaseshifter.osdi``, each s
     Nstate0 rfin_p rfin_n out_p0 out_n0 shifter i_sign=0 i_mag=31 q_sign=0 q_mag=0
     Nstate8 rfin_p rfin_n out_p8 out_n8 shifter i_sign=0 i_mag=22 q_sign=0 q_mag=22
 
-With the defaults, an AC point at 2.45 GHz gives 12.13 dB for state 0, 12.12 dB for state 8 and 44.9 degrees
+With the defaults, an AC point at 2.45 GHz gives 12.13 dB for state 0, 12.13 dB for state 8 and 44.9 degrees
 from state 0 to state 8, which is what this example printed when it was run on the committed source. The model has no DC
 operating point, no power-down, no noise and no compression, and one parameter set serves I and Q, so it holds
 no mismatch. The longer records that it carries (the beam calculation above, and the RMS errors from 2.0 to

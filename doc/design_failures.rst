@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Short notes on what failed on the way to the first cut, why, and what was changed. Every figure here comes
-from the schematic, from the bench named beside it.
+from the bench or run named beside it, on the schematic unless the note names a drawn block.
 
 Output common mode above the combiner's range
 ---------------------------------------------
@@ -206,3 +206,13 @@ summing load fell by about 2.4 dB. Each half row now carries one collector net, 
 83.9 fF (``doc/vector_cell_layout.rst``). The summing node is still the most heavily loaded node that the
 drawn signal path added. With all four blocks extracted the macro's mean gain at tt is 12.1 dB against 14.6 dB
 with only the filter drawn, and the gain row keeps more than 5 dB of margin at every corner.
+
+Filter capacitor plates under the wide-metal space
+--------------------------------------------------
+
+The filter's capacitor units were first drawn at a pitch of 12.0 um. Each unit's Metal5 bottom plate is
+11.45 um square, so two plates side by side were 0.55 um apart, under the 0.6 um that M5.f asks beside a line
+wider than 10 um over a run of more than 10 um: 30 gaps in the two rows. The sign-off DRC passed them, because
+the kit's deck takes the separation of the metal from its own opening and KLayout returns no pair there. The
+units now sit at a pitch of 12.1 um (0.65 um apart), and ``tests/test_layout.py`` checks the wide-metal space
+rules on every drawn block (``doc/ppf_layout.rst``, Checks and extraction).

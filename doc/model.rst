@@ -85,7 +85,7 @@ The fits are linear least squares over the chain's 101 frequencies:
   ports. dac_half_b is the current that moves from TAILB to TAILA when magnitude 2^b is set, and the bench stops
   if the two sides differ by more than 1 %.
 
-Parameters at tt (``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 1``, with the
+Parameters at tt (``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 3``, with the
 buffer, filter, vector cells and output stage extracted and the DAC arrays, level shifters and bias block from
 their schematics). They are also the defaults of ``model/phaseshifter.va``.
 
@@ -102,7 +102,7 @@ their schematics). They are also the defaults of ``model/phaseshifter.va``.
      - 10.20 mS, 147.5 ohm, 637 fF, 111 fF
      - chain, first-stage nodes, with c_1 from the unit capacitor
    * - gm_2, r_2, c_2, cp_2
-     - 9.99 mS, 153.2 ohm, 637 fF, 66.6 fF
+     - 9.99 mS, 153.2 ohm, 637 fF, 66.1 fF
      - chain, second-stage nodes, with the vector cells' inputs taken off
    * - gm_step
      - 129.0 uA
@@ -163,7 +163,7 @@ in the results below), so that a model without the circuit's own state-to-state 
 revision of the model, whose cp_2 held the cells' inputs at state 8 for every state, gave 0.151 degrees at tt on
 the same measure, on the macro before VB_RF moved.
 
-Results of ``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 1``, no mismatch, with
+Results of ``signoff sim signoff/phaseshifter.toml model --corner tt,slow_cold,fast_hot -j 3``, no mismatch, with
 the buffer, filter, vector cells and output stage extracted:
 
 .. list-table::
@@ -182,13 +182,13 @@ the buffer, filter, vector cells and output stage extracted:
      - 0.531
      - 0.686
    * - Agreement (deg)
-     - 0.009 at 2.30 GHz
+     - 0.008 at 2.30 GHz
      - 0.004 at 2.59 GHz
      - 0.009 at 2.41 GHz
    * - Largest phase step difference, model (deg)
-     - 0.078, state 10 at 2.30 GHz
+     - 0.077, state 10 at 2.30 GHz
      - 0.080, state 55 at 2.70 GHz
-     - 0.125, state 54 at 2.30 GHz
+     - 0.124, state 54 at 2.30 GHz
    * - Largest phase step difference, code table (deg)
      - 0.252
      - 0.714
@@ -207,7 +207,7 @@ the buffer, filter, vector cells and output stage extracted:
      - 12.24, 12.21
 
 The row ``model_state_difference`` names tt only, and this run with three corners judges it at each of them, so
-it reports the row missed at fast_hot (0.125 degrees). At slow_cold and fast_hot the model's per-state difference
+it reports the row missed at fast_hot (0.124 degrees). At slow_cold and fast_hot the model's per-state difference
 is largest at the band edge where the filter is furthest from its centre, and it stays below a seventh of the
 table's. With only the filter extracted the same run gave 0.082, 0.092 and 0.127 degrees, and the first run of
 this revision of the model, before VB_RF moved and the filter was redrawn, gave 0.061, 0.119 and 0.135 degrees.

@@ -31,7 +31,9 @@ device is placed unturned.
   to right. Every capacitor is symmetric about the centre line, so the units of each differential pair (C1A and
   C1B, for example) and those of the I and Q capacitors share one centroid. Each unit has exactly one neighbour
   of another phase, every two adjacent phases meet twice, and the two halves of a differential pair never touch,
-  so the side coupling between plates loads the four phases alike.
+  so the side coupling between plates loads the four phases alike. The units sit at a pitch of 12.1 um, which
+  leaves 0.65 um between their 11.45 um square Metal5 bottom plates, where M5.f asks at least 0.6 um beside a
+  line wider than 10 um over a run of more than 10 um.
 - Each unit is tapped on the side that faces the band, the bottom plate on Metal5 and the top plate through a
   TopMetal1 tab, and a Metal4 riser takes each tap to the track of its net.
 - The four phase nets of a stage run on four Metal3 tracks along the band, in four equal lengths, and the tracks
@@ -59,10 +61,14 @@ and it shows that one turned or mirrored instance of any kind is caught.
 Checks and extraction
 ---------------------
 
-``signoff run signoff/ppf.toml`` (31 s) gives zero DRC errors in the kit's KLayout deck, an LVS match of 78
-devices and 10 ports after parallel devices are merged and dummies dropped, and 617.7 fF of wiring capacitance
-(C only). The load of each phase net in that extraction, in all and to quiet nets only (VSS, VGT, VDDA, the
-common-mode nodes, the emitters and the resistor bodies):
+``signoff run signoff/ppf.toml`` (22 s) gives zero DRC errors in the kit's KLayout deck, an LVS match of 78
+devices and 10 ports after parallel devices are merged and dummies dropped, and 616.1 fF of wiring capacitance
+(C only). The kit's deck runs the wide-metal space rules (M1.e, M1.f, Mn.e and Mn.f) but reports none of them
+even where they are broken, so ``tests/test_layout.py`` checks them on each drawn block from the kit's rule
+table: the filter has no gap under them. The planted ``tests/faults/plate_space.patch`` puts the units back at
+a pitch of 12.0 um on a copy of the script, and the check must find the 30 gaps of 0.55 um that it leaves. The
+load of each phase net in that extraction, in all and to quiet nets only (VSS, VGT, VDDA, the common-mode
+nodes, the emitters and the resistor bodies):
 
 .. list-table::
    :header-rows: 1
@@ -71,18 +77,18 @@ common-mode nodes, the emitters and the resistor bodies):
      - Load (fF)
      - To quiet nets (fF)
    * - I1P, Q1P, I1N, Q1N
-     - 73.3, 72.9, 73.1, 73.0
-     - 35.1, 34.2, 34.4, 34.2
+     - 72.5, 72.2, 72.4, 72.4
+     - 35.1, 34.3, 34.5, 34.3
    * - IN, QP, IP, QN
-     - 51.2, 49.8, 50.6, 49.6
-     - 21.3, 19.9, 20.3, 19.8
+     - 50.7, 49.3, 50.1, 49.1
+     - 21.3, 20.0, 20.4, 19.9
    * - INP, INN
      - 60.9, 60.3
-     - 26.8, 26.3
+     - 26.9, 26.4
 
-Each pair of adjacent phases is coupled by 9.0 to 9.3 fF in stage 1 and by 8.2 fF at the outputs. Phase 0
+Each pair of adjacent phases is coupled by 8.7 to 8.9 fF in stage 1 and by 7.9 fF at the outputs. Phase 0
 holds the capacitor units at the centre line and at both ends of each row, next to the common drops, the VGT
-taps and the guard ring, which puts I1P and IN up to 0.9 and 1.5 fF above the other phases. Magic puts each
+taps and the guard ring, which puts I1P and IN up to 0.8 and 1.4 fF above the other phases to quiet nets. Magic puts each
 rppd body on a floating net of its own, which keeps the body's capacitance to VSS (about 0.9 fF for a load and
 8 fF for a common drop) away from the resistor's terminals.
 
@@ -100,7 +106,7 @@ signoff run (extracted) gives:
      - 0.04
    * - slow_cold
      - 0.59
-     - 0.03
+     - 0.04
    * - fast_hot
      - 0.80
      - 0.14
@@ -110,8 +116,10 @@ nets carried about half this load (36 fF in stage 1 and 30 fF at the outputs). T
 with its quarter and gave 0.12, 0.54 and 0.77 degrees. We kept the unit, because the figures moved by no more
 than 0.05 degrees.
 
-The macro runs on this extraction. ``signoff sim signoff/phaseshifter.toml states --corner tt --samples 0`` gives
-an RMS phase error of 0.433 degrees, an RMS amplitude error of 0.069 dB and a mean gain of 14.66 dB.
+The macro runs on this extraction, with the buffer, the vector cells and the output stage extracted as well. The
+states bench at tt without mismatch (``signoff sim signoff/phaseshifter.toml states --corner tt --samples 0``, the
+states run of ``make figures``) gives an RMS phase error of 0.432 degrees, an RMS amplitude error of 0.069 dB and
+a mean gain of 12.10 dB.
 
 The planted fault ``fault_layout_unit`` (``tests/faults/layout_unit.patch``) counts the capacitor units from 0
 instead of 1 in the loop that places them. Every unit moves one pitch towards the centre line, and in each row

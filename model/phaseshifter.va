@@ -14,19 +14,19 @@ electrical pole_ia, pole_ib, pole_qa, pole_qb;
 electrical sum, out;
 
 // BUFFER
-parameter real gm_buf = 9.6974e-3 from (0:inf);   // S, degenerated pair from the pins
-parameter real r_buf = 122.87 from (0:inf);       // ohm, load
-parameter real c_buf = 206.23e-15 from [0:inf);   // F, output with the first stage's bases
+parameter real gm_buf = 9.6969e-3 from (0:inf);   // S, degenerated pair from the pins
+parameter real r_buf = 122.88 from (0:inf);       // ohm, load
+parameter real c_buf = 206.21e-15 from [0:inf);   // F, output with the first stage's bases
 
 // FILTER, STAGE 1 AND STAGE 2
-parameter real gm_1 = 10.203e-3 from (0:inf);     // S, gm_eff of each transistor
-parameter real r_1 = 147.55 from (0:inf);         // ohm, load of each output
+parameter real gm_1 = 10.204e-3 from (0:inf);     // S, gm_eff of each transistor
+parameter real r_1 = 147.54 from (0:inf);         // ohm, load of each output
 parameter real c_1 = 636.93e-15 from (0:inf);     // F, cross-coupled capacitor
-parameter real cp_1 = 111.27e-15 from [0:inf);    // F, parasitic capacitance of each output
-parameter real gm_2 = 9.9901e-3 from (0:inf);     // S
+parameter real cp_1 = 110.67e-15 from [0:inf);    // F, parasitic capacitance of each output
+parameter real gm_2 = 9.99e-3 from (0:inf);       // S
 parameter real r_2 = 153.23 from (0:inf);         // ohm
 parameter real c_2 = 636.93e-15 from (0:inf);     // F
-parameter real cp_2 = 66.579e-15 from [0:inf);    // F, without the vector cells' inputs
+parameter real cp_2 = 66.145e-15 from [0:inf);    // F, without the vector cells' inputs
 
 // VECTOR CELL GM TABLE
 // Gm of one pair at tail currents 0, gm_step, ..., 12 gm_step, with the pole that carries its phase.

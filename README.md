@@ -116,6 +116,20 @@ macro in ngspice's listing and saves its collector current and terminal voltages
 switching bench is its 100 ns transient at 10 ps, in which the decoder's 804 transistors cost more than the whole
 analog core.
 
+## Known issues
+
+No rule of the kit or limit of the project is known to be broken. One check of the sign-off DRC does not see
+what it should:
+
+- The kit's KLayout deck, which signoff's DRC runs, runs the wide-metal space rules M1.e, M1.f and Mn.e, Mn.f
+  (n = 2 to 5) but reports none of them even where they are broken. It takes the separation of each metal from
+  its own opening, and KLayout returns no pair there: two 11.45 um squares of Metal5 0.55 um apart give none.
+  `tests/test_layout.py` checks these rules on each of the four drawn blocks from the kit's rule table, and
+  none of the four breaks them. It plants `tests/faults/plate_space.patch` (the filter's capacitor units at a
+  pitch of 12.0 um, under `ppf:drc:ppf/M5.f`) in a copy of the layout scripts and must find the 30 gaps of
+  0.55 um that it leaves. The check measures the space from the wide part of each polygon to the other polygons
+  of its metal, not a notch within one polygon.
+
 ## Use
 
 ```
@@ -147,7 +161,7 @@ The project needs:
 - KLayout with its Python module, which draws the filter, the buffer, the vector cell and the output stage from the kit's PCells and npn13G2 cell (`KLAYOUT_PATH` is set by the Makefile). signoff's own DRC and LVS use the kit's KLayout deck, Magic and Netgen.
 - OpenVAF (`openvaf`), which compiles `model/phaseshifter.va` for ngspice.
 - Icarus Verilog (`iverilog`, `vvp`) for the decoder's RTL bench, and Yosys with read_slang and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for its flow.
-- `patch`, with which signoff plants the faults of `tests/faults/` in a copy of the tree.
+- `patch`, with which signoff plants the faults of `tests/faults/` in a copy of the tree, and `tests/test_layout.py` the filter's plate-space fault in a copy of the layout scripts.
 - Python 3 with numpy, and pytest for the tests. `make beam` and `make figures` also need matplotlib, which the tests do not.
 
 `.ci/run` installs make, patch and the Python packages where they are missing, checks that signoff, ngspice, KLayout, OpenVAF, Icarus, Yosys and OpenROAD are there, and runs `make check`. CI fails on `SIGNOFF FAIL` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
