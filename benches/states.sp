@@ -6,12 +6,16 @@
 .include cells/reference.sp
 .include cells/combiner.sp
 * keepopinfo leaves each AC sweep's own operating point as a plot, so that no separate op is needed.
-* noopiter goes straight to gmin stepping, because the first Newton pass of the macro never converges: the
-* drawn filter's dummy npn13G2 carry no current, and the kit's self-heating network gives NaN there.
+* noopiter goes straight to gmin stepping, because the first Newton pass of the macro never converges: an
+* npn13G2 that carries no current, such as the drawn filter's dummies, sends the kit's self-heating network
+* to NaN there.
 * gminfactor=2.5 steps gmin down in smaller steps that converge in a few iterations each, which takes
 * about 145 iterations an operating point at tt against 310 with the default factor of 10.
-* KLU took the run at tt from 63 s to 48 s with the drawn signal path extracted, with the same figures.
-.option klu method=gear reltol=1e-4 rshunt=1e12 keepopinfo noopiter gminfactor=2.5
+* The deck solves with Sparse 1.3 rather than KLU. With KLU, gmin stepping, source stepping and the
+* transient start all failed at state 55 of mismatch sample 5 at tt; Sparse solves every state of the ten
+* samples and the nominal run at each corner, with figures within 1e-4 degrees of KLU's, in 43 s at tt
+* against KLU's 41 s.
+.option sparse method=gear reltol=1e-4 rshunt=1e12 keepopinfo noopiter gminfactor=2.5
 
 * POWER-DOWN LOW
 Vpd pd 0 dc 0

@@ -216,3 +216,14 @@ wider than 10 um over a run of more than 10 um: 30 gaps in the two rows. The sig
 the kit's deck takes the separation of the metal from its own opening and KLayout returns no pair there. The
 units now sit at a pitch of 12.1 um (0.65 um apart), and ``tests/test_layout.py`` checks the wide-metal space
 rules on every drawn block (``doc/ppf_layout.rst``, Checks and extraction).
+
+An operating point lost at one mismatch sample
+----------------------------------------------
+
+Once the filter's capacitor units moved to a pitch of 12.1 um, its extracted netlist listed the devices in
+another order, so the same seeds gave them other mismatch draws. At mismatch sample 5 at tt, state 55 then
+found no operating point with KLU: dynamic and true gmin stepping, source stepping and the transient start all
+failed, and the run gave no value for the two mismatch rows. The same state solves at gminfactor 2, 3, 5 or 10,
+or with Sparse 1.3, but gminfactor 3 lost one state at fast_hot sample 2 and 33 at sample 9 instead. The states
+bench now solves with Sparse 1.3, which solves every state of the ten samples and the nominal run at each corner
+and at the six crossings, with figures within 1e-4 degrees of KLU's, in 43 s at tt against 41 s.

@@ -96,7 +96,7 @@ bench was measured with the signal path drawn and extracted, and the others with
 
 | Bench | Target | Measured |
 |---|---|---|
-| states | 60 s | 48 s, alone on the machine (63 s before the deck took KLU) |
+| states | 60 s | 43 s with Sparse 1.3 and 41 s with KLU, alone on the machine |
 | switching, through the top cell | | 8 min 52 s, alone on the machine |
 | wakeup, one state | 5 min | 4 min 46 s to 5 min 2 s, beside other simulations |
 | model, with the transistors' 64 states | 3 min | 1 min 1 s, alone on the machine |
@@ -106,12 +106,14 @@ bench was measured with the signal path drawn and extracted, and the others with
 The switching bench's time is mostly the machine's: the tree before this revision took 10 min 10 s for it on the
 same day beside one other run, against 4 min 53 s to 5 min 14 s when it was first measured.
 
-The first Newton pass of a macro operating point never converges, because the drawn filter's dummy npn13G2 carry no
-current and the kit's self-heating network gives NaN there. The benches therefore go straight to gmin stepping
+The first Newton pass of a macro operating point never converges. An npn13G2 that carries no current, such as the
+drawn filter's dummies, sends the kit's self-heating network to NaN there, and the pass failed as well in a run of
+one state with the dummies taken out of the netlist. The benches therefore go straight to gmin stepping
 (`noopiter`) and step gmin down by 2.5 rather than 10 (`gminfactor`), which halves the iterations. The states bench
 takes each state's power from the operating point of its own AC sweep (`keepopinfo`), so it solves 64 operating
-points instead of 128. The wake-up bench lets PD fall at 10 ns, records 510 ns after it (the row's 500 ns and a
-little more), and integrates with the trapezoidal rule at a 35 ps step. It finds every npn13G2 of the flattened
+points instead of 128. It solves with Sparse 1.3, because with KLU no operating point was found for state 55 of
+mismatch sample 5 at tt; the other benches keep KLU. The wake-up bench lets PD fall at 10 ns, records 510 ns after it
+(the row's 500 ns and a little more), and integrates with the trapezoidal rule at a 35 ps step. It finds every npn13G2 of the flattened
 macro in ngspice's listing and saves its collector current and terminal voltages for the VCE rows. Most of the
 switching bench is its 100 ns transient at 10 ps, in which the decoder's 804 transistors cost more than the whole
 analog core.
