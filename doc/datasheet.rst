@@ -8,8 +8,8 @@ drives the combiner's input pair. A 6-bit state is loaded on the rising edge of 
 analog current.
 
 - 2.3 to 2.7 GHz, 64 states, untrimmed
-- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.76 degrees and
-  0.109 dB over the corners with mismatch
+- RMS phase error 0.43 degrees and RMS amplitude error 0.069 dB at tt, at most 0.73 degrees and
+  0.102 dB over the corners with mismatch
 - 12.1 dB voltage gain at 2.45 GHz into the combiner pair
 - 22.2 mW from a 2.5 V analog and a 1.2 V logic supply
 - at most 2.3 uA with PD high, and settled within 81 ns after PD falls
@@ -186,7 +186,7 @@ crossings.
      - with mismatch
      - 0.42
      -
-     - 0.76
+     - 0.73
      - deg
      - B
    * - RMS amplitude error, worst frequency
@@ -200,7 +200,7 @@ crossings.
      - with mismatch
      - 0.067
      -
-     - 0.109
+     - 0.102
      - dB
      - B
    * - Mean voltage gain, input pins to combiner input

@@ -25,17 +25,15 @@ simulates their extracted layouts (capacitance only), with the routes between th
 The DAC arrays, level shifters and bias block are simulated from their schematics with estimated wire loads,
 and the decoder as its routed netlist of the kit's standard cells, in transistors. The rows are those of the
 `signoff run` of each configuration in `signoff/` that `.ci/run` made in a fresh clone of this tree (commit
-"Datasheet: the IREF paragraph names the sweeps that its 85 C statements come from"; the commits after it
-change documents only). All five ended in `SIGNOFF PASS`: the macro (`phaseshifter.toml`) and the four drawn
-blocks (`ppf.toml`, `rf_buffer.toml`, `vector_cell.toml`, `output_stage.toml`). That `.ci/run` took
-13 min 34 s on 8 cores and 59 CPU-minutes (user time), the four planted faults included, with nothing else
-running on the machine. Its RMS phase and amplitude error with mismatch, active power, wake-up and model state
-difference are the figures that the documents quote from an earlier run, on a tree whose circuits and layout
-scripts were the same, which took 21 min 13 s and 91 CPU-minutes. Two earlier runs of the drawn signal
-path took 88 and 106 CPU-minutes. A run of the commit before the one named above took 57 CPU-minutes, so the
-CPU time of the same work has ranged from 57 to 106 CPU-minutes; no run has separated the cause. The run
-before the signal path was drawn took 17 min 28 s and 75 CPU-minutes, and the three before that 138 to 174
-CPU-minutes for the same benches, with the machine's load at the time not recorded.
+"States bench: solve with Sparse 1.3, where KLU lost an operating point"; the commits after it change documents
+only). All five ended in `SIGNOFF PASS`: the macro (`phaseshifter.toml`) and the four drawn blocks (`ppf.toml`,
+`rf_buffer.toml`, `vector_cell.toml`, `output_stage.toml`). That `.ci/run` took 16 min 42 s on 8 cores and
+71 CPU-minutes (user time), the four planted faults included, with nothing else running on the machine. Its RMS
+phase and amplitude error with mismatch, active power, wake-up and model state difference are the figures that
+the documents quote. Earlier runs of the drawn signal path took 57 to 106 CPU-minutes for the same work, and no
+run has separated the cause. The run before the signal path was drawn took 17 min 28 s and 75 CPU-minutes, and
+the three before that 138 to 174 CPU-minutes for the same benches, with the machine's load at the time not
+recorded.
 
 Each figure stands in one document, which the last column names.
 
