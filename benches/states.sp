@@ -11,10 +11,8 @@
 * to NaN there.
 * gminfactor=2.5 steps gmin down in smaller steps that converge in a few iterations each, which takes
 * about 145 iterations an operating point at tt against 310 with the default factor of 10.
-* The deck solves with Sparse 1.3 rather than KLU. With KLU, gmin stepping, source stepping and the
-* transient start all failed at state 55 of mismatch sample 5 at tt; Sparse solves every state of the ten
-* samples and the nominal run at each corner, with figures within 1e-4 degrees of KLU's, in 43 s at tt
-* against KLU's 41 s.
+* Sparse 1.3 rather than KLU, with which one state of one mismatch sample found no operating point
+* (doc/design_failures.rst, An operating point lost at one mismatch sample).
 .option sparse method=gear reltol=1e-4 rshunt=1e12 keepopinfo noopiter gminfactor=2.5
 
 * POWER-DOWN LOW

@@ -221,9 +221,12 @@ An operating point lost at one mismatch sample
 ----------------------------------------------
 
 Once the filter's capacitor units moved to a pitch of 12.1 um, its extracted netlist listed the devices in
-another order, so the same seeds gave them other mismatch draws. At mismatch sample 5 at tt, state 55 then
-found no operating point with KLU: dynamic and true gmin stepping, source stepping and the transient start all
-failed, and the run gave no value for the two mismatch rows. The same state solves at gminfactor 2, 3, 5 or 10,
-or with Sparse 1.3, but gminfactor 3 lost one state at fast_hot sample 2 and 33 at sample 9 instead. The states
-bench now solves with Sparse 1.3, which solves every state of the ten samples and the nominal run at each corner
-and at the six crossings, with figures within 1e-4 degrees of KLU's, in 43 s at tt against 41 s.
+another order, so the same seeds gave them other mismatch draws. In the states bench of a fresh-clone
+``.ci/run`` (signal path extracted), state 55 of mismatch sample 5 at tt then found no operating point with KLU: dynamic and true gmin stepping, source stepping and the transient start all
+failed, and the run gave no value for the two mismatch rows. Run alone in ngspice from that run's deck, the same
+state solves at gminfactor 2, 3, 5 or 10, or with Sparse 1.3, but gminfactor 3 lost one state at fast_hot sample 2
+and 33 at sample 9 instead (``signoff sim signoff/phaseshifter.toml states --corner tt,slow_cold,fast_hot
+--samples 10``). The states bench now solves with Sparse 1.3. The same command and the states bench at the six
+crossings (``signoff sim benches/crossings.toml states``) then solve every state, with figures within 1e-4
+degrees of the KLU runs, and ``signoff sim -j 1 signoff/phaseshifter.toml states --corner tt --samples 0`` takes
+43 s against 41 s with KLU.

@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -140,7 +141,12 @@ def test_a_layout_without_devices_is_caught(cell):
 # the space from the wide part of each polygon to every other polygon of its metal; a notch within
 # one polygon is not measured.
 
-METAL_LAYERS = {"1": (8, 0), "2": (10, 0), "3": (30, 0), "4": (50, 0), "5": (67, 0)}
+def metal_layers():
+    """GDS layer of each metal by its number, from the table of the layout scripts."""
+    if str(ROOT / "layout") not in sys.path:
+        sys.path.insert(0, str(ROOT / "layout"))
+    from drawing import LAYERS, METALS
+    return {name[-1]: LAYERS[name] for name in METALS}
 
 
 def wide_metal_rules():
@@ -150,7 +156,7 @@ def wide_metal_rules():
     with open(table_path) as handle:
         table = json.load(handle)["drc_rules"]
     rules = []
-    for n, layer in METAL_LAYERS.items():
+    for n, layer in metal_layers().items():
         key = "M1" if n == "1" else "Mn"
         for letter in "ef":
             rules.append(("M%s.%s" % (n, letter), layer, table["%s_%s" % (key, letter)],
@@ -228,5 +234,5 @@ def two_lines(layer, width, length, space):
     ("1", 12.0, 12.0, 0.50, ["M1.f"]),         # above M1.e's 0.22 um
 ])
 def test_wide_metal_rule_on_two_lines(layer, width, length, space, expected):
-    faults = wide_metal_faults(two_lines(METAL_LAYERS[layer], width, length, space))
+    faults = wide_metal_faults(two_lines(metal_layers()[layer], width, length, space))
     assert [fault.split(":")[0] for fault in faults] == expected, faults
