@@ -25,15 +25,17 @@ simulates their extracted layouts (capacitance only), with the routes between th
 The DAC arrays, level shifters and bias block are simulated from their schematics with estimated wire loads,
 and the decoder as its routed netlist of the kit's standard cells, in transistors. The rows are those of the
 `signoff run` of each configuration in `signoff/` that `.ci/run` made in a fresh clone of this tree (commit
-"States bench: solve with Sparse 1.3, where KLU lost an operating point"; the commits after it change documents
-only). All five ended in `SIGNOFF PASS`: the macro (`phaseshifter.toml`) and the four drawn blocks (`ppf.toml`,
-`rf_buffer.toml`, `vector_cell.toml`, `output_stage.toml`). That `.ci/run` took 16 min 42 s on 8 cores and
-71 CPU-minutes (user time), the four planted faults included, with nothing else running on the machine. Its RMS
-phase and amplitude error with mismatch, active power, wake-up and model state difference are the figures that
-the documents quote. Earlier runs of the drawn signal path took 57 to 106 CPU-minutes for the same work, and no
-run has separated the cause. The run before the signal path was drawn took 17 min 28 s and 75 CPU-minutes, and
-the three before that 138 to 174 CPU-minutes for the same benches, with the machine's load at the time not
-recorded.
+"Review mends: metal layers from the layout scripts' table, one account of the Sparse change"; the commits after
+it change documents only). All five ended in `SIGNOFF PASS`: the macro (`phaseshifter.toml`) and the four drawn
+blocks (`ppf.toml`, `rf_buffer.toml`, `vector_cell.toml`, `output_stage.toml`). That `.ci/run` took 18 min 55 s
+on 8 cores and 86 CPU-minutes (user time), the four planted faults included. For its first minute an earlier
+start of the same run, whose clone had been deleted under it, was still running its tests beside it; nothing
+else ran. The run of the commit before it, whose rows gave the same text, took 16 min 42 s and 71 CPU-minutes
+alone on the machine. Its RMS phase and amplitude error with mismatch, active power, wake-up and model state
+difference are the figures that the documents quote. Earlier runs of the drawn signal path took 57 to 106
+CPU-minutes for the same work, and no run has separated the cause. The run before the signal path was drawn
+took 17 min 28 s and 75 CPU-minutes, and the three before that 138 to 174 CPU-minutes for the same benches, with
+the machine's load at the time not recorded.
 
 Each figure stands in one document, which the last column names.
 
