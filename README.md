@@ -30,7 +30,8 @@ it change documents only). All five ended in `SIGNOFF PASS`: the macro (`phasesh
 blocks (`ppf.toml`, `rf_buffer.toml`, `vector_cell.toml`, `output_stage.toml`). That `.ci/run` took 18 min 55 s
 on 8 cores and 86 CPU-minutes (user time), the four planted faults included. For its first minute an earlier
 start of the same run, whose clone had been deleted under it, was still running its tests beside it; nothing
-else ran. The run of the commit before it, whose rows gave the same text, took 16 min 42 s and 71 CPU-minutes
+else ran. The run of the commit "States bench: solve with Sparse 1.3, where KLU lost an operating point", whose rows
+gave the same text, took 16 min 42 s and 71 CPU-minutes
 alone on the machine. Its RMS phase and amplitude error with mismatch, active power, wake-up and model state
 difference are the figures that the documents quote. Earlier runs of the drawn signal path took 57 to 106
 CPU-minutes for the same work, and no run has separated the cause. The run before the signal path was drawn
